@@ -236,3 +236,127 @@ The four cases are listed in the table below.
        40 samples; the VCTR part under ``atalaia:case_ready_threshold``
 
 A case stays on the pending list until every part of it is covered.
+
+------------------------------
+3 Review of the revised plan
+------------------------------
+
+The revised plan added the static trip rows, the turn-off path and the layout
+of the whole monitor. It was reviewed from the requirements, the plan and the
+first built monitor. Four of the five serious cases were then run on the
+committed netlist. T1 and T4 were shown in simulation, T2 agrees with a probe
+of VREF at tt, and T3 follows from the three ramp rates of the project at tt.
+T5 did not show and is kept as a case. T6 to T8 are the moderate findings.
+
+The findings are listed in the table below with their failing case, severity,
+fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 34 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At tt on a 1 V/ms ramp the output stage draws a 37.7 uA peak and
+       1.14 nC from the rail at turn-on, and 25.6 uA and 0.71 nC at
+       turn-off. At ff_m20 the turn-on edge takes 39.8 uA and 1.55 nC. At
+       turn-on N10 falls through a 0.5 nA sink while M8 is already on. At
+       turn-off Q and PN move at 0.5 nA to 1.3 nA while M11 is still on.
+       The 200 pF storage capacitor holds 60 pC inside the hysteresis band,
+       so the monitor collapses the rail it watches. Every bench drives VDC
+       from an ideal source and none of them saw it.
+     - serious
+     - The output stage is redrawn. Copies of the load currents drive a
+       current comparator node (N1) both ways, and break-before-make logic
+       follows it. NG releases M11 before PG turns M8 on, and PG turns M8
+       off before NG turns M11 on. Each VCTR edge may draw no more than
+       3 pC from the rail (15 mV on 200 pF).
+     - storage bench, pending (``atalaia:storage_bench``)
+   * - T2
+     - With VCTR high the 10 uA load drains the rail at 50 mV/us. About
+       16 fF from VBP to nodes held at VSS (the M2 drains and the overlaps
+       to VBN) and the MC coupling of the timer draw 8 % to 10 % of a
+       10 nA branch. A capacitor from VBP to VDC only delays the onset by
+       about 8 us. A probe at tt found VREF 68 mV low by the time the rail
+       reached 2.0 V.
+     - serious
+     - The M2 array of the reference is cascoded (MK, gate on VREF). On a
+       1 V/ms ramp at tt, with the reference alone, this cut the shift of
+       VREF from about +1.2 mV and -2.3 mV to +0.3 mV and -0.5 mV. The
+       timer leg and MS are not changed yet, and VREF still sags at
+       50 mV/us. VREF must stay within 1 % of its settled value as the rail
+       passes the static V_off at 50 mV/us.
+     - VREF on the 50 mV/us fall at every corner, pending
+       (``atalaia:reference_on_fall``)
+   * - T3
+     - The first solver gave the rate term a square-root law. At the third
+       of the three ramp rates at tt it misses by 9 mV, while the
+       (S tau)^(2/3) law of a latch in slow passage fits within 0.8 mV. The
+       square-root law puts the overdrive at 50 mV/us at 7 times that at
+       1 V/ms instead of 13.6 times, and it passes designs that turn off
+       late. With B near 7 and the 80 nA line the 1 V/ms hysteresis at
+       85 C reaches 0.41 V.
+     - serious
+     - The solver no longer has a latch-delay term. It holds both the
+       static and the 1 V/ms trip points inside the windows, with a rate
+       term that follows the (S tau)^(2/3) law. The trip_static bench
+       sweeps the rail across both trip points at 0.01 V/ms, and the locked
+       rows hysteresis_static and v_on_static judge it.
+     - rows hysteresis, v_on, hysteresis_static and v_on_static at all 11
+       corners (signoff run), and the rate-model tests
+       (``tests/rate.test``)
+   * - T4
+     - The n-well of each stack element sits on an inner node of the
+       divider (E1, VCRESC, E3 and E4). PSP has no well-to-substrate
+       junction and the Magic deck of SG13G2 leaves n-well capacitance
+       undefined. Neither the schematic nor the extraction sees the 10 fF
+       or so on each node. With 10 fF added at the four nodes the 1 V/ms
+       run gives V_on 2.684 V and a hysteresis of 0.674 V at ss_m20,
+       against limits of 2.5 V and 0.40 V, and 2.405 V and 0.437 V at tt.
+       The static points barely move.
+     - serious
+     - Not addressed yet. The plan ties the wells to fixed potentials or
+       gives each inner node its own compensating capacitor, and the lag
+       model counts the shunt of every inner node.
+     - trip bench with the well junctions added, at ss_m20, tt and ff_85,
+       pending (``atalaia:divider_wells``)
+   * - T5
+     - At 0.01 V/ms CK couples 1.2 pA into KICK against 2 pA to 5 pA of
+       leakage in KD, and the kick might not fire at 85 C. It did not show.
+       Started from 0 V at 0.01 V/ms the monitor turned on at 2.166 V
+       (ff_85), 2.280 V (tt_85) and 2.346 V (ss_m20). At 0.001 V/ms it
+       turned on at 2.165 V (ff_85).
+     - serious
+     - None, because the monitor started in every run. The case is kept.
+     - start-up from 0 V at 0.01 V/ms at every corner, pending
+       (``atalaia:startup_slow``)
+   * - T6
+     - The plan said that the comparator loads are released while REF_OK is
+       low, which leaves the comparator in no defined state (S1). The built
+       circuit forces them off.
+     - moderate
+     - The plan text is corrected. The netlist already forces the loads
+       off and is unchanged.
+     - no new check, because the netlist is unchanged
+   * - T7
+     - The current budget gives the divider 20 nA at a 2.0 V rail. A
+       five-element stack draws about 670 times more current at 3.3 V than
+       at 2.0 V, and that line cannot be spent at 2.0 V without breaking
+       the 3.3 V line.
+     - moderate
+     - The budget notes that the divider line is spent at 3.3 V and is a
+       fraction of a nanoampere at 2.0 V.
+     - none (a note in the budget)
+   * - T8
+     - The lines of the area budget summed to the 6000 um^2 row and left
+       no margin.
+     - moderate
+     - The layout target is now 4500 um^2.
+     - area row, pending until the monitor is laid out
+       (``onoff_monitor:spec:area``)
+
+T1, T2, T4 and T5 stay open until the benches in the last column have run.

@@ -14,17 +14,19 @@ Sizing of the comparator and divider
 
 VREF and the loop current at each corner come from the tool's model of the small reference. That model gives a wider corner spread than the reference's bench (``doc/reference.rst``), so the V_on check is pessimistic. The tail is built of units of the reference's M1 shape, so the tail current is a whole multiple of the loop current and follows it over corners and temperature. That rise of the tail current with temperature moves the pair toward moderate inversion when hot and takes some of the phi_t slope out of the hysteresis.
 
-The comparator's trip differences are those of equations 22 and 23 plus a latch delay. At nanoamperes the latch nodes carry hundreds of femtofarads, so on the 1 V/ms trip ramp the comparator switches only after an overdrive of sqrt(2 C V_SG S / gm), where C is the load node's capacitance, V_SG the load's gate-source voltage, S the input slope and gm the switching branch's transconductance. The delay widens the measured hysteresis most where the currents are smallest, at the cold corners, and so takes out part of the phi_t slope. Its scale was set so that the model matched the transistor-level trip bench at tt for an earlier candidate (B = 19/3), which had switched 23 mV past equation 22 there.
+The static trip differences are those of equations 22 and 23, with the mirror ratio B taken at 0.86 of its unit count. That factor was set so that the static hysteresis of a B = 6.5 candidate matched the trip_static bench at tt (0.3073 V against 0.3074 V), and it stands for the cross-coupled mirror's drain voltage at the trip, which equations 22 and 23 do not carry. On a ramp the latch decides late by the slow-passage law of a latch, K (n phi_t)^(1/3) (k S tau)^(2/3) referred to the input, with tau = C n phi_t / I, C the latch node's capacitance (5 fF per um^2 of mirror and copy gate plus 70 fF) and I the branch current B I_T / (B + 1). The 1 V/ms trip points are the static ones moved out by that rate term and by the divider's tap error. K = 9.6 was fitted by ``tool/atalaia rate`` on the same B = 6.5 candidate from the trip_static bench at 0.1 V/ms and 1 V/ms, and held the 0.3 V/ms sweep within 15 %.
 
 The divider is a stack of n diode-connected ``sg13_hv_pmos`` elements, each in its own well, tapped m elements up, with a MIM capacitor across each element and a compensating MIM capacitor from the tap to the rail that makes the capacitive ratio equal to m / n with the pair's gate counted. The pair's effective gate capacitance, 1.7 fF/um^2, was measured by an AC run, and the compensation must hold for a tap load 30 % either way. The MIM capacitors move by 10 % at the bcs and wcs corners while the gate does not, and the tap error that follows is integrated over three ramps: 1 V/ms from 0 V to V_on, 1 V/ms from 3.3 V to V_off, and 50 mV/us from V_on to V_off. For each stack the smallest element capacitor of the grid that keeps the error within 10 mV is taken. Against an ngspice transient of a divider alone at ss_m20 the model is within 15 % (``solve-divider-5``).
 
 A candidate must meet, at every corner, these constraints:
 
-- V_on within 1.9 V to 2.5 V and the hysteresis within 0.25 V to 0.40 V, each narrowed by one predicted sigma (for the hysteresis, that of the B mirrors),
+- the static V_on within 1.9 V to 2.5 V and the static hysteresis within 0.25 V to 0.40 V, and the 1 V/ms V_on and hysteresis within the same windows, each window narrowed by a quarter of the predicted sigma (for the hysteresis, that of the B mirrors),
 - a divider error of 10 mV or less on each of the three ramps,
 - equation 27, or its PMOS counterpart at the corner's own V_off less 50 mV, with 50 mV of margin,
-- a tail current of 40 nA or less, and a divider current of 20 nA or less at 2.0 V and 150 nA or less at 3.3 V,
+- a tail current of 80 nA or less, and a divider current of 20 nA or less at 2.0 V and 150 nA or less at 3.3 V,
 - a sigma of V_on of 40 mV or less, from the Pelgrom coefficients of the pair, the B mirror, the divider elements and the reference.
+
+The windows are narrowed by a quarter sigma only, because the specification holds the nominal figures at the corners and the Monte Carlo sigma of V_on in a row of its own. A rate term of 10 mV at 1 V/ms is the design target. A candidate over it is ranked after every candidate under it and is never dropped for it. Where no candidate meets every constraint, the tool keeps the one whose least relative margin is greatest, with the next as runner-up, and says how far it falls short.
 
 2 Grid
 ======
@@ -43,11 +45,11 @@ The grid below is stated in the design file.
    * - Pair units in parallel
      - 1, 2, 4
    * - Tail units (W = 4 um, L = 5 um)
-     - 1 to 4
+     - 1 to 8, at most 80 nA at the worst corner
    * - B
-     - 2 to 5 in steps of 0.5, then 5.25 to 7.5 in finer steps, 8 to 16, 18 and 20, each as p units against s units of at most 20
+     - 2 to 5 in steps of 0.5, then 5.25 to 7.5 in finer steps, 8 to 12, each as p units against s units of at most 20
    * - B mirror unit W, L (um)
-     - 1, 5 (larger units load the latch nodes and slow the switching)
+     - 1, 1 and 1, 2 (longer units load the latch nodes and slow the switching)
    * - Divider stacks
      - every tap of 3 to 8 elements of W = 1 um, L = 10 um
    * - Element capacitors
@@ -56,7 +58,7 @@ The grid below is stated in the design file.
 3 Result
 ========
 
-The run of ``make update`` whose output is committed evaluated 81000 candidates in 17 s on the 8-core development machine, and 66 of them met every constraint. The table below gives the chosen design and the runner-up, which has the same area and comes later in the grid.
+The run of ``make update`` whose output is committed evaluated 246240 candidates in 26 s, and none met every constraint in the tool's model. The closest is kept: it is 0.18 mV short of the 1 V/ms hysteresis window less a quarter sigma at sf_85, where it predicts 0.3965 V. The table below gives it and the runner-up, which differs only in its pair.
 
 .. list-table::
    :header-rows: 1
@@ -65,51 +67,78 @@ The run of ``make update`` whose output is committed evaluated 81000 candidates 
      - Chosen
      - Runner-up
    * - Pair
-     - NMOS, one unit of W = 2 um, L = 1 um
-     - PMOS, one unit of W = 2 um, L = 1 um
+     - NMOS, two units of W = 2 um, L = 1 um
+     - NMOS, one unit of W = 4 um, L = 1 um
    * - Tail current
-     - 10.1 nA at tt (one unit)
-     - 10.1 nA at tt (one unit)
+     - 50.5 nA at tt (five units)
+     - 50.5 nA at tt (five units)
    * - B
-     - 4 (4 units against 1)
-     - 4 (4 units against 1)
+     - 8 (8 units against 1)
+     - 8 (8 units against 1)
    * - B mirror unit
-     - W = 1 um, L = 5 um
-     - W = 1 um, L = 5 um
+     - W = 1 um, L = 1 um
+     - W = 1 um, L = 1 um
    * - Divider
-     - tap 2 of 5 (k = 0.4), 200 fF per element, 2.3 fF to the rail
-     - tap 3 of 7 (k = 0.429), 400 fF per element, 2.6 fF to the rail
+     - tap 3 of 7 (k = 0.429), 800 fF per element, 5.1 fF to the rail
+     - tap 3 of 7 (k = 0.429), 800 fF per element, 5.1 fF to the rail
    * - Gate area
-     - 74 um^2
-     - 74 um^2
+     - 126 um^2
+     - 126 um^2
    * - Binding constraint
-     - V_on
-     - V_on
+     - 1 V/ms hysteresis
+     - 1 V/ms hysteresis
+   * - Rate term at 1 V/ms
+     - 9.4 mV to 10.4 mV (above the 10 mV target at four corners)
+     - the same
 
-The table below compares the chosen design's predicted figures, as ``tool/atalaia predict designs/onoff_monitor/design.tcl -sizing designs/onoff_monitor/sizing.tcl`` prints them, with the trip bench on the generated netlist (``doc/benches.rst``).
+The table below compares the chosen design's predicted figures with signoff's schematic run of the committed netlist (``signoff run signoff/onoff_monitor.toml``, spec items ROW/schematic). The figures of every corner are in ``designs/onoff_monitor/sizing.tcl``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Predicted V_on
-     - Simulated V_on
-     - Predicted hysteresis
-     - Simulated hysteresis
-   * - tt
-     - 2.251 V
-     - 2.318 V
-     - 0.304 V
-     - 0.311 V
-   * - ss_m20
-     - 2.331 V
-     - 2.406 V
-     - 0.313 V
-     - 0.288 V
-   * - ff_85
-     - 2.208 V
-     - 2.211 V
-     - 0.354 V
-     - 0.339 V
+   * - Figure
+     - Predicted over the corners
+     - Simulated over the corners
+   * - Static hysteresis
+     - 0.258 V to 0.387 V
+     - 0.255 V to 0.377 V
+   * - Static V_on
+     - 1.936 V to 2.302 V
+     - 2.006 V to 2.286 V
+   * - 1 V/ms hysteresis
+     - 0.263 V to 0.397 V
+     - 0.272 V to 0.373 V
+   * - 1 V/ms V_on
+     - 1.960 V to 2.301 V
+     - 2.014 V to 2.280 V
 
-The model of the reference gives VREF a wider corner spread than its bench does, so the predicted V_on spreads more than the simulated one, and V_on is what binds.
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 18 mV to 23 mV above the static one and the bench 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the chosen design gives K = 18.6 and misses the 0.3 V/ms sweep by 94 %, so the design file keeps K = 9.6.
+
+4 Attempts on the windows
+=========================
+
+The static hysteresis spreads by a factor of 1.48 from -20 C to 85 C in the benches, against the 1.6 of the window, and the rate terms of the 1 V/ms ramp take most of the rest. The runs below were made with the trip_static and trip benches at all 11 corners, at reltol = 1e-4, on netlists of the writer with the output stage of section 2.5 and, from the third on, with the reference's M2 array cascoded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Static hysteresis
+     - 1 V/ms hysteresis
+     - Result
+   * - B = 7, 40 nA tail, W = 1 um, L = 5 um mirror units, the first output stage
+     - 0.261 V to 0.387 V
+     - 0.324 V to 0.448 V
+     - 1 V/ms window missed: N10 fell through a 0.5 nA sink, 28 us after the latch decided at tt
+   * - B = 6.5, 60 nA, L = 2 um units, the redrawn output stage
+     - 0.251 V to 0.372 V
+     - 0.260 V to 0.395 V
+     - met, 1.3 mV above the static floor at fs_m20; the tail exceeds 80 nA at the worst corner
+   * - B = 7, 50 nA, L = 1 um units
+     - 0.259 V to 0.383 V
+     - 0.259 V to 0.397 V
+     - met, 2.9 mV below the 1 V/ms ceiling at ss_85
+   * - The solver's choice (section 3)
+     - 0.255 V to 0.377 V
+     - 0.272 V to 0.373 V
+     - met, 5 mV above the static floor at ff_m20

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice design equations ngspice extract limits predict reference strings divider solve agreement} {
+foreach library {spice design equations ngspice extract limits predict reference strings divider rate solve agreement} {
     source [file join $root tool lib $library.tcl]
 }
 if {![info exists ::env(PDK_ROOT)]} {
@@ -70,27 +70,37 @@ foreach row [dict get [atalaia::extract::read_table [file join $root models sg13
 set limits [atalaia::limits::read [file join $root signoff onoff_monitor.limits.toml]]
 
 # The prediction is computed afresh by the tool, never read back from the
-# sizing file, so that a change to the tool shows here.
+# sizing file, so that a change to the tool shows here. The static figures
+# are held against trip_static, the 1 V/ms ones against trip.
 set status [catch {
     lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing stored
     lassign [atalaia::solve::evaluate $design $rows $pelgrom $limits $sizing] pass margins figures
     set predicted [dict create]
+    set predicted_static [dict create]
     dict for {name values} $figures {
-        lassign $values v_on v_off hysteresis
+        lassign $values v_on_static v_off_static hysteresis_static v_on v_off hysteresis
         dict set predicted $name [dict create v_on $v_on hysteresis $hysteresis]
+        dict set predicted_static $name [dict create v_on $v_on_static hysteresis $hysteresis_static]
     }
-    set simulated [atalaia::agreement::bench_runs ihp-sg13g2 \
-        [file join $root designs onoff_monitor onoff_monitor.spice] \
+    set netlist [file join $root designs onoff_monitor onoff_monitor.spice]
+    set simulated [atalaia::agreement::bench_runs ihp-sg13g2 $netlist \
         [file join $root benches onoff_monitor trip.sp] [dict get $limits corners] \
-        $corners_checked 500f {v_on hysteresis} $scratch]
+        $corners_checked 500f {v_on hysteresis} [file join $scratch trip]]
+    set simulated_static [atalaia::agreement::bench_runs ihp-sg13g2 $netlist \
+        [file join $root benches onoff_monitor trip_static.sp] [dict get $limits corners] \
+        $corners_checked 500f {v_on hysteresis} [file join $scratch trip_static]]
     set table [atalaia::agreement::compare $predicted $simulated $corners_checked]
+    set table_static [atalaia::agreement::compare $predicted_static $simulated_static $corners_checked]
 } message]
 
 if {!$status} {
-    puts [format "%-8s %9s %9s %7s %11s %11s %7s" corner "v_on tool" "v_on sim" diff "hyst tool" "hyst sim" diff]
-    foreach row $table {
-        lassign $row name a b c d e f
-        puts [format "%-8s %9.4f %9.4f %+6.1f%% %11.4f %11.4f %+6.1f%%" $name $a $b [expr {$c * 100}] $d $e [expr {$f * 100}]]
+    foreach {label rows} [list "1 V/ms ramp" $table "static sweep" $table_static] {
+        puts "agreement on the $label:"
+        puts [format "%-8s %9s %9s %7s %11s %11s %7s" corner "v_on tool" "v_on sim" diff "hyst tool" "hyst sim" diff]
+        foreach row $rows {
+            lassign $row name a b c d e f
+            puts [format "%-8s %9.4f %9.4f %+6.1f%% %11.4f %11.4f %+6.1f%%" $name $a $b [expr {$c * 100}] $d $e [expr {$f * 100}]]
+        }
     }
 }
 
@@ -100,6 +110,15 @@ foreach corner $corners_checked {
             error $message
         }
         set row [lsearch -inline -index 0 $table $corner]
+        list [expr {abs([lindex $row 3]) <= $atalaia::agreement::limit}] \
+             [expr {abs([lindex $row 6]) <= $atalaia::agreement::limit}]
+    } -result {1 1}
+
+    test agreement-static-$corner "static V_on and hysteresis of the tool within 20 % of trip_static at $corner" -body {
+        if {$status} {
+            error $message
+        }
+        set row [lsearch -inline -index 0 $table_static $corner]
         list [expr {abs([lindex $row 3]) <= $atalaia::agreement::limit}] \
              [expr {abs([lindex $row 6]) <= $atalaia::agreement::limit}]
     } -result {1 1}

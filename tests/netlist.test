@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice design equations extract limits predict reference strings divider solve netlist} {
+foreach library {spice design equations extract limits predict reference strings divider rate solve netlist} {
     source [file join $root tool lib $library.tcl]
 }
 set scratch [file join $root build tests netlist]
@@ -81,17 +81,26 @@ test netlist-pair-2 {PMOS pair: the inputs swap so that OFF still carries the ta
          [lindex [nets_of $path hyst_mirror XM4_1] 1]
 } -result {{{OFF VCRESC TAIL VDC} sg13_hv_pmos} {{ON VREF TAIL VDC} sg13_hv_pmos} {D1 D2 VSS} sg13_hv_nmos}
 
-test netlist-pair-3 {NMOS pair: VCTR is pulled up from PN and down from N10, both from the loads} -body {
+test netlist-pair-3 {NMOS pair: N1 is sourced by the OFF copy and sunk by the turned-over ON copy} -body {
     set path [write_netlist [dict merge $sizing {pair_type n}] nmos_out]
-    list [lindex [nets_of $path output_stage XM8] 0] [lindex [nets_of $path output_stage XM11] 0] \
-         [lindex [nets_of $path output_stage XM9_1] 0] [lindex [nets_of $path output_stage XM12_1] 0]
-} -result {{VCTR PN VDC VDC} {VCTR N10 VSS VSS} {N10 OFF VDC VDC} {Q ON VDC VDC}}
+    lmap name {XMA_1 XMB_1 XMH XM8 XM11} {lindex [nets_of $path output_stage $name] 0}
+} -result {{N1 OFF VDC VDC} {FL ON VDC VDC} {N1 FL VSS VSS} {VCTR PG VDC VDC} {VCTR NG VSS VSS}}
 
-test netlist-pair-4 {PMOS pair: the load copies are NMOS and N10 is inverted once more} -body {
+test netlist-pair-4 {PMOS pair: the copies are NMOS, N1 is sunk by the ON copy and sourced by the turned-over OFF copy} -body {
     set path [write_netlist [dict merge $sizing {pair_type p}] pmos_out]
-    list [lindex [nets_of $path output_stage XM9_1] 0] [lindex [nets_of $path output_stage XM10I] 0] \
-         [lindex [nets_of $path output_stage XM11] 0]
-} -result {{N10B OFF VSS VSS} {N10 N10B VSS VSS} {VCTR N10 VSS VSS}}
+    lmap name {XMA_1 XMB_1 XMH} {nets_of $path output_stage $name}
+} -result {{{N1 ON VSS VSS} sg13_hv_nmos} {{FL OFF VSS VSS} sg13_hv_nmos} {{N1 FL VDC VDC} sg13_hv_pmos}}
+
+test netlist-pair-5 {break before make: PG falls only with NG low, NG rises only with PG high} -body {
+    set path [write_netlist $sizing bbm]
+    lmap name {XNP1 XNP2 XPN1 XPN2 XNI1 XNI2} {lindex [nets_of $path output_stage $name] 0}
+} -result {{PG X PG1 VSS} {PG1 NGB VSS VSS} {NG1 X VDC VDC} {NG PGB NG1 VDC} {NGB NG VSS VSS} {PGB PG VSS VSS}}
+
+test netlist-pair-6 {the load copies have as many units as a diode load} -body {
+    set path [write_netlist [dict merge $sizing {b_strings {13 2}}] copies]
+    set names [lmap device [dict get [atalaia::spice::read_subckt $path output_stage] devices] {dict get $device name}]
+    list [llength [lsearch -all $names XMA_*]] [llength [lsearch -all $names XMB_*]]
+} -result {2 2}
 
 # ------------------------------------------------------------------------------
 # Bad input

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice design equations ngspice extract limits predict reference strings divider solve} {
+foreach library {spice design equations ngspice extract limits predict reference strings divider rate solve} {
     source [file join $root tool lib $library.tcl]
 }
 if {![info exists ::env(PDK_ROOT)]} {
@@ -111,34 +111,34 @@ test solve-divider-6 {a ramp of the wrong sense fails} -body {
 # ------------------------------------------------------------------------------
 
 test solve-pick-1 {the smallest passing candidate, then the next} -body {
-    set grid [list [dict create name a area 120 pass 1] [dict create name b area 100 pass 1] \
-                   [dict create name c area 110 pass 1]]
+    set grid [list [dict create name a area 120 pass 1 rate_met 1] [dict create name b area 100 pass 1 rate_met 1] \
+                   [dict create name c area 110 pass 1 rate_met 1]]
     lassign [atalaia::solve::pick $grid] first second
     list [dict get $first name] [dict get $second name]
 } -result {b c}
 
 test solve-pick-2 {the same grid with the smallest failing} -body {
-    set grid [list [dict create name a area 120 pass 1] [dict create name b area 100 pass 0] \
-                   [dict create name c area 110 pass 1]]
+    set grid [list [dict create name a area 120 pass 1 rate_met 1] [dict create name b area 100 pass 0 rate_met 1] \
+                   [dict create name c area 110 pass 1 rate_met 1]]
     lassign [atalaia::solve::pick $grid] first second
     list [dict get $first name] [dict get $second name]
 } -result {c a}
 
 test solve-pick-3 {the grid in the other order gives the same choice} -body {
-    set grid [list [dict create name c area 110 pass 1] [dict create name b area 100 pass 1] \
-                   [dict create name a area 120 pass 1]]
+    set grid [list [dict create name c area 110 pass 1 rate_met 1] [dict create name b area 100 pass 1 rate_met 1] \
+                   [dict create name a area 120 pass 1 rate_met 1]]
     lassign [atalaia::solve::pick $grid] first second
     list [dict get $first name] [dict get $second name]
 } -result {b c}
 
 # A one-corner context and a candidate whose figures are set by hand, with
-# no latch delay: V_on = (0.9 + 0.1) / 0.5 = 2.0 V, V_off = (0.9 - 0.05) / 0.5
-# = 1.7 V.
+# a rate term of a few microvolts: V_on = (0.9 + 0.1) / 0.5 = 2.0 V, V_off =
+# (0.9 - 0.05) / 0.5 = 1.7 V.
 proc hand_context {{vref 0.9}} {
     dict create references [list tt [list vref $vref current 10e-9]] \
         specs {v_on {min 1.9 max 2.5} hysteresis {min 0.25 max 0.40}} \
         corners {tt {process tt temp 27 vdd 3.3 res typ cap typ}} rows $::rows \
-        solver {mismatch_sigmas 1 load_capacitance 5e-15 node_capacitance 70e-15 latch_scale 0.0}
+        solver {mismatch_sigmas 1 load_capacitance 5e-15 node_capacitance 70e-15 rate_scale 1e-6}
 }
 proc hand_candidate {args} {
     set candidate [dict create m 1 n 2 b 10 polarity n sigma_input 0.010 sigma_mirror_input 0.001 \
@@ -163,9 +163,9 @@ test solve-check-3 {a divider error just past 10 mV fails} -body {
          [lindex [atalaia::solve::check [hand_context] [hand_candidate divider {errors {tt {0.0 0.0101 0.0}}}]] 0]
 } -result {1 0}
 
-test solve-check-4 {a tail current just past 40 nA fails} -body {
-    list [lindex [atalaia::solve::check [hand_context] [hand_candidate tail_worst 39.9e-9]] 0] \
-         [lindex [atalaia::solve::check [hand_context] [hand_candidate tail_worst 40.1e-9]] 0]
+test solve-check-4 {a tail current just past 80 nA fails} -body {
+    list [lindex [atalaia::solve::check [hand_context] [hand_candidate tail_worst 79.9e-9]] 0] \
+         [lindex [atalaia::solve::check [hand_context] [hand_candidate tail_worst 80.1e-9]] 0]
 } -result {1 0}
 
 test solve-check-5 {V_on just past the window less one sigma fails} -body {
@@ -178,17 +178,42 @@ test solve-check-6 {the binding constraint is the least relative margin, both or
     list [atalaia::solve::binding {lag 0.002 hysteresis 0.001}] [atalaia::solve::binding {hysteresis 0.001 lag 0.002}]
 } -result {hysteresis hysteresis}
 
-test solve-check-8 {the latch delay by hand: scale sqrt(2 C V_SG S / gm)} -body {
-    set context [dict merge [hand_context] {solver {load_capacitance 5e-15 node_capacitance 70e-15 latch_scale 1.0}}]
+test solve-check-8 {the rate term by hand: K (n phi_t)^(1/3) (k S tau)^(2/3) / k} -body {
+    set context [dict merge [hand_context] {solver {load_capacitance 5e-15 node_capacitance 70e-15 rate_scale 2.0}}]
     set row [atalaia::predict::lookup $rows sg13_hv_pmos tt 27 5]
-    set delay [atalaia::solve::latch_delay $context {temp 27} {p 4 s 1} {1 5} 10e-9 4.0 0.4 $row]
+    set rate [atalaia::solve::latch_rate $context {temp 27} {p 4 s 1} {1 5} 10e-9 4.0 0.4 $row]
     set phi [atalaia::equations::phi_t 27]
-    set branch [expr {10e-9 * 4 / 5.0}]
-    set level [expr {$branch / ([dict get $row i_sq] * 1 / 5.0)}]
-    set vsg [expr {[dict get $row vt0] + [dict get $row n] * $phi * [atalaia::equations::F $level]}]
-    set hand [expr {sqrt(2 * (5 * 5e-15 * 5 + 70e-15) * $vsg * 400.0 / ($branch / ([dict get $row n] * $phi)))}]
-    expr {abs($delay / $hand - 1.0) < 1e-9}
+    set n [dict get $row n]
+    set capacitance [expr {(4 + 2) * 5 * 5e-15 + 70e-15}]
+    set tau [expr {$capacitance * $n * $phi / (10e-9 * 4 / 5.0)}]
+    set hand [expr {2.0 * pow($n * $phi, 1.0 / 3) * pow(0.4 * 1e3 * $tau, 2.0 / 3) / 0.4}]
+    expr {abs($rate / $hand - 1.0) < 1e-9}
 } -result 1
+
+test solve-check-9 {a 1 V/ms hysteresis just past the window fails, the static one inside} -body {
+    # static hysteresis 0.30 V; rate terms of 49.4 mV and 50.6 mV at the rail
+    # put the ramp hysteresis at 0.3988 V and 0.4012 V against 0.40 V less
+    # 1 mV of mismatch
+    set context [dict merge [hand_context] {solver {mismatch_sigmas 1 load_capacitance 5e-15 node_capacitance 70e-15 rate_scale 1.0}}]
+    set results {}
+    foreach rate {0.0494 0.0506} {
+        set scale [expr {$rate / [atalaia::solve::latch_rate $context {temp 27} {p 10 s 1} {1 5} 20e-9 10 0.5 \
+            [atalaia::predict::lookup $rows sg13_hv_pmos tt 27 5]]}]
+        dict set context solver rate_scale $scale
+        lassign [atalaia::solve::check $context [hand_candidate offsets {tt {1.3 0.025865 1e-6 20e-9 0.6 0.1 -0.05}} \
+            sigma_mirror_input 0.00035355]] pass margins
+        lappend results $pass [expr {[dict get $margins hysteresis_static] > 0}]
+    }
+    set results
+} -result {1 1 0 1}
+
+test solve-check-10 {a rate term over the target ranks a candidate after every one under it, both orders} -body {
+    set grid [list [dict create name slow area 50 pass 1 rate_met 0] [dict create name fast area 90 pass 1 rate_met 1] \
+                   [dict create name faster area 95 pass 1 rate_met 1]]
+    lassign [atalaia::solve::pick $grid] first second
+    lassign [atalaia::solve::pick [lreverse $grid]] first_reversed second_reversed
+    list [dict get $first name] [dict get $second name] [dict get $first_reversed name] [dict get $second_reversed name]
+} -result {fast faster fast faster}
 
 test solve-check-7 {an unknown constraint fails} -body {
     atalaia::solve::binding {speed 1}
@@ -300,3 +325,11 @@ test solve-bad-5 {a sizing file without its sizing block fails} -setup {
 } -cleanup {
     removeFile no_block.tcl $scratch
 } -returnCodes error -match glob -result {*no sizing block}
+
+test solve-closest-1 {with no candidate passing, the greater least margin is kept, both orders} -body {
+    set near [dict create name near least -0.01 area 200]
+    set far [dict create name far least -0.30 area 50]
+    set tie [dict create name tie least -0.01 area 100]
+    list [atalaia::solve::closer $near $far] [atalaia::solve::closer $far $near] \
+         [atalaia::solve::closer $tie $near] [atalaia::solve::closer $near $tie]
+} -result {1 0 1 0}

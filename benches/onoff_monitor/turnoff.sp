@@ -7,6 +7,7 @@
 * VCTR is high, and lets it fall at 50 mV/us.
 * t_off runs from the rail crossing V_off to VCTR falling below half the rail;
 * a VCTR that falls before the rail reaches V_off gives a negative t_off.
+* v_off_ramp is that V_off, for the rate fit of the tool.
 
 .param rise_time  = 3.3m
 .param fall_start = 3.4m
@@ -35,6 +36,7 @@ meas tran t_rail when v(vdc)=$voff fall=1 from=1.0m
 meas tran t_vctr when v(vctr)=vhalf fall=1 from=1.0m
 let t_off = (t_vctr - t_rail) * 1e6
 echo "t_off = $&t_off"
+echo "v_off_ramp = $voff"
 .endc
 
 .end

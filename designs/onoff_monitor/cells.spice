@@ -14,6 +14,9 @@
 * set by a temperature sweep. VREF moves with MP3 against MP2 one for one in
 * the ratio, so the PMOS mirror is long (L = 40 um) for its mismatch. VBP and
 * VBN bias PMOS and NMOS copies elsewhere.
+* MK cascodes the M2 array from VREF. The drains of M2 are large and VSS-held,
+* and on VBP they drew a few percent of the loop current on a 1 V/ms ramp of
+* the rail, which moved VREF by 1 mV to 2 mV.
 * KICK follows the rail up through CK and pulls VBP down through MS until VBN
 * rises and KD discharges it, so the start-up draws no static current. A fast
 * rise of the rail kicks again.
@@ -23,10 +26,11 @@ XMP1   VBN  VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XMP2   VBP  VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XMP3   VREF VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XM1    VBN  VBN  VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
-XM2_1  VBP  VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
-XM2_2  VBP  VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
-XM2_3  VBP  VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
-XM2_4  VBP  VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XM2_1  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XM2_2  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XM2_3  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XM2_4  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XMK    VBP  VREF Y   VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMR_1  X    VREF R1  VSS sg13_hv_nmos w=0.5u l=15u ng=1 m=1
 XMR_2  R1   VREF R2  VSS sg13_hv_nmos w=0.5u l=15u ng=1 m=1
 XMR_3  R2   VREF VSS VSS sg13_hv_nmos w=0.5u l=15u ng=1 m=1

@@ -56,22 +56,21 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # for the 2 um^2 pair in an ngspice AC run at tt and a 2.1 V rail, well below
 # the oxide's 4.65 fF/um^2 because the tail node follows the gate. It moves
 # with the latch state, by about 1 fF in the same run, so the divider must hold
-# its lag for a tap load 30 % either way (tap_tolerance). The latch nodes carry
-# several hundred femtofarads at nanoamperes, so on the trip bench's ramp the
-# comparator switches tens of millivolts past equations 22 and 23. The solver
-# adds sqrt(2 C V_SG S / gm) for that, with C from load_capacitance per um^2
-# of mirror gate plus node_capacitance, and latch_scale set so that the sum
-# matched the transistor-level trip bench at tt for B = 19/3, I_T = 10 nA.
+# its lag for a tap load 30 % either way (tap_tolerance).
+# The latch node's capacitance is load_capacitance per um^2 of mirror and copy
+# gate plus node_capacitance. rate_scale is the slow-passage constant K that
+# `tool/atalaia rate` fitted at tt from the trip_static bench at 0.1 V/ms and
+# 1 V/ms on the committed netlist.
 
 solver \
     pair_types         {n p} \
     pair_units         {{2 1} {4 1} {2 2} {4 2} {4 5}} \
     pair_counts        {1 2 4} \
     tail_unit          {4 5} \
-    tail_units         {1 2 3 4} \
-    b_values           {2 2.5 3 3.5 4 4.5 5 5.25 5.5 5.75 6 6.2 6.25 6.33 6.4 6.5 6.67 6.75 7 7.33 7.5 8 9 10 11 12 13 14 15 16 18 20} \
+    tail_units         {1 2 3 4 5 6 7 8} \
+    b_values           {2 2.5 3 3.5 4 4.5 5 5.25 5.5 5.75 6 6.25 6.33 6.5 6.67 6.75 7 7.33 7.5 8 9 10 11 12} \
     unit_limit         20 \
-    mirror_units       {{1 5}} \
+    mirror_units       {{1 1} {1 2}} \
     stack_sizes        {3 4 5 6 7 8} \
     element            {sg13_hv_pmos 1 10} \
     element_capacitors {100e-15 200e-15 400e-15 800e-15} \
@@ -81,6 +80,7 @@ solver \
     tap_tolerance      0.3 \
     load_capacitance   5e-15 \
     node_capacitance   70e-15 \
-    latch_scale        0.66 \
-    mismatch_sigmas    1 \
+    rate_scale         9.6 \
+    mirror_efficiency  0.86 \
+    mismatch_sigmas    0.25 \
     reference_mirror   {sg13_hv_pmos 2 40}

@@ -6,49 +6,54 @@
 sizing {
     pair_type       n
     pair_unit       {2 1}
-    pair_count      1
+    pair_count      2
     tail_unit       {4 5}
-    tail_units      1
-    tail_current    1.01e-08
-    b               4
-    b_strings       {4 1}
-    mirror_unit     {1 5}
-    stack           {2 5}
+    tail_units      5
+    tail_current    5.049e-08
+    b               8
+    b_strings       {8 1}
+    mirror_unit     {1 1}
+    stack           {3 7}
     element         {sg13_hv_pmos 1 10}
-    element_c       2e-13
-    compensation_c  2.267e-15
-    area_um2        74.0
+    element_c       8e-13
+    compensation_c  5.1e-15
+    area_um2        126.0
+    all_met         0
+    binding         hysteresis
 }
 
-# corner, V_on, V_off, hysteresis, divider lag, headroom (V)
+# corner, static V_on, V_off and hysteresis, the same at 1 V/ms, latch rate
+# term, divider lag, headroom (V)
 predicted {
-    tt       2.2511  1.9467  0.3044  0.0027  0.2209
-    tt_m20   2.1826  1.9173  0.2653  0.0050  0.1784
-    tt_85    2.3273  1.9683  0.3590  0.0007  0.2765
-    ss_m20   2.3313  2.0183  0.3130  0.0076  0.1794
-    ss_85    2.4408  2.0774  0.3634  0.0009  0.2777
-    ff_m20   2.0891  1.7950  0.2941  0.0064  0.1775
-    ff_85    2.2084  1.8547  0.3537  0.0008  0.2754
-    sf_m20   2.2402  1.9750  0.2652  0.0048  0.1791
-    sf_85    2.3827  2.0238  0.3589  0.0007  0.2770
-    fs_m20   2.1231  1.8577  0.2654  0.0051  0.1780
-    fs_85    2.2691  1.9101  0.3590  0.0007  0.2760
+    tt       2.1181  1.8044  0.3137  2.1184  1.8002  0.3182  0.0097  0.0040  0.1851
+    tt_m20   2.0477  1.7888  0.2589  2.0483  1.7848  0.2636  0.0101  0.0040  0.1488
+    tt_85    2.1969  1.8122  0.3847  2.1992  1.8053  0.3939  0.0097  0.0032  0.2325
+    ss_m20   2.1550  1.8948  0.2602  2.1792  1.8756  0.3037  0.0104  0.0059  0.1496
+    ss_85    2.3017  1.9152  0.3865  2.3014  1.9099  0.3914  0.0101  0.0045  0.2335
+    ff_m20   1.9360  1.6784  0.2576  1.9595  1.6601  0.2994  0.0097  0.0059  0.1480
+    ff_85    2.0876  1.7045  0.3832  2.0907  1.6973  0.3934  0.0094  0.0027  0.2315
+    sf_m20   2.1016  1.8421  0.2595  2.1023  1.8379  0.2644  0.0101  0.0040  0.1494
+    sf_85    2.2490  1.8635  0.3856  2.2524  1.8559  0.3965  0.0098  0.0028  0.2329
+    fs_m20   1.9920  1.7337  0.2582  1.9925  1.7298  0.2627  0.0100  0.0040  0.1485
+    fs_85    2.1421  1.7582  0.3839  2.1437  1.7520  0.3917  0.0096  0.0035  0.2321
 }
 
 # the runner-up, for reading only
 runner_up {
-    pair_type       p
-    pair_unit       {2 1}
+    pair_type       n
+    pair_unit       {4 1}
     pair_count      1
     tail_unit       {4 5}
-    tail_units      1
-    tail_current    1.01e-08
-    b               4
-    b_strings       {4 1}
-    mirror_unit     {1 5}
+    tail_units      5
+    tail_current    5.049e-08
+    b               8
+    b_strings       {8 1}
+    mirror_unit     {1 1}
     stack           {3 7}
     element         {sg13_hv_pmos 1 10}
-    element_c       4e-13
-    compensation_c  2.55e-15
-    area_um2        74.0
+    element_c       8e-13
+    compensation_c  5.1e-15
+    area_um2        126.0
+    all_met         0
+    binding         hysteresis
 }

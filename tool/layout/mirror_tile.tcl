@@ -113,9 +113,14 @@ proc build_tile {netlist cell gds mag} {
     set params [dict get $first params]
     set width [expr {[dict get $params w] * 1e6}]
     set length [expr {[dict get $params l] * 1e6}]
-    if {abs($length - 5.0) > 1e-6 || abs($width - 1.0) > 1e-6} {
-        error "unit W/L $width/$length um: the tile geometry is drawn for 1/5 um"
+    if {abs($width - 1.0) > 1e-6 || $length < 1.0 - 1e-6 || $length > 5.0 + 1e-6} {
+        error "unit W/L $width/$length um: the tile geometry is drawn for W = 1 um and L from 1 um to 5 um"
     }
+    # the strips sit 0.19 um outside the gate and the diffusion ends 0.34 um
+    # outside it, as the generator draws a one-finger device
+    set rule(sd_offset)      [expr {$length / 2.0 + 0.19}]
+    set rule(diffusion_half) [expr {$length / 2.0 + 0.34}]
+    set rule(pitch_x)        [expr {$length + 1.5}]
 
     # dummies at both row ends, all terminals on the well net
     set dummy_nets [list $well_net $well_net $well_net $well_net]

@@ -242,7 +242,7 @@ proc atalaia::design::command_solver {args} {
     variable design
     set keys {pair_types pair_units pair_counts tail_unit tail_units b_values unit_limit
         mirror_units stack_sizes element element_capacitors well_capacitance tap_wiring
-        oxide_capacitance tap_tolerance load_capacitance node_capacitance latch_scale mismatch_sigmas reference_mirror}
+        oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror}
     set given [options solver $args $keys]
     foreach type [dict get $given pair_types] {
         if {$type ni {n p}} {
@@ -289,8 +289,12 @@ proc atalaia::design::command_solver {args} {
     device $model
     positive "solver reference_mirror W" $width
     positive "solver reference_mirror L" $length
-    foreach key {oxide_capacitance mismatch_sigmas load_capacitance node_capacitance latch_scale} {
+    foreach key {oxide_capacitance mismatch_sigmas load_capacitance node_capacitance rate_scale} {
         positive "solver $key" [dict get $given $key]
+    }
+    set efficiency [dict get $given mirror_efficiency]
+    if {![string is double -strict $efficiency] || $efficiency <= 0 || $efficiency > 1} {
+        error "solver: mirror_efficiency must lie above 0 and at most 1, not '$efficiency'"
     }
     set tolerance [dict get $given tap_tolerance]
     if {![string is double -strict $tolerance] || $tolerance < 0 || $tolerance >= 1} {

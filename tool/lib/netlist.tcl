@@ -11,9 +11,7 @@ namespace eval atalaia::netlist {
     variable tail_shape_p  {2 40}
     variable keep_shape    {2 2}
     variable gate_shape    {1 1}
-    variable copy_units    2
-    variable sink_shape_n  {1 20}
-    variable sink_shape_p  {0.5 80}
+    variable flip_shape    {1 2}
     variable drive_shape_n {2 1}
     variable drive_shape_p {2 2}
     variable hold_shape    {4 1}
@@ -158,37 +156,54 @@ proc atalaia::netlist::comparator {sizing rail} {
 
 proc atalaia::netlist::output_stage {sizing} {
     variable keep_shape
-    variable copy_units
-    variable sink_shape_n
-    variable sink_shape_p
+    variable flip_shape
+    variable gate_shape
     variable drive_shape_n
     variable drive_shape_p
     variable hold_shape
-    variable gate_shape
     set shape [dict get $sizing mirror_unit]
-    set lines [list ".subckt output_stage VDC VSS OFF ON OKB VBN VBP VCTR"]
+    set copy_units [lindex [dict get $sizing b_strings] 1]
+    set lines [list ".subckt output_stage VDC VSS OFF ON OKB VCTR"]
+
+    # current comparator: N1 high while the OFF side conducts
     if {[dict get $sizing pair_type] eq "n"} {
-        # PMOS loads: OFF and ON sit below the rail while their side conducts
-        lappend lines {*}[units XM9 $copy_units N10 OFF VDC VDC sg13_hv_pmos $shape]
-        lappend lines [device_line XM10 N10 VBN VSS VSS sg13_hv_nmos $sink_shape_n]
-        lappend lines {*}[units XM12 $copy_units Q ON VDC VDC sg13_hv_pmos $shape]
-        lappend lines [device_line XM13 Q VBN VSS VSS sg13_hv_nmos $sink_shape_n]
+        lappend lines {*}[units XMA $copy_units N1 OFF VDC VDC sg13_hv_pmos $shape]
+        lappend lines {*}[units XMB $copy_units FL ON VDC VDC sg13_hv_pmos $shape]
+        lappend lines [device_line XMG FL FL VSS VSS sg13_hv_nmos $flip_shape]
+        lappend lines [device_line XMH N1 FL VSS VSS sg13_hv_nmos $flip_shape]
     } else {
-        # NMOS loads: OFF and ON sit above VSS while their side conducts
-        lappend lines {*}[units XM9 $copy_units N10B OFF VSS VSS sg13_hv_nmos $shape]
-        lappend lines [device_line XM10 N10B VBP VDC VDC sg13_hv_pmos $sink_shape_p]
-        lappend lines [device_line XM10I N10 N10B VSS VSS sg13_hv_nmos $gate_shape]
-        lappend lines [device_line XM10S N10 VBP VDC VDC sg13_hv_pmos $sink_shape_p]
-        lappend lines {*}[units XM12 $copy_units QB ON VSS VSS sg13_hv_nmos $shape]
-        lappend lines [device_line XM13 QB VBP VDC VDC sg13_hv_pmos $sink_shape_p]
-        lappend lines [device_line XM13I Q QB VSS VSS sg13_hv_nmos $gate_shape]
-        lappend lines [device_line XM13S Q VBP VDC VDC sg13_hv_pmos $sink_shape_p]
+        lappend lines {*}[units XMA $copy_units N1 ON VSS VSS sg13_hv_nmos $shape]
+        lappend lines {*}[units XMB $copy_units FL OFF VSS VSS sg13_hv_nmos $shape]
+        lappend lines [device_line XMG FL FL VDC VDC sg13_hv_pmos $flip_shape]
+        lappend lines [device_line XMH N1 FL VDC VDC sg13_hv_pmos $flip_shape]
     }
-    lappend lines [device_line XM14 PN Q VSS VSS sg13_hv_nmos $gate_shape]
-    lappend lines [device_line XM15 PN VBP VDC VDC sg13_hv_pmos $sink_shape_p]
-    lappend lines [device_line XCPN VDC PN VDC VDC sg13_hv_pmos $keep_shape]
-    lappend lines [device_line XM8 VCTR PN VDC VDC sg13_hv_pmos $drive_shape_p]
-    lappend lines [device_line XM11 VCTR N10 VSS VSS sg13_hv_nmos $drive_shape_n]
+    lappend lines [device_line XCN1 VDC N1 VDC VDC sg13_hv_pmos $keep_shape]
+
+    # X = NOR(N1, OKB), high while the monitor is on
+    lappend lines [device_line XPX1 X1 N1 VDC VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XPX2 X OKB X1 VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XNX1 X N1 VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XNX2 X OKB VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XCX VSS X VSS VSS sg13_hv_nmos $keep_shape]
+
+    # break before make: NG = NOR(X, PGB), PG = NAND(X, NGB)
+    lappend lines [device_line XPN1 NG1 X VDC VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XPN2 NG PGB NG1 VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XNN1 NG X VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XNN2 NG PGB VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XPP1 PG X VDC VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XPP2 PG NGB VDC VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XNP1 PG X PG1 VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XNP2 PG1 NGB VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XPI1 NGB NG VDC VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XNI1 NGB NG VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XPI2 PGB PG VDC VDC sg13_hv_pmos $gate_shape]
+    lappend lines [device_line XNI2 PGB PG VSS VSS sg13_hv_nmos $gate_shape]
+    lappend lines [device_line XCPG VDC PG VDC VDC sg13_hv_pmos $keep_shape]
+
+    # drivers
+    lappend lines [device_line XM8 VCTR PG VDC VDC sg13_hv_pmos $drive_shape_p]
+    lappend lines [device_line XM11 VCTR NG VSS VSS sg13_hv_nmos $drive_shape_n]
     lappend lines [device_line XMPD VCTR OKB VSS VSS sg13_hv_nmos $hold_shape]
     lappend lines ".ends output_stage"
     return $lines
@@ -244,18 +259,21 @@ proc atalaia::netlist::text {sizing cells_path command} {
         "* of the reference current through the OFF load, which holds the latch in its" \
         "* off state, and CON keeps ON at the rail as the rail rises." ""] [comparator $sizing $rail]]]
     lappend parts [section "Push-pull output stage" [concat [list \
-        "* Two unit copies of each load, M9 on the OFF side and M12 on the ON side," \
-        "* outweigh the sub-nanoampere sinks M10 and M13 while their side conducts, so N10" \
-        "* and Q swing from rail to rail and load the latch with two unit gates only. M11" \
-        "* pulls VCTR down from N10 and M8 pulls it up from PN, the inverse of Q, and" \
-        "* only a sink current flows at rest. PD holds VCTR low while REF_OK is low." ""] [output_stage $sizing]]]
+        "* MA copies the OFF load and MB the ON load, each with as many units as a" \
+        "* diode load, and MG and MH turn the ON copy over," \
+        "* so N1 is driven both ways by a branch current and the latch carries one" \
+        "* unit gate on each node. X is N1 inverted and held low while REF_OK is low." \
+        "* NG releases M11 before PG turns M8 on, and PG turns M8 off before NG" \
+        "* turns M11 on, so no current flows through both drivers at an edge. CN1" \
+        "* and CPG hold N1 and PG at the rail and CX holds X at VSS while the rail" \
+        "* ramps up. PD holds VCTR low while REF_OK is low." ""] [output_stage $sizing]]]
     lappend parts [section "On/off monitor" [list \
         ".subckt onoff_monitor VDC VSS VCTR" \
         "XREF     VDC    VSS    VREF   VBN    VBP    KICK   reference" \
         "XOK      VDC    VSS    VBP    KICK   REF_OK EN     OKB    ref_ok" \
         "XDIV     VDC    VSS    VCRESC divider" \
         "XCMP     VDC    VSS    VREF   VCRESC VBN    VBP    EN     OKB    REF_OK OFF    ON     comparator" \
-        "XOUT     VDC    VSS    OFF    ON     OKB    VBN    VBP    VCTR   output_stage" \
+        "XOUT     VDC    VSS    OFF    ON     OKB    VCTR   output_stage" \
         ".ends onoff_monitor"]]
     lappend parts ".end"
     return "[join $parts \n\n]\n"

@@ -95,30 +95,38 @@ proc atalaia::ngspice::corner_runs {kit netlist bench corners names corner_param
         if {![dict exists $corners $name]} {
             error "no corner $name in the limits file"
         }
-        set corner [dict get $corners $name]
-        set header [list ".lib cornerMOShv.lib mos_[dict get $corner process]" \
-            ".lib cornerCAP.lib cap_[dict get $corner cap]" \
-            ".lib cornerRES.lib res_[dict get $corner res]" \
-            ".temp [dict get $corner temp]"]
-        set values {}
-        foreach key $corner_params {
-            lappend values "$key=[dict get $corner $key]"
-        }
-        dict for {key value} $params {
-            lappend values "$key=$value"
-        }
-        if {[llength $values]} {
-            lappend header ".param [join $values]"
-        }
-        lappend header ".include [file normalize $netlist]"
         lappend jobs [dict create folder [file join $workdir $name] \
-            deck [join [linsert $lines 1 {*}$header] \n] expected $expected]
+            deck [corner_deck $netlist $lines [dict get $corners $name] $corner_params $params] \
+            expected $expected]
     }
     set figures [dict create]
     foreach name $names result [run_all $kit $jobs] {
         dict set figures $name [dict get $result figures]
     }
     return $figures
+}
+
+# A bench deck's lines with a corner's header below the title line. reltol is
+# tightened because the 0.01 V/ms sweep read hysteresis up to 20 mV off, and
+# two runs stopped on a too-small time step, at the default.
+proc atalaia::ngspice::corner_deck {netlist lines corner corner_params params} {
+    set header [list ".lib cornerMOShv.lib mos_[dict get $corner process]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".lib cornerRES.lib res_[dict get $corner res]" \
+        ".temp [dict get $corner temp]" \
+        ".options reltol=1e-4"]
+    set values {}
+    foreach key $corner_params {
+        lappend values "$key=[dict get $corner $key]"
+    }
+    dict for {key value} $params {
+        lappend values "$key=$value"
+    }
+    if {[llength $values]} {
+        lappend header ".param [join $values]"
+    }
+    lappend header ".include [file normalize $netlist]"
+    join [linsert $lines 1 {*}$header] \n
 }
 
 # ------------------------------------------------------------------------------

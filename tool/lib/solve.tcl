@@ -15,6 +15,11 @@ namespace eval atalaia::solve {
     variable sigma_limit      0.040
     variable v_on_target      2.2
     variable v_off_target     1.885
+    variable ramp_slope       1e3
+    variable rate_target      0.010
+    variable tail_limit       80e-9
+    variable scales [dict create v_on 0.3 hysteresis 0.075 v_on_static 0.3 hysteresis_static 0.075 \
+        lag 0.010 headroom 0.05 sigma 0.04 rate 0.010 current_2v0 20e-9 current_3v3 150e-9 tail 80e-9]
 }
 
 # ------------------------------------------------------------------------------
@@ -136,27 +141,23 @@ proc atalaia::solve::divider_current {context n v} {
 }
 
 # ------------------------------------------------------------------------------
-# Latch delay
+# Rate term
 # ------------------------------------------------------------------------------
 
-# Extra input difference (V) that the latch needs to switch on a ramp: the
-# switching side must pull its load node down by about a load V_SG against
-# the node capacitance with a current that grows as gm times the overdrive,
-# so dV = scale sqrt(2 C V_SG S_in / gm). S_in is k times 1 V/ms, the trip
-# bench's ramp; scale is calibrated on a transistor-level run (design file).
-proc atalaia::solve::latch_delay {context corner strings mirror i_t b k load_row} {
+# Rate term of the latch at the rail (V) on the trip bench's 1 V/ms ramp. The
+# latch node carries the B mirror's p + s units and the output stage's s-unit
+# copy; the branch at the trip carries B I_T / (B + 1).
+proc atalaia::solve::latch_rate {context corner strings mirror i_t b k load_row} {
+    variable ramp_slope
     set solver [dict get $context solver]
     lassign $mirror width length
-    set units [expr {[dict get $strings p] + [dict get $strings s]}]
+    set units [expr {[dict get $strings p] + 2 * [dict get $strings s]}]
     set capacitance [expr {$units * $width * $length * [dict get $solver load_capacitance]
         + [dict get $solver node_capacitance]}]
     set phi [atalaia::equations::phi_t [dict get $corner temp]]
     set branch [expr {$i_t * $b / ($b + 1.0)}]
-    set level [expr {$branch / ([dict get $load_row i_sq] * $width * [dict get $strings s] / $length)}]
-    set swing [expr {[dict get $load_row vt0] + [dict get $load_row n] * $phi * [atalaia::equations::F $level]}]
-    set gm [expr {$branch / ([dict get $load_row n] * $phi)}]
-    set slope [expr {$k * 1e3}]
-    return [expr {[dict get $solver latch_scale] * sqrt(2.0 * $capacitance * max($swing, 0.05) * $slope / $gm)}]
+    atalaia::rate::law [dict get $solver rate_scale] [dict get $load_row n] $phi $k \
+        $ramp_slope $capacitance $branch
 }
 
 # ------------------------------------------------------------------------------
@@ -197,12 +198,17 @@ proc atalaia::solve::input_sigma {context pair mirror strings m n} {
 # ------------------------------------------------------------------------------
 
 # Returns {pass margins figures}: margins is a dict of constraint -> least
-# margin over the corners checked; figures per corner are v_on, v_off,
-# hysteresis, lag and headroom. Stops at the first failing corner.
+# margin over the corners checked; figures per corner are the static V_on,
+# V_off and hysteresis, the same on the 1 V/ms ramp, the latch's rate term,
+# the divider lag and the headroom. Stops at the first failing corner. The
+# rate term's own margin is the design target, which ranks candidates and
+# never fails one.
 proc atalaia::solve::check {context candidate {stop 1}} {
     variable lag_limit
     variable headroom_margin
     variable sigma_limit
+    variable rate_target
+    variable tail_limit
     set specs [dict get $context specs]
     set sigmas [dict get $context solver mismatch_sigmas]
     set k [expr {double([dict get $candidate m]) / [dict get $candidate n]}]
@@ -210,7 +216,7 @@ proc atalaia::solve::check {context candidate {stop 1}} {
     set sigma_hysteresis [expr {[dict get $candidate sigma_mirror_input] * sqrt(2.0) / $k}]
 
     set margins [dict create sigma [expr {$sigma_limit - $sigma_on}] \
-        tail [expr {40e-9 - [dict get $candidate tail_worst]}] \
+        tail [expr {$tail_limit - [dict get $candidate tail_worst]}] \
         current_2v0 [expr {20e-9 - [dict get $candidate divider_2v0]}] \
         current_3v3 [expr {150e-9 - [dict get $candidate divider_3v3]}]]
     set pass 1
@@ -220,17 +226,18 @@ proc atalaia::solve::check {context candidate {stop 1}} {
         }
     }
     set figures [dict create]
-    foreach key {v_on hysteresis lag headroom} {
+    foreach key {v_on_static hysteresis_static v_on hysteresis lag headroom rate} {
         dict set margins $key 1e9
     }
     if {!$pass && $stop} {
         return [list 0 $margins $figures]
     }
 
-    set v_on_low [expr {[dict get $specs v_on min] + $sigmas * $sigma_on}]
-    set v_on_high [expr {[dict get $specs v_on max] - $sigmas * $sigma_on}]
-    set hyst_low [expr {[dict get $specs hysteresis min] + $sigmas * $sigma_hysteresis}]
-    set hyst_high [expr {[dict get $specs hysteresis max] - $sigmas * $sigma_hysteresis}]
+    set window [dict create]
+    foreach row {v_on hysteresis} sigma [list $sigma_on $sigma_hysteresis] {
+        dict set window $row [list [expr {[dict get $specs $row min] + $sigmas * $sigma}] \
+            [expr {[dict get $specs $row max] - $sigmas * $sigma}]]
+    }
     set b [dict get $candidate b]
     set polarity [dict get $candidate polarity]
 
@@ -241,14 +248,14 @@ proc atalaia::solve::check {context candidate {stop 1}} {
         lassign $offset n_pair phi i_s i_t vt0 up down
         set corner [dict get $context corners $name]
         set load_row [device_row $context $load_model $corner [lindex $mirror 1]]
-        set delay [latch_delay $context $corner [dict get $candidate strings] $mirror $i_t $b $k $load_row]
-        set up [expr {$up + $delay}]
-        set down [expr {$down - $delay}]
+        set rate [latch_rate $context $corner [dict get $candidate strings] $mirror $i_t $b $k $load_row]
         set vref [dict get $context references $name vref]
         lassign [dict get $candidate divider errors $name] rise fall fast
-        set v_on [expr {($vref + $up - $rise) / $k}]
-        set v_off [expr {($vref + $down - max($fall, $fast)) / $k}]
-        set hysteresis [expr {$v_on - $v_off}]
+
+        set v_on_static [expr {($vref + $up) / $k}]
+        set v_off_static [expr {($vref + $down) / $k}]
+        set v_on [expr {$v_on_static + $rate - $rise / $k}]
+        set v_off [expr {$v_off_static - $rate - $fall / $k}]
         set lag [expr {max(abs($rise), abs($fall), abs($fast))}]
         set i_f_pair [expr {$b * $i_t / ($b + 1.0) / $i_s}]
         if {$polarity eq "n"} {
@@ -258,16 +265,25 @@ proc atalaia::solve::check {context candidate {stop 1}} {
             set headroom [atalaia::equations::headroom_pmos [expr {$v_off - 0.05}] $vref $vt0 \
                 $n_pair $phi $i_f_pair [dict get $candidate tail_level]]
         }
-        dict set figures $name [list $v_on $v_off $hysteresis $lag $headroom]
+        set static_hysteresis [expr {$v_on_static - $v_off_static}]
+        set hysteresis [expr {$v_on - $v_off}]
+        dict set figures $name [list $v_on_static $v_off_static $static_hysteresis \
+            $v_on $v_off $hysteresis $rate $lag $headroom]
+
+        lassign [dict get $window v_on] on_low on_high
+        lassign [dict get $window hysteresis] hyst_low hyst_high
         foreach {key value} [list \
-                v_on [expr {min($v_on - $v_on_low, $v_on_high - $v_on)}] \
+                v_on_static [expr {min($v_on_static - $on_low, $on_high - $v_on_static)}] \
+                hysteresis_static [expr {min($static_hysteresis - $hyst_low, $hyst_high - $static_hysteresis)}] \
+                v_on [expr {min($v_on - $on_low, $on_high - $v_on)}] \
                 hysteresis [expr {min($hysteresis - $hyst_low, $hyst_high - $hysteresis)}] \
                 lag [expr {$lag_limit - $lag}] \
-                headroom [expr {$headroom - $headroom_margin}]] {
+                headroom [expr {$headroom - $headroom_margin}] \
+                rate [expr {$rate_target - $rate}]] {
             if {$value < [dict get $margins $key]} {
                 dict set margins $key $value
             }
-            if {$value < 0} {
+            if {$value < 0 && $key ne "rate"} {
                 set pass 0
             }
         }
@@ -279,15 +295,18 @@ proc atalaia::solve::check {context candidate {stop 1}} {
 }
 
 # The constraint with the least margin relative to its own scale.
+proc atalaia::solve::scale_of {key} {
+    variable scales
+    if {![dict exists $scales $key]} {
+        error "binding: unknown constraint $key"
+    }
+    dict get $scales $key
+}
+
 proc atalaia::solve::binding {margins} {
-    set scale [dict create v_on 0.3 hysteresis 0.075 lag 0.010 headroom 0.05 sigma 0.04 \
-        current_2v0 20e-9 current_3v3 150e-9 tail 40e-9]
     set best {}
     dict for {key value} $margins {
-        if {![dict exists $scale $key]} {
-            error "binding: unknown constraint $key"
-        }
-        set relative [expr {$value / [dict get $scale $key]}]
+        set relative [expr {$value / [scale_of $key]}]
         if {$best eq "" || $relative < [lindex $best 1]} {
             set best [list $key $relative]
         }
@@ -300,8 +319,9 @@ proc atalaia::solve::binding {margins} {
 # ------------------------------------------------------------------------------
 
 # Picks the passing candidate of least area, then the next. Each entry is a
-# dict with area and pass; ties keep the earlier entry, so the grid order,
-# which is fixed, decides them.
+# dict with area, pass and rate_met; a candidate whose rate term is over the
+# target comes after every one under it. Ties keep the earlier entry, so the
+# grid order, which is fixed, decides them.
 proc atalaia::solve::pick {candidates} {
     set first {}
     set second {}
@@ -309,14 +329,23 @@ proc atalaia::solve::pick {candidates} {
         if {![dict get $candidate pass]} {
             continue
         }
-        if {$first eq "" || [dict get $candidate area] < [dict get $first area]} {
+        if {$first eq "" || [before $candidate $first]} {
             set second $first
             set first $candidate
-        } elseif {$second eq "" || [dict get $candidate area] < [dict get $second area]} {
+        } elseif {$second eq "" || [before $candidate $second]} {
             set second $candidate
         }
     }
     return [list $first $second]
+}
+
+proc atalaia::solve::before {candidate other} {
+    set met [dict get $candidate rate_met]
+    set other_met [dict get $other rate_met]
+    if {$met != $other_met} {
+        return $met
+    }
+    expr {[dict get $candidate area] < [dict get $other area]}
 }
 
 # ------------------------------------------------------------------------------
@@ -346,6 +375,7 @@ proc atalaia::solve::run {design rows pelgrom limits} {
 
     set evaluated 0
     set kept {}
+    set closest {}
     foreach polarity [dict get $solver pair_types] {
         set pair_model [expr {$polarity eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
         foreach unit [dict get $solver pair_units] {
@@ -369,8 +399,9 @@ proc atalaia::solve::run {design rows pelgrom limits} {
                             set phi [atalaia::equations::phi_t [dict get $corner temp]]
                             set i_s [expr {[dict get $row i_sq] * $width * $count / $length}]
                             set corner_i_t [expr {$i_t * [dict get $references $name current] / $loop_current}]
-                            set up [atalaia::equations::trip_up [dict get $row n] $phi $realised $corner_i_t $i_s $i_s]
-                            set down [atalaia::equations::trip_down [dict get $row n] $phi $realised $corner_i_t $i_s $i_s]
+                            set effective [expr {$realised * [dict get $solver mirror_efficiency]}]
+                            set up [atalaia::equations::trip_up [dict get $row n] $phi $effective $corner_i_t $i_s $i_s]
+                            set down [atalaia::equations::trip_down [dict get $row n] $phi $effective $corner_i_t $i_s $i_s]
                             dict set offsets $name [list [dict get $row n] $phi $i_s $corner_i_t [dict get $row vt0] $up $down]
                         }
 
@@ -406,7 +437,10 @@ proc atalaia::solve::run {design rows pelgrom limits} {
                                 lassign [check $context $candidate] pass margins figures
                                 if {$pass} {
                                     lappend kept [dict merge $candidate [dict create pass 1 \
+                                        rate_met [expr {[dict get $margins rate] >= 0}] \
                                         margins $margins figures $figures binding [binding $margins]]]
+                                } elseif {![llength $kept] && [early_pass $margins]} {
+                                    set closest [nearer $context $candidate $closest]
                                 }
                             }
                         }
@@ -416,8 +450,52 @@ proc atalaia::solve::run {design rows pelgrom limits} {
         }
     }
     lassign [pick $kept] first second
+    if {$first eq ""} {
+        lassign $closest first second
+    }
     return [dict create evaluated $evaluated passed [llength $kept] first $first second $second \
         sigma_reference [dict get $context sigma_reference]]
+}
+
+# The constraints that hold at every corner alike: mismatch and currents.
+proc atalaia::solve::early_pass {margins} {
+    foreach key {sigma tail current_2v0 current_3v3} {
+        if {[dict get $margins $key] < 0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Where no candidate meets every constraint, the one whose least relative
+# margin over the window, lag, headroom, current and mismatch constraints is
+# greatest is kept, with pass 0, so that the report can name how far the
+# grid falls short, and the next closest with it. The rate target takes no
+# part, and a tie keeps the smaller area.
+proc atalaia::solve::nearer {context candidate kept} {
+    lassign [check $context $candidate 0] pass margins figures
+    set hard [dict remove $margins rate]
+    set worst [binding $hard]
+    set least [expr {[dict get $hard $worst] / [scale_of $worst]}]
+    set entry [dict merge $candidate [dict create pass 0 rate_met [expr {[dict get $margins rate] >= 0}] \
+        margins $margins figures $figures binding $worst least $least]]
+    lassign $kept best second
+    if {$best eq "" || [closer $entry $best]} {
+        return [list $entry $best]
+    }
+    if {$second eq "" || [closer $entry $second]} {
+        return [list $best $entry]
+    }
+    return $kept
+}
+
+proc atalaia::solve::closer {entry other} {
+    set least [dict get $entry least]
+    set other_least [dict get $other least]
+    if {$least != $other_least} {
+        return [expr {$least > $other_least}]
+    }
+    expr {[dict get $entry area] < [dict get $other area]}
 }
 
 # ------------------------------------------------------------------------------
@@ -442,7 +520,9 @@ proc atalaia::solve::sizing_of {candidate solver} {
         element        [dict get $solver element] \
         element_c      [format %.4g [dict get $candidate divider c]] \
         compensation_c [format %.4g [dict get $candidate divider c_x]] \
-        area_um2       [format %.1f [dict get $candidate area]]
+        area_um2       [format %.1f [dict get $candidate area]] \
+        all_met        [dict get $candidate pass] \
+        binding        [dict get $candidate binding]
 }
 
 # Writes sizing.tcl: the sizing dict, then the predicted figures per corner.
@@ -452,7 +532,8 @@ proc atalaia::solve::write_sizing {path command candidate runner solver} {
     dict for {key value} [sizing_of $candidate $solver] {
         lappend lines [format "    %-15s %s" $key [list $value]]
     }
-    lappend lines "\}" "" "# corner, V_on, V_off, hysteresis, divider lag, headroom (V)" "predicted \{"
+    lappend lines "\}" "" "# corner, static V_on, V_off and hysteresis, the same at 1 V/ms, latch rate" \
+        "# term, divider lag, headroom (V)" "predicted \{"
     dict for {name figures} [dict get $candidate figures] {
         lappend lines [format "    %-8s %s" $name [join [lmap value $figures {format %.4f $value}] "  "]]
     }
@@ -508,8 +589,8 @@ proc atalaia::solve::read_sizing {path} {
         if {[llength $words] == 0} {
             continue
         }
-        if {[llength $words] != 6} {
-            error "$path: predicted row '[string trim $line]' has [llength $words] cells, expected 6"
+        if {[llength $words] != 10} {
+            error "$path: predicted row '[string trim $line]' has [llength $words] cells, expected 10"
         }
         foreach word [lrange $words 1 end] {
             if {![string is double -strict $word]} {
@@ -529,6 +610,36 @@ proc atalaia::solve::collect {name body} {
 # Rebuilds the candidate of a sizing dict and checks it at every corner.
 # Returns {pass margins figures}.
 proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
+    lassign [rebuild $design $rows $pelgrom $limits $sizing] context candidate
+    return [check $context $candidate 0]
+}
+
+# What the rate fit needs at one corner: the law's inputs and the divider's
+# tap errors (rise, fall, fast, V at the comparator's input).
+proc atalaia::solve::rate_inputs {design rows pelgrom limits sizing name} {
+    lassign [rebuild $design $rows $pelgrom $limits $sizing] context candidate
+    if {![dict exists $context corners $name]} {
+        error "no corner $name in the limits file"
+    }
+    set corner [dict get $context corners $name]
+    set solver [dict get $context solver]
+    set polarity [dict get $candidate polarity]
+    set load_model [expr {$polarity eq "n" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+    lassign [dict get $candidate mirror] width length
+    set strings [dict get $candidate strings]
+    set load_row [device_row $context $load_model $corner $length]
+    set units [expr {[dict get $strings p] + 2 * [dict get $strings s]}]
+    set b [dict get $candidate b]
+    set i_t [lindex [dict get $candidate offsets $name] 3]
+    dict create n [dict get $load_row n] phi [atalaia::equations::phi_t [dict get $corner temp]] \
+        k [expr {double([dict get $candidate m]) / [dict get $candidate n]}] \
+        capacitance [expr {$units * $width * $length * [dict get $solver load_capacitance]
+            + [dict get $solver node_capacitance]}] \
+        current [expr {$i_t * $b / ($b + 1.0)}] \
+        errors [dict get $candidate divider errors $name]
+}
+
+proc atalaia::solve::rebuild {design rows pelgrom limits sizing} {
     set context [context $design $rows $pelgrom $limits]
     set solver [dict get $context solver]
     set references [dict get $context references]
@@ -550,6 +661,7 @@ proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
         set worst_loop [expr {max($worst_loop, [dict get $row current])}]
     }
 
+    set effective [expr {$b * [dict get $solver mirror_efficiency]}]
     set offsets [dict create]
     dict for {name corner} [dict get $context corners] {
         set row [device_row $context $pair_model $corner $length]
@@ -557,8 +669,8 @@ proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
         set i_s [expr {[dict get $row i_sq] * $width * $count / $length}]
         set corner_i_t [expr {$i_t * [dict get $references $name current] / $loop_current}]
         dict set offsets $name [list [dict get $row n] $phi $i_s $corner_i_t [dict get $row vt0] \
-            [atalaia::equations::trip_up [dict get $row n] $phi $b $corner_i_t $i_s $i_s] \
-            [atalaia::equations::trip_down [dict get $row n] $phi $b $corner_i_t $i_s $i_s]]
+            [atalaia::equations::trip_up [dict get $row n] $phi $effective $corner_i_t $i_s $i_s] \
+            [atalaia::equations::trip_down [dict get $row n] $phi $effective $corner_i_t $i_s $i_s]]
     }
     set c_tap [expr {[dict get $solver oxide_capacitance] * $width * $length * $count + [dict get $solver tap_wiring]}]
     set divider [size_divider $context $m $n $c_tap]
@@ -573,5 +685,5 @@ proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
         divider_2v0 [divider_current $context $n 2.0] divider_3v3 [divider_current $context $n 3.3] \
         sigma_input $sigma_input sigma_mirror_input $sigma_mirror offsets $offsets \
         order [dict keys [dict get $context corners]]]
-    return [check $context $candidate 0]
+    return [list $context $candidate]
 }
