@@ -195,11 +195,11 @@ test solve-check-9 {a 1 V/ms hysteresis just past the window fails, the static o
     # put the ramp hysteresis at 0.3988 V and 0.4012 V against 0.40 V less
     # 1 mV of mismatch
     set context [dict merge [hand_context] {solver {mismatch_sigmas 1 load_capacitance 5e-15 node_capacitance 70e-15 rate_scale 1.0}}]
+    set unit [atalaia::solve::latch_rate $context {temp 27} {p 10 s 1} {1 5} 20e-9 10 0.5 \
+        [atalaia::predict::lookup $rows sg13_hv_pmos tt 27 5]]
     set results {}
     foreach rate {0.0494 0.0506} {
-        set scale [expr {$rate / [atalaia::solve::latch_rate $context {temp 27} {p 10 s 1} {1 5} 20e-9 10 0.5 \
-            [atalaia::predict::lookup $rows sg13_hv_pmos tt 27 5]]}]
-        dict set context solver rate_scale $scale
+        dict set context solver rate_scale [expr {$rate / $unit}]
         lassign [atalaia::solve::check $context [hand_candidate offsets {tt {1.3 0.025865 1e-6 20e-9 0.6 0.1 -0.05}} \
             sigma_mirror_input 0.00035355]] pass margins
         lappend results $pass [expr {[dict get $margins hysteresis_static] > 0}]
