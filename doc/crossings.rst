@@ -10,6 +10,8 @@ Benches at the corner crossings, and the agreement test
 1 Runs
 ======
 
+The runs in this document were made on the earlier netlist (B = 4, 10 nA tail, the first output stage) and have not been repeated on the committed one, so the corners are not closed for it. The static agreement of the committed design at all 11 corners is in ``doc/sizing.rst``, section 3.
+
 Before the corners count as closed, the shortest benches were run once outside CI at the crossings that the specification's ranges allow. The command is ``tclsh benches/onoff_monitor/crossings.tcl`` from the project root. It runs the benches on the committed netlist with the tool's own ngspice runner, at the crossings in the table below. ``low_rail.sp`` is a bench of its own for this run: the rail comes up to 1.55 V and holds, then goes to 2.6 V so that VCTR is high, falls at 50 mV/us to 1.55 V and holds.
 
 .. list-table::

@@ -112,6 +112,96 @@ The table below compares the chosen design's predicted figures with signoff's sc
      - 1.960 V to 2.301 V
      - 2.014 V to 2.280 V
 
+The table below holds the static prediction against the trip_static bench at every corner, from the same signoff run (``build/signoff/onoff_monitor/spec/values.csv``). The agreement test holds the same comparison within 20 % at tt, ss_m20 and ff_85.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static V_on, tool
+     - Static V_on, bench
+     - Difference
+     - Static hysteresis, tool
+     - Static hysteresis, bench
+     - Difference
+   * - tt
+     - 2.118 V
+     - 2.152 V
+     - -1.6 %
+     - 0.314 V
+     - 0.306 V
+     - +2.4 %
+   * - tt_m20
+     - 2.048 V
+     - 2.111 V
+     - -3.0 %
+     - 0.259 V
+     - 0.257 V
+     - +0.8 %
+   * - tt_85
+     - 2.197 V
+     - 2.184 V
+     - +0.6 %
+     - 0.385 V
+     - 0.374 V
+     - +2.8 %
+   * - ss_m20
+     - 2.155 V
+     - 2.215 V
+     - -2.7 %
+     - 0.260 V
+     - 0.258 V
+     - +0.9 %
+   * - ss_85
+     - 2.302 V
+     - 2.286 V
+     - +0.7 %
+     - 0.387 V
+     - 0.377 V
+     - +2.4 %
+   * - ff_m20
+     - 1.936 V
+     - 2.006 V
+     - -3.5 %
+     - 0.258 V
+     - 0.255 V
+     - +1.0 %
+   * - ff_85
+     - 2.088 V
+     - 2.076 V
+     - +0.6 %
+     - 0.383 V
+     - 0.369 V
+     - +4.0 %
+   * - sf_m20
+     - 2.102 V
+     - 2.162 V
+     - -2.8 %
+     - 0.260 V
+     - 0.257 V
+     - +0.9 %
+   * - sf_85
+     - 2.249 V
+     - 2.234 V
+     - +0.7 %
+     - 0.386 V
+     - 0.373 V
+     - +3.3 %
+   * - fs_m20
+     - 1.992 V
+     - 2.058 V
+     - -3.2 %
+     - 0.258 V
+     - 0.256 V
+     - +0.7 %
+   * - fs_85
+     - 2.142 V
+     - 2.131 V
+     - +0.5 %
+     - 0.384 V
+     - 0.374 V
+     - +2.7 %
+
 The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 18 mV to 23 mV above the static one and the bench 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the chosen design gives K = 18.6 and misses the 0.3 V/ms sweep by 94 %, so the design file keeps K = 9.6.
 
 4 Attempts on the windows

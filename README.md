@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, as `signoff run` judges it under ROW/schematic. Only the hysteresis mirror tile `hyst_mirror` is laid out: Magic draws it from the netlist, and signoff runs DRC, LVS and extraction on it. The rows themselves stay open until the whole monitor is laid out. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, the static trip rows included, as `signoff run` judges it under ROW/schematic (`doc/benches.rst`, section 3). Only the hysteresis mirror tile `hyst_mirror` is laid out: Magic draws it from the netlist, and signoff runs DRC, LVS and extraction on it. The rows themselves stay open until the whole monitor is laid out. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
@@ -40,8 +40,9 @@ The environment must hold `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2`, which the Ma
 | `predict DESIGN` | V_on, V_off, hysteresis and tail headroom at every locked corner, from the trip equations |
 | `autonomy TERM VALUE ...` | equation 12 solved for the one term of time, capacitance, swing and current not given |
 | `size DESIGN` | least-area sizing over the grid of the design file, into `designs/onoff_monitor/sizing.tcl` |
-| `predict DESIGN -sizing FILE` | V_on, V_off and hysteresis of a sizing at every corner, with the divider lag |
+| `predict DESIGN -sizing FILE` | static and 1 V/ms V_on, V_off and hysteresis of a sizing at every corner, with the rate term and the divider lag |
 | `strings RATIO ?LIMIT?` | a ratio as p units in parallel against s |
+| `rate DESIGN ?-corner NAME?` | the latch's slow-passage constant K from trip_static at four sweeps and the turnoff bench, with its checks at 0.3 V/ms and 50 mV/us |
 | `netlist` | the monitor netlist from `designs/onoff_monitor/sizing.tcl` and the hand-drawn cells |
 
 ngspice runs go in parallel, one process and one thread each, on as many cores as `nproc` reports (`ATALAIA_JOBS` sets another count).
@@ -66,15 +67,15 @@ Every package that the project's files name was served here, so no substitute st
 
 `tool/layout/mirror_tile.tcl` reads the unit devices of `hyst_mirror` and their nets from the monitor netlist. Units with the same four nets form one device. The units are placed in rows of eight in point-symmetric pairs from the centre outwards, so that each device of an even unit count has its centroid on the array centre. Each row gets a dummy at both ends, with all terminals on the well net. Sources and drains are strapped down to metal2 tracks in the channel below their row, gates up to the channel above, and each net runs on a metal3 rail at the right edge, where the ports are labelled. An n-tap guard ring, drawn as a cell of its own, surrounds the array inside one n-well.
 
-The solver chose an NMOS pair, so the loads are PMOS, and B = 4 from units of W = 1 um, L = 5 um. The table below gives the tile as built by the last run of `signoff run signoff/onoff_monitor.toml`.
+The solver chose an NMOS pair, so the loads are PMOS, and B = 8 from units of W = 1 um, L = 1 um. The table below gives the tile as built by the last run of `signoff run signoff/onoff_monitor.toml`.
 
 | Figure | Value |
 |--------|-------|
-| Units | 10 (1 + 4 + 4 + 1) |
-| Dummies | 10 |
-| Array | 2 rows of 8 units |
-| Area | 972.7 um^2 |
-| Wiring capacitance | 67.3 fF |
+| Units | 18 (1 + 8 + 8 + 1) |
+| Dummies | 12 |
+| Array | 3 rows of 10 places |
+| Area | 539.8 um^2 |
+| Wiring capacitance | 46.8 fF |
 
 ## 5 Repository
 
