@@ -60,3 +60,30 @@ The hysteresis predicted for the hand design of ``designs/onoff_monitor/design.t
      - 7.84 us
 
 These figures come from the trip equations and the extracted device table only. The divider lag, the reference's spread and mismatch are not in them yet, and no transistor-level monitor has been simulated.
+
+4 Autonomy of the monitor on the storage rail
+=============================================
+
+``benches/onoff_monitor/storage.sp`` puts the monitor on a 200 pF rail charged at 2 uA, with a 10 uA load switched on by VCTR. It prints the time VCTR stays high (autonomy_us) and its ratio to 200 pF times the static hysteresis over 10 uA (autonomy_ratio), with the static hysteresis swept in the same deck. The own row ``autonomy`` of ``signoff/onoff_monitor.toml`` holds the ratio within 0.9 to 1.1.
+
+The bench's figures were checked once at tt on its first version, which took its cycle from the first charge of the rail. The waveform of the discharge run was written out and integrated outside ngspice, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second measurement
+   * - charge through the falling VCTR edge
+     - 0.6645 pC
+     - 0.6610 pC
+   * - autonomy
+     - 25.3658 us
+     - 25.3657 us
+   * - autonomy ratio
+     - 4.1475
+     - 4.1476 (25.366 us over 6.116 us)
+
+Over the same discharge the load drew 253.66 pC and the monitor 3.71 pC, which together equal 200 pF times the rail's fall of 1.287 V (257.36 pC). By hand, 200 pF times 1.287 V over 10 uA is 25.74 us, and over the mean current of 10.15 uA it is 25.37 us, as the bench measured.
+
+The ratio of 4.1 on that first cycle has two causes. VCTR first rises only when the ready detector releases the comparator, with the rail near 3 V rather than at V_on, so the bench now takes its figures from the second cycle. The turn-off on the 50 mV/us discharge also comes 120 mV to 260 mV below the static V_off (t_off of about 3 us), and that part remains until the turn-off is well under a microsecond (``signoff/pending``).

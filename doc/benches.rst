@@ -36,6 +36,18 @@ The benches in ``benches/onoff_monitor/`` are plain ngspice decks. signoff suppl
    * - ``reference.sp``
      - see ``doc/reference.rst``
      - reference figures, no specification row
+   * - ``storage.sp``
+     - rail on 200 pF charged at 2 uA, 10 uA load while VCTR is high; figures from the second cycle
+     - charge_on_pc, charge_off_pc (pC), autonomy_us, autonomy_ratio, and the static sweep's figures
+   * - ``reference_fall.sp``
+     - V_off found at 1 V/ms; rail at 1 V/us to vdd, held 1 ms, falling at 50 mV/us; then held at that V_off
+     - vref_fall, vref_settled (V), vref_fall_error_pct
+   * - ``startup.sp``
+     - rail from 0 V at 0.01 V/ms to 2.6 V, then a static sweep
+     - v_on_startup, v_on_static, v_on_excess (V)
+   * - ``trip_wells.sp``
+     - as ``trip.sp``, with the kit's junction model on every inner node of the divider
+     - v_on, v_off, hysteresis (V)
 
 ``glitch.sp`` also prints two figures of the project's own for the release of the comparator: vctr_peak_fast_long, the peak of VCTR when the fast ramp is held for 1 ms, past the rise of REF_OK, and vctr_after_rise, VCTR after the rail is then raised 350 mV.
 
@@ -95,7 +107,7 @@ The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default rel
 3 Results on the schematic
 ==========================
 
-The table gives each row's worst figure over the corners, from the run of ``signoff run signoff/onoff_monitor.toml`` on the committed netlist (B = 8, 50 nA tail, k = 3/7).
+The table gives each row's worst figure over the corners, from the run of ``signoff run signoff/onoff_monitor.toml`` on the committed netlist (B = 8, 50 nA tail, k = 3/7, the timer on its own leg).
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +118,8 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - Worst, at
    * - hysteresis
      - 0.25 V to 0.40 V
-     - 0.272 V to 0.373 V
-     - 0.272 V, ff_m20
+     - 0.271 V to 0.375 V
+     - 0.271 V, ff_m20
    * - v_on
      - 1.9 V to 2.5 V
      - 2.014 V to 2.280 V
@@ -122,12 +134,12 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - 2.006 V, ff_m20
    * - rail_current_2v0
      - 300 nA or less
-     - 55.4 nA to 130.9 nA
-     - 130.9 nA, ff_85
+     - 62.8 nA to 144.1 nA
+     - 144.1 nA, ff_85
    * - v_on_sigma
      - 60 mV or less
      - 40 samples at tt
-     - 33.3 mV
+     - 34.9 mV
    * - glitch_fast_ramp
      - 0.3 V or less
      - 0.002 V to 0.059 V
@@ -138,16 +150,65 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - 0.038 V, ss_m20, 20 fF
    * - turnoff_delay (stretch)
      - 2 us or less
-     - 5.07 us to 7.02 us
-     - 7.02 us, ff_m20
+     - 2.42 us to 4.34 us
+     - 4.34 us, ss_m20
    * - rail_current_3v3 (stretch)
      - 500 nA or less
-     - 80.9 nA to 149.8 nA
-     - 149.8 nA, ff_85
+     - 88.4 nA to 163.2 nA
+     - 163.2 nA, ff_85
 
-Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 5 us to 7 us after the rail passes V_off at every corner, where the earlier monitor did not turn off at the cold corners before the rail collapsed. The stretch row's 2 us is still missed, because VREF sags on the fall (``atalaia:reference_on_fall``).
+Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 2.4 us to 4.3 us after the rail passes V_off at every corner, where the earlier monitor did not turn off at the cold corners before the rail collapsed. The stretch row's 2 us is still missed (section 6). The own rows of ``signoff/onoff_monitor.toml`` for the storage rail, the reference on the fall, the slow start-up and the divider's wells are judged in the same run, and those that fail stand in ``signoff/pending``.
 
 4 Slow turn-off of the earlier monitor
 ======================================
 
 Probes of the earlier netlist on a 1 V/ms ramp at tt showed where the time went. The latch decided at 2.3267 V, Q rose 0.7 us later, and VCTR crossed half the rail 28 us after the latch, because N10, the gate of the pull-down, fell through a 0.5 nA sink while the pull-up was already on. The output stage was therefore redrawn around a node driven both ways by copies of the load currents, with break-before-make gates (``designs/onoff_monitor/onoff_monitor.spice``, section Push-pull output stage). On the 50 mV/us fall, VREF still moves, and the reference alone showed three causes at tt: the drains of the M2 array on VBP (+1.2 mV and -2.3 mV on 1 V/ms ramps, cut to +0.3 mV and -0.5 mV by the cascode MK), the kick capacitor CK, and the timer's MC on VBP (-33 mV at 50 mV/us, -11 mV with MC taken off, in a copy of the netlist).
+
+5 Divider well junctions
+========================
+
+The n-well of every divider element sits on an inner node of the stack, and neither PSP nor Magic's extraction carries its junction to the substrate. The kit has no plain n-well junction model, so ``trip_wells.sp`` uses the nearest one, ddnwpsub (the isolation well's outer junction), with the area and perimeter of one element's well (12.22 um by 2.24 um with its tie). That gives 21.2 fF at 0 V and 15.6 fF at 1 V of reverse bias at 27 C. The table below compares the two trip benches on the netlist before the redesign of the timer leg, run directly in ngspice at reltol = 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trip.sp V_on, hysteresis
+     - trip_wells.sp V_on, hysteresis
+   * - tt
+     - 2.156 V, 0.315 V
+     - 2.448 V, 0.632 V
+   * - ss_m20
+     - 2.225 V, 0.283 V
+     - 2.556 V, 0.341 V
+   * - ff_85
+     - 2.072 V, 0.367 V
+     - 2.248 V, 0.592 V
+
+The wells pull the tap about 5 % of the rail low on the way up, as a capacitive ladder predicts, and both windows are lost. Two remedies were tried on copies of the netlist. A capacitor from each inner node to VDC sized to balance its well (186 fF in all), and a larger compensating capacitor at the tap alone (54.6 fF against 5.1 fF), each held the figures within 28 mV with the wells added. Without the wells each over-corrects, to a V_on of 1.92 V and a hysteresis of 0.04 V to 0.06 V at tt. A compensation is therefore right only if every bench carries the wells, and the junction model is a stand-in. The rows ``hysteresis_wells`` and ``v_on_wells`` stay open in ``signoff/pending``.
+
+6 Turn-off on the load discharge
+================================
+
+The turn-off was timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the rail crossing the static V_off (1.8456 V) to VCTR below half the rail, in copies of the netlist. signoff's turnoff bench times it from the 1 V/ms V_off instead, over every corner. The table below gives the attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Probe at tt
+     - turnoff bench over the corners
+   * - timer fed from VBP, as before the redesign
+     - not run
+     - 5.1 us to 7.0 us
+   * - timer on its own leg (committed)
+     - 3.1 us
+     - 2.4 us to 4.3 us (ss_m20)
+   * - the same, and CON reduced to a minimum device
+     - 3.05 us
+     - not run
+   * - the same as the second, with the tail doubled to ten units
+     - 2.2 us
+     - not run
+
+Doubling the tail would add about 50 nA at tt and 70 nA at ff_85 to the rail current and exceed the comparator's 80 nA budget line, so it is not taken, and the stretch row stays at its best figure.

@@ -186,7 +186,8 @@ The four cases are listed in the table below.
      - While REF_OK is low the comparator loads are forced into the off
        state. The forcing is removed only after the tail current has
        settled.
-     - ``atalaia:case_released_neutral``
+     - glitch.sp's vctr_peak_fast_long, every corner: at most 0.057 V
+       after a 1 ms hold at V_on less 50 mV (closed)
    * - S2
      - With VCTR high, a 10 uA load discharges 200 pF and the rail falls at
        50 mV/us. VCTR should stay high for about 6 us. The PMOS gate line of
@@ -202,7 +203,8 @@ The four cases are listed in the table below.
        V_off. The turnoff bench fails at any corner where VCTR falls before
        the rail reaches V_off.
      - REF_OK on a 50 mV/us fall, reference bench, every corner; the
-       turnoff part under ``atalaia:case_ref_ok_drop``
+       turnoff bench, whose t_off is 2.4 us to 4.3 us and never negative
+       (closed)
    * - S3
      - The fast glitch bench ramps at 1 V/us to V_on less 50 mV and holds
        for 100 us. Charging 2 pF to a V_ref of 1.3 V with 20 nA takes
@@ -215,7 +217,8 @@ The four cases are listed in the table below.
      - An own check at every corner follows the 1 V/us ramp and holds until
        REF_OK has been high for 100 us. It then takes the VCTR peak, raises
        the rail above V_on and requires VCTR high.
-     - ``atalaia:case_late_reference``
+     - glitch.sp's vctr_after_rise, every corner: VCTR at 2.31 V to
+       2.58 V once the rail is raised above V_on (closed)
    * - S4
      - In weak inversion 5 % of current is only 1.7 mV of gate voltage at
        27 C. A few millivolts of mismatch put the threshold above the
@@ -275,7 +278,8 @@ fix and cover.
        follows it. NG releases M11 before PG turns M8 on, and PG turns M8
        off before NG turns M11 on. Each VCTR edge may draw no more than
        3 pC from the rail (15 mV on 200 pF).
-     - storage bench, pending (``atalaia:storage_bench``)
+     - own rows charge_on_edge and charge_off_edge (storage bench), met
+       on the schematic at every corner: 2.58 pC and 0.83 pC at most
    * - T2
      - With VCTR high the 10 uA load drains the rail at 50 mV/us. About
        16 fF from VBP to nodes held at VSS (the M2 drains and the overlaps
@@ -290,8 +294,8 @@ fix and cover.
        timer leg and MS are not changed yet, and VREF still sags at
        50 mV/us. VREF must stay within 1 % of its settled value as the rail
        passes the static V_off at 50 mV/us.
-     - VREF on the 50 mV/us fall at every corner, pending
-       (``atalaia:reference_on_fall``)
+     - own row reference_on_fall (reference_fall bench), pending: 1.66 %
+       to 2.08 % after the timer was moved to its own leg (U3)
    * - T3
      - The first solver gave the rate term a square-root law. At the third
        of the three ramp rates at tt it misses by 9 mV, while the
@@ -319,11 +323,13 @@ fix and cover.
        against limits of 2.5 V and 0.40 V, and 2.405 V and 0.437 V at tt.
        The static points barely move.
      - serious
-     - Not addressed yet. The plan ties the wells to fixed potentials or
-       gives each inner node its own compensating capacitor, and the lag
-       model counts the shunt of every inner node.
-     - trip bench with the well junctions added, at ss_m20, tt and ff_85,
-       pending (``atalaia:divider_wells``)
+     - Open. The kit's junction data give 15.6 fF to 21.2 fF for one
+       element's well. Both compensations tried (a capacitor per inner
+       node, or a larger one at the tap) hold the figures with the wells
+       but over-correct every bench without them (``doc/benches.rst``,
+       section 5).
+     - own rows hysteresis_wells and v_on_wells (trip_wells bench, tt,
+       ss_m20 and ff_85), pending
    * - T5
      - At 0.01 V/ms CK couples 1.2 pA into KICK against 2 pA to 5 pA of
        leakage in KD, and the kick might not fire at 85 C. It did not show.
@@ -331,9 +337,9 @@ fix and cover.
        (ff_85), 2.280 V (tt_85) and 2.346 V (ss_m20). At 0.001 V/ms it
        turned on at 2.165 V (ff_85).
      - serious
-     - None, because the monitor started in every run. The case is kept.
-     - start-up from 0 V at 0.01 V/ms at every corner, pending
-       (``atalaia:startup_slow``)
+     - None at the time, because the monitor started in every run. After
+       the redesign the case fails at 85 C (U1).
+     - own row startup_slow (startup bench, every corner), pending
    * - T6
      - The plan said that the comparator loads are released while REF_OK is
        low, which leaves the comparator in no defined state (S1). The built
@@ -360,3 +366,79 @@ fix and cover.
        (``onoff_monitor:spec:area``)
 
 T1, T2, T4 and T5 stay open until the benches in the last column have run.
+
+4 Review of the redesign
+------------------------
+
+The redrawn output stage, the cascoded reference and the timer on its own
+leg were reviewed from the requirements, the plan and the netlist, by
+simulation at the locked corners with the rail ramped, held and discharged.
+The break-before-make claim held: the current through both drivers at once
+carried at most 0.009 pC per edge at ss_m20, ff_85, tt, ss_85 and ff_m20.
+The glitch rows held at every corner (59.2 mV fast and 38.4 mV slow at worst,
+ss_m20 and 20 fF), and the rail drew at most 144.1 nA at a 2.0 V rail
+(ff_85, VCTR high). A first version of the timer leg (1 um by 10 um sink)
+gave half its current at ss_m20, so REF_OK set V_on there (2.539 V). The leg
+was redrawn as a copy of the reference's own M1 and MP2 before the review
+ended, and V_on at the -20 C corners returned to 2.067 V to 2.225 V.
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 34 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The rail rises from 0 V at 0.01 V/ms. At ff_85 VCTR goes high at a
+       0.154 V rail and follows it, and at tt_85, fs_85 and sf_85 at 0.20 V
+       to 0.24 V. The kick does not fire at that slope, the reference does
+       not start (at ss_85 only at a 2.45 V rail), and OKB and N1, held
+       only by capacitors, drift low by leakage, so X goes high. At
+       0.03 V/ms at ff_85 the rail draws 9.35 uA at 2.0 V. The first
+       monitor started correctly in the same case.
+     - serious
+     - Open. The power-on state must be static: a level-sensitive start-up
+       of the reference, EN held low and OKB and N1 held high while the
+       reference is not running.
+     - own row startup_slow, pending
+   * - U2
+     - While REF_OK sets, EN crosses the threshold of IN at 1 mV/us to
+       2 mV/us against IP, which carries microamps, so OKB moves slowly
+       and the OP/ON inverter conducts. On a 1 V/ms ramp the ready
+       detector draws 8.1 pC (ff_85) to 23.4 pC (sf_m20). After a step to
+       3.3 V it draws about 29 uA for 100 us, 176 pC to 204 pC. On the
+       200 pF rail that is about 1 V.
+     - serious
+     - Open. IP must be limited to nanoamperes and the inverter
+       current-starved, or the EN threshold given hysteresis so that OKB
+       snaps.
+     - storage bench, pending (``atalaia:ready_charge``)
+   * - U3
+     - On a 50 mV/us fall from 3.3 V, VREF at the corner's V_off is 1.65 %
+       (ss_85) to 2.07 % (ff_m20) below its settled value there. Buffering
+       the loads on VBN and VREF in a copy brought it to 1.20 %, and the
+       reference core alone accounts for about 1.1 %.
+     - moderate
+     - Open. The remaining couplings to the rail (MCN's drain, MF's drain,
+       the pair's gate overlap on VREF) are to be shielded and the loop's
+       bandwidth raised.
+     - own row reference_on_fall, pending
+   * - U4
+     - With 500 fF on VCTR the turn-on edge draws 3.29 pC at ss_m20 and
+       3.05 pC at tt, against 3 pC. About 1.1 pC charges the load, and
+       most of the rest is the X gate conducting 4 uA to 6 uA for 0.5 us
+       while N1 crosses its threshold.
+     - minor
+     - MH now sinks twice the ON copy's current, so N1 crosses faster.
+     - storage bench (``storage.charge_on_pc``)
+   * - U5
+     - supply.sp read i(vdd) at one time point, and the trapezoidal rule's
+       ringing gave 267.0 nA at ff_m20 where the average is 56.6 nA.
+     - minor
+     - The bench averages each current over the last 100 us of its level.
+     - supply bench

@@ -202,7 +202,7 @@ The table below holds the static prediction against the trip_static bench at eve
      - 0.374 V
      - +2.7 %
 
-The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 18 mV to 23 mV above the static one and the bench 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the chosen design gives K = 18.6 and misses the 0.3 V/ms sweep by 94 %, so the design file keeps K = 9.6.
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 18 mV to 23 mV above the static one and the bench 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the chosen design, with the timer on its own leg, gives K = 18.7. It holds the 0.3 V/ms sweep within 14 % but puts the 50 mV/us turn-off 55 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
 
 4 Attempts on the windows
 =========================

@@ -24,7 +24,7 @@ VPS   VPS 0 PWL(0 0 2m 2.0 2.4m 2.0 3.7m 3.3 4.1m 3.3 4.11m 0 4.3m 0 4.302m 2.0 
 VPRB  VPR 0 0.6
 
 XREF  VDC 0 VREF VBN VBP KICK reference
-XOK   VDC 0 VBP KICK REF_OK EN OKB ref_ok
+XOK   VDC 0 VBN KICK REF_OK EN OKB ref_ok
 XPRB  VPR VBP VPS VPS sg13_hv_pmos w=2u l=40u ng=1 m=1
 
 .control

@@ -55,7 +55,10 @@ XKD    KICK VBN  VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 * A timer rather than a current comparator, because a weak-inversion current
 * cannot be compared to 5 % against the mismatch of the copies. While the
 * start-up kick runs, RST holds EN at VSS and SET holds OKB up. Then MC, an
-* eighth of the reference current, charges CT. REF_OK rises once EN passes the
+* eighth of the reference current, charges CT. MC is mirrored from its own
+* leg (MCN, MCD) and not from VBP, because its long gate, with EN held by CT,
+* drew nearly the whole loop current from VBP on a 50 mV/us fall of the rail
+* and pulled VREF 27 mV low. REF_OK rises once EN passes the
 * threshold of IN, a few hundred microseconds after a step, when the reference
 * has settled. IP is weak and is cut by REF_OK itself, so the pair latches and
 * draws no current once set. CT is a MIM capacitor because a MOS gate below
@@ -64,8 +67,10 @@ XKD    KICK VBN  VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 * start-up kick clears it. EN, which rises slowly before REF_OK, enables the
 * comparator's tail, and OKB is REF_OK inverted.
 
-.subckt ref_ok VDC VSS VBP KICK REF_OK EN OKB
-XMC    EN     VBP    VDC VDC sg13_hv_pmos w=0.5u l=80u ng=1 m=1
+.subckt ref_ok VDC VSS VBN KICK REF_OK EN OKB
+XMCN   MG     VBN    VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XMCD   MG     MG     VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
+XMC    EN     MG     VDC VDC sg13_hv_pmos w=0.5u l=80u ng=1 m=1
 XCT    EN     VSS    cap_cmim w=23u l=23u
 XRST   EN     KICK   VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 XSET   VDC    KICK   OKB VSS sg13_hv_nmos w=1u l=1u ng=1 m=1

@@ -12,6 +12,7 @@ namespace eval atalaia::netlist {
     variable keep_shape    {2 2}
     variable gate_shape    {1 1}
     variable flip_shape    {1 2}
+    variable sink_shape    {2 2}
     variable drive_shape_n {2 1}
     variable drive_shape_p {2 2}
     variable hold_shape    {4 1}
@@ -157,6 +158,7 @@ proc atalaia::netlist::comparator {sizing rail} {
 proc atalaia::netlist::output_stage {sizing} {
     variable keep_shape
     variable flip_shape
+    variable sink_shape
     variable gate_shape
     variable drive_shape_n
     variable drive_shape_p
@@ -170,12 +172,12 @@ proc atalaia::netlist::output_stage {sizing} {
         lappend lines {*}[units XMA $copy_units N1 OFF VDC VDC sg13_hv_pmos $shape]
         lappend lines {*}[units XMB $copy_units FL ON VDC VDC sg13_hv_pmos $shape]
         lappend lines [device_line XMG FL FL VSS VSS sg13_hv_nmos $flip_shape]
-        lappend lines [device_line XMH N1 FL VSS VSS sg13_hv_nmos $flip_shape]
+        lappend lines [device_line XMH N1 FL VSS VSS sg13_hv_nmos $sink_shape]
     } else {
         lappend lines {*}[units XMA $copy_units N1 ON VSS VSS sg13_hv_nmos $shape]
         lappend lines {*}[units XMB $copy_units FL OFF VSS VSS sg13_hv_nmos $shape]
         lappend lines [device_line XMG FL FL VDC VDC sg13_hv_pmos $flip_shape]
-        lappend lines [device_line XMH N1 FL VDC VDC sg13_hv_pmos $flip_shape]
+        lappend lines [device_line XMH N1 FL VDC VDC sg13_hv_pmos $sink_shape]
     }
     lappend lines [device_line XCN1 VDC N1 VDC VDC sg13_hv_pmos $keep_shape]
 
@@ -260,7 +262,7 @@ proc atalaia::netlist::text {sizing cells_path command} {
         "* off state, and CON keeps ON at the rail as the rail rises." ""] [comparator $sizing $rail]]]
     lappend parts [section "Push-pull output stage" [concat [list \
         "* MA copies the OFF load and MB the ON load, each with as many units as a" \
-        "* diode load, and MG and MH turn the ON copy over," \
+        "* diode load, and MG and MH turn the ON copy over at twice its current," \
         "* so N1 is driven both ways by a branch current and the latch carries one" \
         "* unit gate on each node. X is N1 inverted and held low while REF_OK is low." \
         "* NG releases M11 before PG turns M8 on, and PG turns M8 off before NG" \
@@ -270,7 +272,7 @@ proc atalaia::netlist::text {sizing cells_path command} {
     lappend parts [section "On/off monitor" [list \
         ".subckt onoff_monitor VDC VSS VCTR" \
         "XREF     VDC    VSS    VREF   VBN    VBP    KICK   reference" \
-        "XOK      VDC    VSS    VBP    KICK   REF_OK EN     OKB    ref_ok" \
+        "XOK      VDC    VSS    VBN    KICK   REF_OK EN     OKB    ref_ok" \
         "XDIV     VDC    VSS    VCRESC divider" \
         "XCMP     VDC    VSS    VREF   VCRESC VBN    VBP    EN     OKB    REF_OK OFF    ON     comparator" \
         "XOUT     VDC    VSS    OFF    ON     OKB    VCTR   output_stage" \
