@@ -107,7 +107,7 @@ The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default rel
 3 Results on the schematic
 ==========================
 
-The table gives each row's worst figure over the corners, from the run of ``signoff run signoff/onoff_monitor.toml`` on the committed netlist (B = 8, 50 nA tail, k = 3/7, the timer on its own leg).
+The table gives each row's worst figure over the corners, from the run of ``signoff run signoff/onoff_monitor.toml`` on the committed netlist (B = 8, 50 nA tail, k = 3/7, the timer on its own leg, the static power-on of section 7).
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +118,8 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - Worst, at
    * - hysteresis
      - 0.25 V to 0.40 V
-     - 0.271 V to 0.375 V
-     - 0.271 V, ff_m20
+     - 0.272 V to 0.374 V
+     - 0.272 V, ff_m20
    * - v_on
      - 1.9 V to 2.5 V
      - 2.014 V to 2.280 V
@@ -134,28 +134,28 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - 2.006 V, ff_m20
    * - rail_current_2v0
      - 300 nA or less
-     - 62.8 nA to 144.1 nA
-     - 144.1 nA, ff_85
+     - 62.8 nA to 144.3 nA
+     - 144.3 nA, ff_85
    * - v_on_sigma
      - 60 mV or less
      - 40 samples at tt
-     - 34.9 mV
+     - 33.4 mV
    * - glitch_fast_ramp
      - 0.3 V or less
-     - 0.002 V to 0.059 V
-     - 0.059 V, ss_m20, 20 fF
+     - 0.002 V to 0.060 V
+     - 0.060 V, ss_m20, 20 fF
    * - glitch_slow_ramp
      - 0.3 V or less
      - 0.001 V to 0.038 V
      - 0.038 V, ss_m20, 20 fF
    * - turnoff_delay (stretch)
      - 2 us or less
-     - 2.42 us to 4.34 us
-     - 4.34 us, ss_m20
+     - 2.44 us to 4.35 us
+     - 4.35 us, ss_m20
    * - rail_current_3v3 (stretch)
      - 500 nA or less
-     - 88.4 nA to 163.2 nA
-     - 163.2 nA, ff_85
+     - 88.4 nA to 172.6 nA
+     - 172.6 nA, ff_85
 
 Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 2.4 us to 4.3 us after the rail passes V_off at every corner, where the earlier monitor did not turn off at the cold corners before the rail collapsed. The stretch row's 2 us is still missed (section 6). The own rows of ``signoff/onoff_monitor.toml`` for the storage rail, the reference on the fall, the slow start-up and the divider's wells are judged in the same run, and those that fail stand in ``signoff/pending``.
 
@@ -212,3 +212,54 @@ The turn-off was timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the 
      - not run
 
 Doubling the tail would add about 50 nA at tt and 70 nA at ff_85 to the rail current and exceed the comparator's 80 nA budget line, so it is not taken, and the stretch row stays at its best figure.
+
+7 Power-on on a slow rail
+=========================
+
+On a rail rising at 0.01 V/ms the kick capacitor CK couples less current into KICK than KD leaks at 85 C, so the kick did not fire. With the redrawn output stage, OKB and N1, held only by capacitors, then drifted low, and VCTR followed the rail from 0.16 V to 0.22 V at tt_85, ff_85, sf_85 and fs_85 (startup bench). The power-on state is now static. KU, a copy of the current in a string of seven diode-connected PMOS, holds KICK up until the running reference pulls it down through KD. IP takes its gate from EN, so OKB is EN inverted. EP, fed through EL from the timer leg, lifts EN once OKB starts to fall, so OKB snaps. The table below gives the start-up runs at 0.01 V/ms with 20 fF on VCTR, made in ngspice on a copy of the netlist with KU, the string and IP on EN, before EP and EL were added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference starts
+     - REF_OK rises
+     - VCTR first high
+     - VCTR peak below 1.9 V
+   * - ff_85
+     - 0.926 V
+     - 0.931 V
+     - 2.076 V
+     - 4.1 mV
+   * - tt_85
+     - 0.976 V
+     - 0.982 V
+     - 2.184 V
+     - 4.6 mV
+   * - sf_85
+     - 0.723 V
+     - 0.733 V
+     - 2.233 V
+     - 10.2 mV
+   * - fs_85
+     - 1.247 V
+     - 1.252 V
+     - 2.131 V
+     - 2.1 mV
+   * - ss_85
+     - 1.041 V
+     - 1.053 V
+     - 2.286 V
+     - 5.4 mV
+   * - ss_m20
+     - 1.033 V
+     - 1.066 V
+     - 2.217 V
+     - 22.5 mV
+   * - tt
+     - 0.848 V
+     - 0.884 V
+     - 2.158 V
+     - 6.7 mV
+
+With EP and EL added, the same run at ff_85 gave VCTR high at 2.075 V and REF_OK at 0.931 V, and signoff's startup bench holds the first rise of VCTR within -0.3 mV and +6.8 mV of the static V_on at every corner. The string costs 9.4 nA at a 3.3 V rail at ff_85. After a step of the rail to 3.3 V at tt the monitor draws 120 pC more than its settled current while REF_OK sets, against 191 pC before the change (``atalaia:ready_charge``).

@@ -402,10 +402,13 @@ The findings are listed in the table below.
        0.03 V/ms at ff_85 the rail draws 9.35 uA at 2.0 V. The first
        monitor started correctly in the same case.
      - serious
-     - Open. The power-on state must be static: a level-sensitive start-up
-       of the reference, EN held low and OKB and N1 held high while the
-       reference is not running.
-     - own row startup_slow, pending
+     - KU, a copy of the current in a string of seven diode-connected
+       PMOS (S1 to S7), holds KICK up while the reference is off, so MS
+       starts the loop and RST and SET hold EN and OKB at any slope. IP
+       now takes its gate from EN, so OKB is EN inverted and no latch can
+       rest in a wrong state, and IN is longer for its leakage.
+     - own row startup_slow, met on the schematic at every corner (VCTR
+       first rises 0.3 mV below to 6.8 mV above the static V_on)
    * - U2
      - While REF_OK sets, EN crosses the threshold of IN at 1 mV/us to
        2 mV/us against IP, which carries microamps, so OKB moves slowly
@@ -414,10 +417,12 @@ The findings are listed in the table below.
        3.3 V it draws about 29 uA for 100 us, 176 pC to 204 pC. On the
        200 pF rail that is about 1 V.
      - serious
-     - Open. IP must be limited to nanoamperes and the inverter
-       current-starved, or the EN threshold given hysteresis so that OKB
-       snaps.
-     - storage bench, pending (``atalaia:ready_charge``)
+     - Partly. With IP on EN the charge after a step grew to 534 pC at tt.
+       EP, fed through EL from the timer leg, now lifts EN once OKB starts
+       to fall, so OKB snaps, and the charge is 120 pC. EL is off while the
+       reference is off, so the feedback cannot set a wrong state at
+       power-on. Still open at the other corners and on a ramp.
+     - pending (``atalaia:ready_charge``)
    * - U3
      - On a 50 mV/us fall from 3.3 V, VREF at the corner's V_off is 1.65 %
        (ss_85) to 2.07 % (ff_m20) below its settled value there. Buffering

@@ -202,7 +202,87 @@ The table below holds the static prediction against the trip_static bench at eve
      - 0.374 V
      - +2.7 %
 
-The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 18 mV to 23 mV above the static one and the bench 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the chosen design, with the timer on its own leg, gives K = 18.7. It holds the 0.3 V/ms sweep within 14 % but puts the 50 mV/us turn-off 55 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
+The 1 V/ms trip points move from the static ones by the latch's rate term and the divider's tap error. The table below gives, per corner, the tool's rate term of the latch, and the move of V_on and of the hysteresis from the static sweep to the 1 V/ms ramp, predicted and as signoff's schematic run of the committed netlist measured them (``build/signoff/onoff_monitor/spec/values.csv`` of the run with the timer on its own leg).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Latch rate term, tool
+     - V_on move, tool
+     - V_on move, bench
+     - Hysteresis move, tool
+     - Hysteresis move, bench
+   * - tt
+     - 9.7 mV
+     - +0.3 mV
+     - +3.1 mV
+     - +4.5 mV
+     - +8.3 mV
+   * - tt_m20
+     - 10.1 mV
+     - +0.6 mV
+     - +8.9 mV
+     - +4.7 mV
+     - +22.3 mV
+   * - tt_85
+     - 9.7 mV
+     - +2.3 mV
+     - -4.4 mV
+     - +9.2 mV
+     - -1.7 mV
+   * - ss_m20
+     - 10.4 mV
+     - +24.2 mV
+     - +8.6 mV
+     - +43.5 mV
+     - +24.7 mV
+   * - ss_85
+     - 10.1 mV
+     - -0.3 mV
+     - -6.4 mV
+     - +4.9 mV
+     - -5.1 mV
+   * - ff_m20
+     - 9.7 mV
+     - +23.5 mV
+     - +7.8 mV
+     - +41.8 mV
+     - +16.0 mV
+   * - ff_85
+     - 9.4 mV
+     - +3.1 mV
+     - -3.3 mV
+     - +10.2 mV
+     - -1.7 mV
+   * - sf_m20
+     - 10.1 mV
+     - +0.7 mV
+     - +7.7 mV
+     - +4.9 mV
+     - +20.6 mV
+   * - sf_85
+     - 9.8 mV
+     - +3.4 mV
+     - -2.0 mV
+     - +10.9 mV
+     - +1.7 mV
+   * - fs_m20
+     - 10.0 mV
+     - +0.5 mV
+     - +8.6 mV
+     - +4.5 mV
+     - +23.1 mV
+   * - fs_85
+     - 9.6 mV
+     - +1.6 mV
+     - -5.4 mV
+     - +7.8 mV
+     - -3.7 mV
+
+The model and the bench disagree on the sign of the move at the hot corners, where the bench's 1 V/ms trip points lie inside the static ones, and by 10 mV to 25 mV at the cold ones.
+
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the chosen design, with the timer on its own leg, gives K = 18.7. It holds the 0.3 V/ms sweep within 14 % but puts the 50 mV/us turn-off 55 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
 
 4 Attempts on the windows
 =========================
