@@ -102,7 +102,7 @@ The trip_static bench was checked on the committed netlist at tt by halving its 
 
 V_off moves by 0.8 mV, inside the 2 mV of the bench's definition, but V_on moves up by 2.2 mV. The move is upward on the slower sweep, so it is not the latch, which decides late on a faster one. The divider's tap follows its capacitive ratio at the faster sweep and its diode ratio at the slower one, and at tt the two differ by about a millivolt at the pair's input. The miss is listed in ``signoff/pending`` (``atalaia:trip_static_rate``).
 
-The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default reltol of 1e-3, and two runs stopped on a too-small time step. Every bench therefore runs at reltol = 1e-4, in signoff and in the tool alike.
+The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default reltol of 1e-3, and two runs stopped on a too-small time step. Every bench therefore runs at reltol = 1e-4, in signoff and in the tool alike. The time-step stops are not cured by it everywhere: on the netlist before the last change of the reference, the slow sweep of the B = 1 fault stopped at tt_m20, and with Gear integration added the trip_static run at sf_m20 and the storage runs at ff_m20 and one more corner stopped. The last signoff run, on the committed netlist at reltol = 1e-4 alone, completed every run (``atalaia:timestep``).
 
 3 Results on the schematic
 ==========================
@@ -118,46 +118,46 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - Worst, at
    * - hysteresis
      - 0.25 V to 0.40 V
-     - 0.272 V to 0.374 V
-     - 0.272 V, ff_m20
+     - 0.270 V to 0.373 V
+     - 0.270 V, ff_m20
    * - v_on
      - 1.9 V to 2.5 V
-     - 2.014 V to 2.280 V
-     - 2.014 V, ff_m20
+     - 2.013 V to 2.279 V
+     - 2.013 V, ff_m20
    * - hysteresis_static
      - 0.25 V to 0.40 V
      - 0.255 V to 0.377 V
      - 0.255 V, ff_m20
    * - v_on_static
      - 1.9 V to 2.5 V
-     - 2.006 V to 2.286 V
+     - 2.006 V to 2.285 V
      - 2.006 V, ff_m20
    * - rail_current_2v0
      - 300 nA or less
-     - 62.8 nA to 144.3 nA
-     - 144.3 nA, ff_85
+     - 62.8 nA to 144.2 nA
+     - 144.2 nA, ff_85
    * - v_on_sigma
      - 60 mV or less
      - 40 samples at tt
-     - 33.4 mV
+     - 33.5 mV
    * - glitch_fast_ramp
      - 0.3 V or less
-     - 0.002 V to 0.060 V
-     - 0.060 V, ss_m20, 20 fF
+     - 0.002 V to 0.058 V
+     - 0.058 V, ss_m20, 20 fF
    * - glitch_slow_ramp
      - 0.3 V or less
      - 0.001 V to 0.038 V
      - 0.038 V, ss_m20, 20 fF
    * - turnoff_delay (stretch)
      - 2 us or less
-     - 2.44 us to 4.35 us
-     - 4.35 us, ss_m20
+     - 2.06 us to 3.76 us
+     - 3.76 us, ss_m20
    * - rail_current_3v3 (stretch)
      - 500 nA or less
      - 88.4 nA to 172.6 nA
      - 172.6 nA, ff_85
 
-Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 2.4 us to 4.3 us after the rail passes V_off at every corner, where the earlier monitor did not turn off at the cold corners before the rail collapsed. The stretch row's 2 us is still missed (section 6). The own rows of ``signoff/onoff_monitor.toml`` for the storage rail, the reference on the fall, the slow start-up and the divider's wells are judged in the same run, and those that fail stand in ``signoff/pending``.
+Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 2.1 us to 3.8 us after the rail passes V_off at every corner, where the earlier monitor did not turn off at the cold corners before the rail collapsed. The stretch row's 2 us is still missed (section 6). The own rows of ``signoff/onoff_monitor.toml`` for the storage rail, the reference on the fall, the slow start-up and the divider's wells are judged in the same run, and those that fail stand in ``signoff/pending``.
 
 4 Slow turn-off of the earlier monitor
 ======================================
@@ -201,9 +201,12 @@ The turn-off was timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the 
    * - timer fed from VBP, as before the redesign
      - not run
      - 5.1 us to 7.0 us
-   * - timer on its own leg (committed)
+   * - timer on its own leg
      - 3.1 us
      - 2.4 us to 4.3 us (ss_m20)
+   * - the same, with MK narrowed and MF below its switch (committed)
+     - not run
+     - 2.1 us to 3.8 us (ss_m20)
    * - the same, and CON reduced to a minimum device
      - 3.05 us
      - not run

@@ -294,8 +294,8 @@ fix and cover.
        timer leg and MS are not changed yet, and VREF still sags at
        50 mV/us. VREF must stay within 1 % of its settled value as the rail
        passes the static V_off at 50 mV/us.
-     - own row reference_on_fall (reference_fall bench), pending: 1.66 %
-       to 2.08 % after the timer was moved to its own leg (U3)
+     - own row reference_on_fall (reference_fall bench), pending: 1.00 %
+       to 1.27 % after the timer was moved to its own leg and U3's changes
    * - T3
      - The first solver gave the rate term a square-root law. At the third
        of the three ramp rates at tt it misses by 9 mV, while the
@@ -429,9 +429,11 @@ The findings are listed in the table below.
        the loads on VBN and VREF in a copy brought it to 1.20 %, and the
        reference core alone accounts for about 1.1 %.
      - moderate
-     - Open. The remaining couplings to the rail (MCN's drain, MF's drain,
-       the pair's gate overlap on VREF) are to be shielded and the loop's
-       bandwidth raised.
+     - Partly. MK was narrowed from 4 um to 0.5 um, because its own drain
+       sits on VBP, and MF was put below its switch MFS, so that its gate
+       on VBN no longer sees a channel that moves with the rail. The error
+       is now 1.00 % to 1.27 % (ff_m20). The timer leg's and the pair's
+       couplings and the reference core remain.
      - own row reference_on_fall, pending
    * - U4
      - With 500 fF on VCTR the turn-on edge draws 3.29 pC at ss_m20 and

@@ -20,7 +20,8 @@
 * GDRIVE (0.1 S) makes the rail follow VSWEEP, swept as in trip_static.sp.
 * Gear integration and the tight abstol, vntol and chgtol are a workaround.
 * Without them ngspice stopped on a too-small time step at the VCTR edges of
-* the monitor on the capacitor rail, at some corners and not at others.
+* the monitor on the capacitor rail, at some corners and not at others, and
+* trtol = 1 was added when the static sweep still stopped so at ff_m20.
 
 * ------------------------------------------------------------------------------
 * Storage rail
@@ -62,7 +63,7 @@ BCLAMP  VDC 0 I = 20u * 0.5 * (1 + tanh((v(vdc) - vdd + 0.1) / 20m))
 .param v5 = 0
 VSWEEP  SWEEP 0 PWL(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v3} {t5} {v4} {t6} {v5})
 
-.options method=gear abstol=1e-15 vntol=1e-9 chgtol=1e-18
+.options method=gear abstol=1e-15 vntol=1e-9 chgtol=1e-18 trtol=1
 
 .control
 * ------------------------------------------------------------------------------

@@ -16,7 +16,8 @@
 * VBN bias PMOS and NMOS copies elsewhere.
 * MK cascodes the M2 array from VREF. The drains of M2 are large and VSS-held,
 * and on VBP they drew a few percent of the loop current on a 1 V/ms ramp of
-* the rail, which moved VREF by 1 mV to 2 mV.
+* the rail, which moved VREF by 1 mV to 2 mV. MK is narrow for the same
+* reason, because its own drain is on VBP.
 * KICK pulls VBP down through MS until VBN rises and KD discharges it. CK lifts
 * KICK on a fast rise of the rail. On a slow rise its coupling current is below
 * the leakage of KD at 85 C, so KU, a copy of the current in the diode string
@@ -33,7 +34,7 @@ XM2_1  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XM2_2  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XM2_3  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XM2_4  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
-XMK    VBP  VREF Y   VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XMK    VBP  VREF Y   VSS sg13_hv_nmos w=0.5u l=1u ng=1 m=1
 XMR_1  X    VREF R1  VSS sg13_hv_nmos w=0.5u l=15u ng=1 m=1
 XMR_2  R1   VREF R2  VSS sg13_hv_nmos w=0.5u l=15u ng=1 m=1
 XMR_3  R2   VREF VSS VSS sg13_hv_nmos w=0.5u l=15u ng=1 m=1

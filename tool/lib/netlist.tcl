@@ -138,8 +138,8 @@ proc atalaia::netlist::comparator {sizing rail} {
         lappend lines {*}[units XM2 $count ON VCRESC TAIL VSS sg13_hv_nmos $pair]
         lappend lines {*}[units XM3 $tail_units TAIL VBN SW VSS sg13_hv_nmos [dict get $sizing tail_unit]]
         lappend lines [device_line XM3S SW EN VSS VSS sg13_hv_nmos $switch_shape]
-        lappend lines [device_line XMF OFF VBN FS VSS sg13_hv_nmos $force_shape]
-        lappend lines [device_line XMFS FS OKB VSS VSS sg13_hv_nmos $switch_shape]
+        lappend lines [device_line XMF FS VBN VSS VSS sg13_hv_nmos $force_shape]
+        lappend lines [device_line XMFS OFF OKB FS VSS sg13_hv_nmos $switch_shape]
         lappend lines [device_line XCON VDC ON VDC VDC sg13_hv_pmos $keep_shape]
         lappend lines "XLOAD    OFF    ON     VDC    hyst_mirror"
     } else {
@@ -259,7 +259,8 @@ proc atalaia::netlist::text {sizing cells_path command} {
         "* $pair_name pair, wired so that the OFF side carries the tail below V_on. EN" \
         "* ramps the tail up before REF_OK rises; while REF_OK is low, MF draws a copy" \
         "* of the reference current through the OFF load, which holds the latch in its" \
-        "* off state, and CON keeps ON at the rail as the rail rises." ""] [comparator $sizing $rail]]]
+        "* off state, and CON keeps ON at the rail as the rail rises. MFS sits above" \
+        "* MF, so that MF's gate, on VBN, never sees a channel that moves with the rail." ""] [comparator $sizing $rail]]]
     lappend parts [section "Push-pull output stage" [concat [list \
         "* MA copies the OFF load and MB the ON load, each with as many units as a" \
         "* diode load, and MG and MH turn the ON copy over at twice its current," \

@@ -106,9 +106,9 @@ proc atalaia::ngspice::corner_runs {kit netlist bench corners names corner_param
     return $figures
 }
 
-# A bench deck's lines with a corner's header below the title line. reltol is
-# tightened because the 0.01 V/ms sweep read hysteresis up to 20 mV off, and
-# two runs stopped on a too-small time step, at the default.
+# A bench deck's lines with a corner's header below the title line, with the
+# simulator options of signoff/onoff_monitor.toml: reltol is tightened because
+# the 0.01 V/ms sweep read hysteresis up to 20 mV off at the default.
 proc atalaia::ngspice::corner_deck {netlist lines corner corner_params params} {
     set header [list ".lib cornerMOShv.lib mos_[dict get $corner process]" \
         ".lib cornerCAP.lib cap_[dict get $corner cap]" \
