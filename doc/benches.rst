@@ -92,15 +92,15 @@ The trip_static bench was checked on the committed netlist at tt by halving its 
      - V_off
      - Hysteresis
    * - 0.01 V/ms
-     - 2.1519 V
-     - 1.8456 V
-     - 0.3063 V
+     - 2.1516 V
+     - 1.8454 V
+     - 0.3062 V
    * - 0.005 V/ms
-     - 2.1541 V
-     - 1.8464 V
-     - 0.3077 V
+     - 2.1536 V
+     - 1.8462 V
+     - 0.3074 V
 
-V_off moves by 0.8 mV, inside the 2 mV of the bench's definition, but V_on moves up by 2.2 mV. The move is upward on the slower sweep, so it is not the latch, which decides late on a faster one. The divider's tap follows its capacitive ratio at the faster sweep and its diode ratio at the slower one, and at tt the two differ by about a millivolt at the pair's input. The miss is listed in ``signoff/pending`` (``atalaia:trip_static_rate``).
+V_off moves by 0.9 mV, inside the 2 mV of the bench's definition, but V_on moves up by 2.1 mV. The move is upward on the slower sweep, so it is not the latch, which decides late on a faster one. The divider's tap follows its capacitive ratio at the faster sweep and its diode ratio at the slower one, and at tt the two differ by about a millivolt at the pair's input. The miss is listed in ``signoff/pending`` (``atalaia:trip_static_rate``).
 
 The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default reltol of 1e-3, and two runs stopped on a too-small time step. Every bench therefore runs at reltol = 1e-4, in signoff and in the tool alike. The time-step stops are not cured by it everywhere: on the netlist before the last change of the reference, the slow sweep of the B = 1 fault stopped at tt_m20, and with Gear integration added the trip_static run at sf_m20 and the storage runs at ff_m20 and one more corner stopped. The last signoff run, on the committed netlist at reltol = 1e-4 alone, completed every run (``atalaia:timestep``).
 
