@@ -282,7 +282,7 @@ The 1 V/ms trip points move from the static ones by the latch's rate term and th
 
 The model and the bench disagree on the sign of the move at the hot corners, where the bench's 1 V/ms trip points lie inside the static ones, and by 10 mV to 25 mV at the cold ones.
 
-The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the committed design gives K = 18.0. It holds the 0.3 V/ms sweep within 9 % but puts the 50 mV/us turn-off 74 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the committed design gives K = 17.9. It holds the 0.3 V/ms sweep within 11 % but puts the 50 mV/us turn-off 73 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
 
 4 Attempts on the windows
 =========================

@@ -61,7 +61,7 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # gate plus node_capacitance. rate_scale is the slow-passage constant K that
 # `tool/atalaia rate` fitted at tt from the trip_static bench at 0.1 V/ms and
 # 1 V/ms on a B = 6.5 candidate, where it held 0.3 V/ms within 15 %. The same
-# fit on the committed design gives 18.0 and misses the 50 mV/us fall
+# fit on the committed design gives 17.9 and misses the 50 mV/us fall
 # (tests/misses).
 # mirror_efficiency scales B in equations 22 and 23, so that the static
 # hysteresis of that candidate matched trip_static at tt.
