@@ -245,8 +245,8 @@ A case stays on the pending list until every part of it is covered.
 ------------------------------
 
 The revised plan added the static trip rows, the turn-off path and the layout
-of the whole monitor. It was reviewed from the requirements, the plan and the
-first built monitor. Four of the five serious cases were then run on the
+of the whole monitor. Its review worked from the requirements, the plan and
+the first built monitor, and it did not cover the layout. Four of the five serious cases were then run on the
 committed netlist. T1 and T4 were shown in simulation, T2 agrees with a probe
 of VREF at tt, and T3 follows from the three ramp rates of the project at tt.
 T5 did not show and is kept as a case. T6 to T8 are the moderate findings.
@@ -371,8 +371,10 @@ T1, T2, T4 and T5 stay open until the benches in the last column have run.
 ------------------------
 
 The redrawn output stage, the cascoded reference and the timer on its own
-leg were reviewed from the requirements, the plan and the netlist, by
+leg were worked through from the requirements, the plan and the netlist, by
 simulation at the locked corners with the rail ramped, held and discharged.
+That review did not cover Monte Carlo, the layout, the divider's wells,
+trip_static, the crossings or the 3.3 V stretch row at every corner.
 The break-before-make claim held: the current through both drivers at once
 carried at most 0.009 pC per edge at ss_m20, ff_85, tt, ss_85 and ff_m20.
 The glitch rows held at every corner (59.2 mV fast and 38.4 mV slow at worst,

@@ -134,26 +134,14 @@ foreach row [dict get [atalaia::extract::read_table [file join $root models sg13
 }
 set limits [atalaia::limits::read [file join $root signoff onoff_monitor.limits.toml]]
 
-proc bench_unit {inputs slope} {
-    atalaia::rate::law 1.0 [dict get $inputs n] [dict get $inputs phi] [dict get $inputs k] $slope \
-        [dict get $inputs capacitance] [dict get $inputs current]
-}
-proc bench_divider {inputs slope} {
-    lassign [dict get $inputs errors] rise fall fast
-    set k [dict get $inputs k]
-    if {$slope >= 5e4} {
-        return [list 0.0 [expr {$fast / $k}]]
-    }
-    list [expr {-$rise / $k * $slope / 1e3}] [expr {$fall / $k * $slope / 1e3}]
-}
-
 set bench_status [catch {
     lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing stored
     set inputs [atalaia::solve::rate_inputs $design $rows $pelgrom $limits $sizing tt]
     set measured [atalaia::rate::simulate ihp-sg13g2 [file join $root designs onoff_monitor onoff_monitor.spice] \
         [file join $root benches onoff_monitor trip_static.sp] [file join $root benches onoff_monitor turnoff.sp] \
         [dict get $limits corners tt] $scratch]
-    set fitted [atalaia::rate::fit $measured [list bench_unit $inputs] [list bench_divider $inputs]]
+    set fitted [atalaia::rate::fit $measured [list atalaia::rate::unit_term $inputs] \
+        [list atalaia::rate::divider_terms $inputs]]
 } bench_message]
 if {!$bench_status} {
     puts [format "rate fit at tt: exponent %.3f, K %.2f (design file %s)" [dict get $fitted power] \

@@ -8,9 +8,17 @@
 # branch current at the trip. Referred to the rail, dV is divided by k.
 
 namespace eval atalaia::rate {
-    namespace export law tau fit_power fit_scale relative
+    namespace export law tau fit_power fit_scale relative unit_term divider_terms
 
     variable exponent [expr {2.0 / 3.0}]
+
+    # rail slopes (V/s): the static reference, two for the fit, a third for
+    # the check, and the turnoff bench's 50 mV/us fall
+    variable static_slope 10.0
+    variable fit_slopes   {100.0 1000.0}
+    variable check_slope  300.0
+    variable fall_slope   5e4
+    variable limit        0.30
 }
 
 proc atalaia::rate::positive {name value} {
@@ -77,6 +85,26 @@ proc atalaia::rate::fit_scale {points unit_terms} {
     expr {$numerator / $denominator}
 }
 
+# The law's term with K = 1 at a slope, for the inputs of
+# atalaia::solve::rate_inputs.
+proc atalaia::rate::unit_term {inputs slope} {
+    law 1.0 [dict get $inputs n] [dict get $inputs phi] [dict get $inputs k] $slope \
+        [dict get $inputs capacitance] [dict get $inputs current]
+}
+
+# The divider's modelled delays {on off} at the rail at a slope. Its tap
+# errors are modelled at 1 V/ms and 50 mV/us and grow with the slope once the
+# tap has settled into its lag.
+proc atalaia::rate::divider_terms {inputs slope} {
+    lassign [dict get $inputs errors] rise fall fast
+    set k [dict get $inputs k]
+    if {$slope >= 5e4} {
+        return [list 0.0 [expr {$fast / $k}]]
+    }
+    set scale [expr {$slope / 1e3}]
+    list [expr {-$rise / $k * $scale}] [expr {$fall / $k * $scale}]
+}
+
 # Relative difference of a model figure from a simulated one.
 proc atalaia::rate::relative {model simulated} {
     foreach {name value} [list model $model simulated $simulated] {
@@ -93,16 +121,6 @@ proc atalaia::rate::relative {model simulated} {
 # ------------------------------------------------------------------------------
 # Characterisation on the trip_static bench
 # ------------------------------------------------------------------------------
-
-# Rail slopes (V/s) of the sweeps: the static reference, two for the fit and
-# a third for the check. The turnoff bench adds the 50 mV/us fall.
-namespace eval atalaia::rate {
-    variable static_slope 10.0
-    variable fit_slopes   {100.0 1000.0}
-    variable check_slope  300.0
-    variable fall_slope   5e4
-    variable limit        0.30
-}
 
 # Runs the sweeps and the fall at one corner. Returns a dict slope -> {v_on
 # v_off}, with the fall under "fall" as {v_off_ramp t_off}.

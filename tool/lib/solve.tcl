@@ -144,16 +144,19 @@ proc atalaia::solve::divider_current {context n v} {
 # Rate term
 # ------------------------------------------------------------------------------
 
+proc atalaia::solve::latch_capacitance {solver strings mirror} {
+    lassign $mirror width length
+    set units [expr {[dict get $strings p] + 2 * [dict get $strings s]}]
+    expr {$units * $width * $length * [dict get $solver load_capacitance] + [dict get $solver node_capacitance]}
+}
+
 # Rate term of the latch at the rail (V) on the trip bench's 1 V/ms ramp. The
 # latch node carries the B mirror's p + s units and the output stage's s-unit
 # copy; the branch at the trip carries B I_T / (B + 1).
 proc atalaia::solve::latch_rate {context corner strings mirror i_t b k load_row} {
     variable ramp_slope
     set solver [dict get $context solver]
-    lassign $mirror width length
-    set units [expr {[dict get $strings p] + 2 * [dict get $strings s]}]
-    set capacitance [expr {$units * $width * $length * [dict get $solver load_capacitance]
-        + [dict get $solver node_capacitance]}]
+    set capacitance [latch_capacitance $solver $strings $mirror]
     set phi [atalaia::equations::phi_t [dict get $corner temp]]
     set branch [expr {$i_t * $b / ($b + 1.0)}]
     atalaia::rate::law [dict get $solver rate_scale] [dict get $load_row n] $phi $k \
@@ -625,16 +628,13 @@ proc atalaia::solve::rate_inputs {design rows pelgrom limits sizing name} {
     set solver [dict get $context solver]
     set polarity [dict get $candidate polarity]
     set load_model [expr {$polarity eq "n" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
-    lassign [dict get $candidate mirror] width length
-    set strings [dict get $candidate strings]
-    set load_row [device_row $context $load_model $corner $length]
-    set units [expr {[dict get $strings p] + 2 * [dict get $strings s]}]
+    set mirror [dict get $candidate mirror]
+    set load_row [device_row $context $load_model $corner [lindex $mirror 1]]
     set b [dict get $candidate b]
     set i_t [lindex [dict get $candidate offsets $name] 3]
     dict create n [dict get $load_row n] phi [atalaia::equations::phi_t [dict get $corner temp]] \
         k [expr {double([dict get $candidate m]) / [dict get $candidate n]}] \
-        capacitance [expr {$units * $width * $length * [dict get $solver load_capacitance]
-            + [dict get $solver node_capacitance]}] \
+        capacitance [latch_capacitance $solver [dict get $candidate strings] $mirror] \
         current [expr {$i_t * $b / ($b + 1.0)}] \
         errors [dict get $candidate divider errors $name]
 }
