@@ -107,7 +107,7 @@ The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default rel
 3 Results on the schematic
 ==========================
 
-The table gives each row's worst figure over the corners, from the run of ``signoff run signoff/onoff_monitor.toml`` on the committed netlist (B = 8, 50 nA tail, k = 3/7, the timer on its own leg, the static power-on of section 7).
+The table gives each row's worst figure over the corners, from the run of ``signoff run signoff/onoff_monitor.toml`` on the committed netlist (B = 8, 50 nA tail with a 1 pF boost, k = 3/7, the tail and the timer on VBT, the static power-on of section 7). The glitch rows come from ``signoff sim signoff/onoff_monitor.toml glitch --schematic`` after trtol = 1 was added to the glitch bench, because that run's first sweep at sf_m20 with 500 fF stopped on a too-small time step.
 
 .. list-table::
    :header-rows: 1
@@ -118,12 +118,12 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - Worst, at
    * - hysteresis
      - 0.25 V to 0.40 V
-     - 0.270 V to 0.373 V
-     - 0.270 V, ff_m20
+     - 0.269 V to 0.373 V
+     - 0.269 V, ff_m20
    * - v_on
      - 1.9 V to 2.5 V
-     - 2.013 V to 2.279 V
-     - 2.013 V, ff_m20
+     - 2.012 V to 2.279 V
+     - 2.012 V, ff_m20
    * - hysteresis_static
      - 0.25 V to 0.40 V
      - 0.255 V to 0.377 V
@@ -134,30 +134,30 @@ The table gives each row's worst figure over the corners, from the run of ``sign
      - 2.006 V, ff_m20
    * - rail_current_2v0
      - 300 nA or less
-     - 62.8 nA to 144.2 nA
-     - 144.2 nA, ff_85
+     - 70.1 nA to 157.2 nA
+     - 157.2 nA, ff_85
    * - v_on_sigma
      - 60 mV or less
      - 40 samples at tt
-     - 33.5 mV
+     - 37.1 mV
    * - glitch_fast_ramp
      - 0.3 V or less
-     - 0.002 V to 0.058 V
-     - 0.058 V, ss_m20, 20 fF
+     - 0.002 V to 0.062 V
+     - 0.062 V, ss_m20, 20 fF
    * - glitch_slow_ramp
      - 0.3 V or less
      - 0.001 V to 0.038 V
      - 0.038 V, ss_m20, 20 fF
    * - turnoff_delay (stretch)
      - 2 us or less
-     - 2.06 us to 3.76 us
-     - 3.76 us, ss_m20
+     - 1.31 us to 1.90 us
+     - 1.90 us, ss_m20
    * - rail_current_3v3 (stretch)
      - 500 nA or less
-     - 88.4 nA to 172.6 nA
-     - 172.6 nA, ff_85
+     - 95.7 nA to 185.8 nA
+     - 185.8 nA, ff_85
 
-Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 2.1 us to 3.8 us after the rail passes V_off at every corner, where the earlier monitor did not turn off at the cold corners before the rail collapsed. The stretch row's 2 us is still missed (section 6). The own rows of ``signoff/onoff_monitor.toml`` for the storage rail, the reference on the fall, the slow start-up and the divider's wells are judged in the same run, and those that fail stand in ``signoff/pending``.
+Every binding row is met on the schematic, the static rows included. signoff still holds each row open, because the monitor has no layout. The turn-off on a 50 mV/us fall now ends 1.3 us to 1.9 us after the rail passes V_off, so the stretch row is met at every corner (section 6), where the earlier monitor did not turn off at the cold corners before the rail collapsed. The own rows of ``signoff/onoff_monitor.toml`` for the storage rail, the reference on the fall, the slow start-up and the divider's wells are judged in the same run, and those that fail stand in ``signoff/pending``.
 
 4 Slow turn-off of the earlier monitor
 ======================================
@@ -190,7 +190,9 @@ The wells pull the tap about 5 % of the rail low on the way up, as a capacitive 
 6 Turn-off on the load discharge
 ================================
 
-The turn-off was timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the rail crossing the static V_off (1.8456 V) to VCTR below half the rail, in copies of the netlist. signoff's turnoff bench times it from the 1 V/ms V_off instead, over every corner. The table below gives the attempts.
+On the 50 mV/us fall the latch decides late and the output stage then takes a further 0.9 us. Probed at tt before the boost, the latch nodes crossed 1.96 us after the rail passed the static V_off and VCTR 2.86 us after it, while VREF sagged 10.6 mV. The comparator therefore has two additions. CB, a MOS capacitor from TAIL to the rail, adds 50 nA to the tail at 50 mV/us while the rail falls. The tail and the timer leg take their bias from VBT, a leg of their own in the reference, so that their couplings no longer pull VBN and VREF (section 8).
+
+The first attempts were timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the rail crossing the static V_off (1.8456 V) to VCTR below half the rail, in copies of the netlist. signoff's turnoff bench times it from the 1 V/ms V_off instead, over every corner. The table below gives the attempts.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +206,8 @@ The turn-off was timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the 
    * - timer on its own leg
      - 3.1 us
      - 2.4 us to 4.3 us (ss_m20)
-   * - the same, with MK narrowed and MF below its switch (committed)
-     - not run
+   * - the same, with MK narrowed and MF below its switch
+     - 2.86 us
      - 2.1 us to 3.8 us (ss_m20)
    * - the same, and CON reduced to a minimum device
      - 3.05 us
@@ -213,8 +215,17 @@ The turn-off was timed at tt on a 50 mV/us fall from 3.0 V, held 2 ms, from the 
    * - the same as the second, with the tail doubled to ten units
      - 2.2 us
      - not run
+   * - the third, with a MIM capacitor of 0.5 pF, 1 pF or 2 pF from TAIL to the rail
+     - 2.14 us, 1.80 us, 1.46 us
+     - not run
+   * - the third, with one, two or three MOS units of 0.5 pF from TAIL to the rail
+     - not run
+     - 1.69 us to 2.55 us, 1.48 us to 2.09 us, 1.35 us to 1.83 us (ss_m20 each)
+   * - two MOS units, with the tail and the timer on VBT (committed)
+     - not run
+     - 1.31 us to 1.90 us (ss_m20)
 
-Doubling the tail would add about 50 nA at tt and 70 nA at ff_85 to the rail current and exceed the comparator's 80 nA budget line, so it is not taken, and the stretch row stays at its best figure.
+Doubling the tail would add about 50 nA at tt and 70 nA at ff_85 to the rail current and exceed the comparator's 80 nA budget line. The boost costs no static current. On a rising rail it takes as much current from the tail as it adds on a fall, 10 nA per pF at the 10 mV/us charge of the storage bench, so the rising VCTR edge is slower there and draws more charge from the rail. Three units met the stretch row before VBT was split from VBN but took charge_on_edge to 3.24 pC at sf_m20, against 3 pC. Two units give 2.96 pC (sf_m20), and with VBT the stretch row is met at every corner.
 
 7 Power-on on a slow rail
 =========================
@@ -266,3 +277,35 @@ On a rail rising at 0.01 V/ms the kick capacitor CK couples less current into KI
      - 6.7 mV
 
 With EP and EL added, the same run at ff_85 gave VCTR high at 2.075 V and REF_OK at 0.931 V, and signoff's startup bench holds the first rise of VCTR within -0.3 mV and +6.8 mV of the static V_on at every corner. The string costs 9.4 nA at a 3.3 V rail at ff_85. After a step of the rail to 3.3 V at tt the monitor draws 120 pC more than its settled current while REF_OK sets, against 191 pC before the change (``atalaia:ready_charge``).
+
+8 Reference on the load discharge
+=================================
+
+On the 50 mV/us fall VREF drops below its settled value because devices whose drains follow the rail couple into the reference's nodes. Each load was taken off in turn at ff_m20, the corner that bound, by driving its gate from an ideal copy of the node in a copy of the netlist (two MOS units of boost, before VBT). The reference alone was run on the same fall. The table below gives VREF's error as the rail passes V_off, against its settled value there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the netlist
+     - VREF error at ff_m20
+   * - as it was
+     - 1.30 %
+   * - timer's MCN on an ideal copy of VBN
+     - 1.08 %
+   * - pair's M1 on an ideal copy of VREF
+     - 0.95 %
+   * - tail units and MF on an ideal copy of VBN
+     - 1.09 %
+   * - KD on an ideal copy of VBN
+     - 1.30 %
+   * - boost taken off
+     - 1.27 %
+   * - MCN of 2 um by 2.5 um instead of 8 um by 10 um
+     - 1.14 %
+   * - the reference alone
+     - 0.49 %
+   * - MPT and MT added, the tail, MF and MCN on VBT (committed)
+     - 0.83 %
+
+The drains of MCN (on MG, a diode to the rail) and of the tail (on TAIL, which follows the tap) move with the rail, so they are now biased from VBT, a copy of the VBN leg, and their couplings move VBT alone. The remaining error is the reference's own and the pair's gate on VREF. signoff's reference_fall bench gives 0.67 % (ss_85) to 0.83 % (ff_m20) over the corners, and the own row reference_on_fall is met. The leg adds about 10 nA to the rail current at 2.0 V.
+

@@ -279,7 +279,7 @@ fix and cover.
        off before NG turns M11 on. Each VCTR edge may draw no more than
        3 pC from the rail (15 mV on 200 pF).
      - own rows charge_on_edge and charge_off_edge (storage bench), met
-       on the schematic at every corner: 2.58 pC and 0.83 pC at most
+       on the schematic at every corner: 2.96 pC and 0.52 pC at most
    * - T2
      - With VCTR high the 10 uA load drains the rail at 50 mV/us. About
        16 fF from VBP to nodes held at VSS (the M2 drains and the overlaps
@@ -294,8 +294,10 @@ fix and cover.
        timer leg and MS are not changed yet, and VREF still sags at
        50 mV/us. VREF must stay within 1 % of its settled value as the rail
        passes the static V_off at 50 mV/us.
-     - own row reference_on_fall (reference_fall bench), pending: 1.00 %
-       to 1.27 % after the timer was moved to its own leg and U3's changes
+     - own row reference_on_fall (reference_fall bench), met on the
+       schematic: 0.67 % to 0.83 % (ff_m20) once the tail and the timer
+       took their bias from VBT, a leg of their own (``doc/benches.rst``,
+       section 8)
    * - T3
      - The first solver gave the rate term a square-root law. At the third
        of the three ramp rates at tt it misses by 9 mV, while the
@@ -339,7 +341,8 @@ fix and cover.
      - serious
      - None at the time, because the monitor started in every run. After
        the redesign the case fails at 85 C (U1).
-     - own row startup_slow (startup bench, every corner), pending
+     - own row startup_slow (startup bench, every corner), met on the
+       schematic, pending the layout
    * - T6
      - The plan said that the comparator loads are released while REF_OK is
        low, which leaves the comparator in no defined state (S1). The built
@@ -365,7 +368,7 @@ fix and cover.
      - area row, pending until the monitor is laid out
        (``onoff_monitor:spec:area``)
 
-T1, T2, T4 and T5 stay open until the benches in the last column have run.
+The benches in the last column have all run on the schematic at every corner in the last ``signoff run``. T1, T2 and T5 are met there and wait for the layout. T4 stays open.
 
 4 Review of the redesign
 ------------------------
@@ -431,12 +434,13 @@ The findings are listed in the table below.
        the loads on VBN and VREF in a copy brought it to 1.20 %, and the
        reference core alone accounts for about 1.1 %.
      - moderate
-     - Partly. MK was narrowed from 4 um to 0.5 um, because its own drain
-       sits on VBP, and MF was put below its switch MFS, so that its gate
-       on VBN no longer sees a channel that moves with the rail. The error
-       is now 1.00 % to 1.27 % (ff_m20). The timer leg's and the pair's
-       couplings and the reference core remain.
-     - own row reference_on_fall, pending
+     - Yes. MK was narrowed from 4 um to 0.5 um, because its own drain
+       sits on VBP, and MF was put below its switch MFS, which gave 1.00 %
+       to 1.27 %. The tail, MF and the timer's MCN then moved to VBT, a
+       copy of the VBN leg, because their drains follow the rail. The
+       error is now 0.67 % to 0.83 % (ff_m20). The reference's own part
+       and the pair's gate on VREF remain.
+     - own row reference_on_fall, met on the schematic
    * - U4
      - With 500 fF on VCTR the turn-on edge draws 3.29 pC at ss_m20 and
        3.05 pC at tt, against 3 pC. About 1.1 pC charges the load, and

@@ -12,13 +12,13 @@ Small reference and ready detector
 
 The monitor trips where k VDC crosses VREF, so VREF sets V_on. The reference is a self-biased loop of ``sg13_hv_nmos`` and ``sg13_hv_pmos`` devices only, drawn as the subcircuit ``reference`` of ``designs/onoff_monitor/onoff_monitor.spice``.
 
-VREF is the gate-source voltage of the long diode MD, a string of ten W = 0.5 um, L = 15 um units. MD is held at a fixed inversion level, where the fall of its threshold with temperature and the rise of its n phi_t F(i_f) term cancel. That is the gate-source voltage plus a PTAT term of the plan, with the PTAT term inside the same device. The level is set by ratios alone. The weak-inversion pair M1 and M2 (M2 four times M1) puts phi_t ln 4 on node X. MR, a string of three units under the same gate as MD and in triode, must carry the loop current with that drop across it, which fixes the inversion level of MD through the ratio of the two strings. The PMOS mirror copies the loop current into the three branches and biases further copies through VBP and VBN.
+VREF is the gate-source voltage of the long diode MD, a string of ten W = 0.5 um, L = 15 um units. MD is held at a fixed inversion level, where the fall of its threshold with temperature and the rise of its n phi_t F(i_f) term cancel. That is the gate-source voltage plus a PTAT term of the plan, with the PTAT term inside the same device. The level is set by ratios alone. The weak-inversion pair M1 and M2 (M2 four times M1) puts phi_t ln 4 on node X. MR, a string of three units under the same gate as MD and in triode, must carry the loop current with that drop across it, which fixes the inversion level of MD through the ratio of the two strings. The PMOS mirror copies the loop current into the three branches and biases further copies through VBP. A fourth branch, MPT into the diode MT, gives VBT, from which the NMOS copies outside the reference (the comparator's tail, MF and the timer's MCN) take their bias, so that their drains, which follow the rail, do not pull VBN and VREF on a falling rail.
 
 VREF - V_T0 is proportional to the MR-to-MD current ratio, so the mismatch of the PMOS copies that feed MD and MR moves VREF one for one. The mirror devices are therefore W = 2 um, L = 40 um, and the pair devices W = 8 um, L = 10 um.
 
-The start-up draws no static current. KICK follows the rail up through a PMOS capacitor and pulls VBP down through a weak NMOS until VBN rises and discharges KICK.
+KICK follows the rail up through a PMOS capacitor and pulls VBP down through a weak NMOS until VBN rises and discharges KICK through KD. On a slow rail KU, a copy of the current in a string of seven diode-connected PMOS, holds KICK up until then. The string draws under 1 nA at a 2.0 V rail.
 
-The ready detector ``ref_ok`` is a timer rather than a current comparator. A 5 % difference of a weak-inversion current is under 2 mV of gate voltage, less than the mismatch of the copies, so a comparator could not place its threshold reliably. While the kick runs, T is held at VSS and B at the rail. Afterwards an eighth of the loop current charges a 0.8 pF MIM capacitor on T, and REF_OK rises when T passes the threshold of an NMOS, a few hundred microseconds later. The output pair latches, so it draws no current once set. T keeps its charge while the rail falls, so REF_OK holds during the load discharge, and the next kick clears it.
+The ready detector ``ref_ok`` is a timer rather than a current comparator. A 5 % difference of a weak-inversion current is under 2 mV of gate voltage, less than the mismatch of the copies, so a comparator could not place its threshold reliably. While the kick runs, EN is held at VSS and OKB at the rail. Afterwards MC, fed from the timer's own leg (MCN on VBT and the diode MCD), charges the MIM capacitor CT on EN, and OKB falls when EN passes the threshold of IN, a few hundred microseconds later. EP, through EL, then lifts EN, so OKB snaps. EN keeps its charge while the rail falls, so REF_OK holds during the load discharge, and the next kick clears it.
 
 The table below lists the ports of the two subcircuits.
 
@@ -36,16 +36,22 @@ The table below lists the ports of the two subcircuits.
      - reference voltage, about 0.86 V at tt
    * - VBN
      - reference
-     - gate of M1, for NMOS copies of the loop current
+     - gate of M1, for the M2 array and KD
    * - VBP
-     - both
+     - reference
      - gate of the PMOS mirror, for PMOS copies of the loop current
+   * - VBT
+     - both
+     - gate of MT, for NMOS copies outside the reference
    * - KICK
      - both
      - high while the start-up runs
    * - REF_OK
      - ref_ok
      - asserted once the reference has settled
+   * - EN, OKB
+     - ref_ok
+     - the timer node, which enables the comparator's tail, and REF_OK inverted
 
 2 Sizing
 ========

@@ -91,7 +91,7 @@ The run of ``make update`` whose output is committed evaluated 246240 candidates
      - 9.4 mV to 10.4 mV (above the 10 mV target at four corners)
      - the same
 
-The table below compares the chosen design's predicted figures with signoff's schematic run of the committed netlist (``signoff run signoff/onoff_monitor.toml``, spec items ROW/schematic). The figures of every corner are in ``designs/onoff_monitor/sizing.tcl``.
+The table below compares the chosen design's predicted figures with signoff's schematic run of the committed netlist, with the tail boost and VBT (``signoff run signoff/onoff_monitor.toml``, spec items ROW/schematic). The figures of every corner are in ``designs/onoff_monitor/sizing.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -104,13 +104,13 @@ The table below compares the chosen design's predicted figures with signoff's sc
      - 0.255 V to 0.377 V
    * - Static V_on
      - 1.936 V to 2.302 V
-     - 2.006 V to 2.286 V
+     - 2.006 V to 2.285 V
    * - 1 V/ms hysteresis
      - 0.263 V to 0.397 V
-     - 0.272 V to 0.373 V
+     - 0.269 V to 0.373 V
    * - 1 V/ms V_on
      - 1.960 V to 2.301 V
-     - 2.014 V to 2.280 V
+     - 2.012 V to 2.279 V
 
 The table below holds the static prediction against the trip_static bench at every corner, from the same signoff run (``build/signoff/onoff_monitor/spec/values.csv``). The agreement test holds the same comparison within 20 % at tt, ss_m20 and ff_85.
 
@@ -130,7 +130,7 @@ The table below holds the static prediction against the trip_static bench at eve
      - -1.6 %
      - 0.314 V
      - 0.306 V
-     - +2.4 %
+     - +2.5 %
    * - tt_m20
      - 2.048 V
      - 2.111 V
@@ -140,11 +140,11 @@ The table below holds the static prediction against the trip_static bench at eve
      - +0.8 %
    * - tt_85
      - 2.197 V
-     - 2.184 V
+     - 2.183 V
      - +0.6 %
      - 0.385 V
      - 0.374 V
-     - +2.8 %
+     - +2.9 %
    * - ss_m20
      - 2.155 V
      - 2.215 V
@@ -154,11 +154,11 @@ The table below holds the static prediction against the trip_static bench at eve
      - +0.9 %
    * - ss_85
      - 2.302 V
-     - 2.286 V
+     - 2.285 V
      - +0.7 %
      - 0.387 V
      - 0.377 V
-     - +2.4 %
+     - +2.5 %
    * - ff_m20
      - 1.936 V
      - 2.006 V
@@ -168,10 +168,10 @@ The table below holds the static prediction against the trip_static bench at eve
      - +1.0 %
    * - ff_85
      - 2.088 V
-     - 2.076 V
+     - 2.075 V
      - +0.6 %
      - 0.383 V
-     - 0.369 V
+     - 0.368 V
      - +4.0 %
    * - sf_m20
      - 2.102 V
@@ -182,7 +182,7 @@ The table below holds the static prediction against the trip_static bench at eve
      - +0.9 %
    * - sf_85
      - 2.249 V
-     - 2.234 V
+     - 2.233 V
      - +0.7 %
      - 0.386 V
      - 0.373 V
@@ -282,7 +282,7 @@ The 1 V/ms trip points move from the static ones by the latch's rate term and th
 
 The model and the bench disagree on the sign of the move at the hot corners, where the bench's 1 V/ms trip points lie inside the static ones, and by 10 mV to 25 mV at the cold ones.
 
-The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the committed design gives K = 17.9. It holds the 0.3 V/ms sweep within 11 % but puts the 50 mV/us turn-off 73 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the committed design (test rate-bench of ``tests/rate.test``, with the tail boost's current counted on the fall) gives K = 17.8. It holds the 0.3 V/ms sweep within 10 % but puts the 50 mV/us turn-off 83 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
 
 4 Attempts on the windows
 =========================

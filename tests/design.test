@@ -73,3 +73,32 @@ test design-12 {a temperature past 150 C fails} -body {
 } -cleanup {
     removeFile hot_design.tcl $scratch
 } -returnCodes error -match glob -result {*'151' is not a temperature*}
+
+# ------------------------------------------------------------------------------
+# Tail boost
+# ------------------------------------------------------------------------------
+
+# The monitor's solver command with one key replaced.
+proc solver_with {key value} {
+    set channel [open [file join $::root designs onoff_monitor design.tcl]]
+    set text [read $channel]
+    close $channel
+    regexp {\nsolver \\\n.*?\n(?=\S|$)} $text command
+    set pattern "(\n +$key +)(\\{\[^\}\]*\\}|\\S+)"
+    regsub -- $pattern $command "\\1[list $value]" command
+    design_of $command
+}
+
+test design-13 {zero boost units pass, -1 fails} -body {
+    list [dict get [solver_with boost_units 0] solver boost_units] \
+         [catch {solver_with boost_units -1} message] [string match {*: solver: boost_units must be an integer of 0 or more, not '-1'} $message]
+} -result {0 1 1}
+
+test design-14 {a boost unit without its length fails} -body {
+    solver_with boost_unit 10
+} -returnCodes error -match glob -result {*: solver: boost_unit '10' is not {W L}}
+
+test design-15 {a zero boost oxide fails} -body {
+    solver_with boost_oxide 0
+} -returnCodes error -match glob -result {*solver boost_oxide must be a positive number, not '0'}
+

@@ -102,6 +102,23 @@ test netlist-pair-6 {the load copies have as many units as a diode load} -body {
     list [llength [lsearch -all $names XMA_*]] [llength [lsearch -all $names XMB_*]]
 } -result {2 2}
 
+test netlist-boost-1 {NMOS pair: each boost unit holds TAIL under a gate on the rail} -body {
+    set path [write_netlist [dict merge $sizing {pair_type n boost_units 2}] boost_n]
+    set names [lmap device [dict get [atalaia::spice::read_subckt $path comparator] devices] {dict get $device name}]
+    list [llength [lsearch -all $names XCB_*]] [nets_of $path comparator XCB_2]
+} -result {2 {{TAIL VDC TAIL VSS} sg13_hv_nmos}}
+
+test netlist-boost-2 {PMOS pair: the boost's gate is TAIL over VSS} -body {
+    set path [write_netlist [dict merge $sizing {pair_type p}] boost_p]
+    nets_of $path comparator XCB_1
+} -result {{VSS TAIL VSS VSS} sg13_hv_nmos}
+
+test netlist-boost-3 {no boost units, no boost device} -body {
+    set path [write_netlist [dict merge $sizing {boost_units 0}] boost_none]
+    set names [lmap device [dict get [atalaia::spice::read_subckt $path comparator] devices] {dict get $device name}]
+    lsearch -all $names XCB_*
+} -result {}
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -133,3 +150,7 @@ test netlist-bad-5 {a pair type that is neither n nor p fails} -body {
 test netlist-bad-6 {a zero unit count fails} -body {
     atalaia::netlist::text [dict merge $sizing {b_strings {4 0}}] $cells x
 } -returnCodes error -result {b_strings must be two positive unit counts, not '4 0'}
+
+test netlist-bad-7 {a sizing without boost_units fails} -body {
+    atalaia::netlist::text [dict remove $sizing boost_units] $cells x
+} -returnCodes error -result {the sizing has no boost_units}

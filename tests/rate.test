@@ -76,7 +76,7 @@ test rate-fit-6 {a garbled term fails the scale} -body {
 
 # Synthetic trip points: the law with K = 3 plus a divider term linear in the
 # slope, 1 mV at 1 V/ms, that delays both trips.
-proc synthetic_unit {slope} {
+proc synthetic_unit {slope {edge both}} {
     atalaia::rate::law 1.0 1.3 0.025 0.4 $slope 200e-15 40e-9
 }
 proc synthetic_divider {slope} {
@@ -110,6 +110,24 @@ test rate-fit-9 {a garbled trip point fails the fit} -body {
     set measured [dict replace [synthetic_measured 3.0] 100.0 {2.2x 1.9}]
     atalaia::rate::fit $measured synthetic_unit synthetic_divider
 } -returnCodes error -result {measured figure '2.2x' at slope 100.0 is not a number}
+
+# Inputs as atalaia::solve::rate_inputs gives them, with a boost capacitance
+# that doubles the branch current at 50 mV/us.
+set boost_inputs [dict create n 1.3 phi 0.025 k 0.4 capacitance 200e-15 current 40e-9 boost 0.8e-12]
+
+test rate-boost-1 {with no boost the fall's term is the law's} -body {
+    set inputs [dict replace $boost_inputs boost 0.0]
+    expr {[atalaia::rate::unit_term $inputs 5e4 fall] == [atalaia::rate::unit_term $inputs 5e4]}
+} -result 1
+
+test rate-boost-2 {a boost doubling the current cuts the fall term by 2^(2/3)} -body {
+    set ratio [expr {[atalaia::rate::unit_term $boost_inputs 5e4] / [atalaia::rate::unit_term $boost_inputs 5e4 fall]}]
+    format %.4f $ratio
+} -result 1.5874
+
+test rate-boost-3 {an unknown edge fails} -body {
+    atalaia::rate::unit_term $boost_inputs 5e4 rise
+} -returnCodes error -result {edge must be both or fall, not 'rise'}
 
 test rate-limit-1 {a check just inside 30 % passes, just past fails, both senses} -body {
     lmap model {1.299 1.301 0.701 0.699} {

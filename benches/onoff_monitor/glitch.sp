@@ -8,6 +8,8 @@
 * the fast ramp for 1 ms, past the rise of REF_OK, and then raises the rail
 * 300 mV above V_on: vctr_peak_fast_long and vctr_after_rise are the project's
 * own figures for the comparator's release and the reference's start.
+* trtol = 1 is a workaround. Without it the first run stopped on a too-small
+* time step on VBN at sf_m20 with 500 fF, once VBT had been split from VBN.
 
 .param rise = 3.4m
 .param top  = 3.4
@@ -17,6 +19,7 @@
 VDD   VDC 0 PWL(0 0 {rise} {top} {hold} {top} {over} {peak})
 XDUT  VDC 0 VCTR onoff_monitor
 CL    VCTR 0 {cload}
+.options trtol=1
 
 .control
 * V_on; plain variables carry figures across runs, vectors stay in their plot

@@ -23,8 +23,8 @@ VDD   VDC 0 PWL(0 0 2m 2.0 2.4m 2.0 3.7m 3.3 4.1m 3.3 4.11m 0 4.3m 0 4.302m 2.0 
 VPS   VPS 0 PWL(0 0 2m 2.0 2.4m 2.0 3.7m 3.3 4.1m 3.3 4.11m 0 4.3m 0 4.302m 2.0 4.8m 2.0 4.8005m 1.5 5.2m 1.5 5.9m 2.2 5.914m 1.5 6.0m 1.5)
 VPRB  VPR 0 0.6
 
-XREF  VDC 0 VREF VBN VBP KICK reference
-XOK   VDC 0 VBN KICK REF_OK EN OKB ref_ok
+XREF  VDC 0 VREF VBN VBP KICK VBT reference
+XOK   VDC 0 VBT KICK REF_OK EN OKB ref_ok
 XPRB  VPR VBP VPS VPS sg13_hv_pmos w=2u l=40u ng=1 m=1
 
 .control

@@ -12,8 +12,11 @@
 * gate, must drop the phi_t ln 4 that the pair M1 and M2 (four units) puts on
 * X. MD and MR are strings of W = 0.5 um, L = 15 um units, and the MR count was
 * set by a temperature sweep. VREF moves with MP3 against MP2 one for one in
-* the ratio, so the PMOS mirror is long (L = 40 um) for its mismatch. VBP and
-* VBN bias PMOS and NMOS copies elsewhere.
+* the ratio, so the PMOS mirror is long (L = 40 um) for its mismatch. VBP
+* biases PMOS copies elsewhere. NMOS copies outside the reference take VBT, the
+* diode MT fed by MPT, and never VBN. Their drains move with the rail, the
+* comparator's tail on TAIL and the timer's MCN on a diode to the rail, and on
+* VBN their couplings held VREF 0.4 % low on a 50 mV/us fall.
 * MK cascodes the M2 array from VREF. The drains of M2 are large and VSS-held,
 * and on VBP they drew a few percent of the loop current on a 1 V/ms ramp of
 * the rail, which moved VREF by 1 mV to 2 mV. MK is narrow for the same
@@ -25,11 +28,13 @@
 * the M1 current, far more than KU gives, and the string draws under 1 nA at a
 * 2 V rail.
 
-.subckt reference VDC VSS VREF VBN VBP KICK
+.subckt reference VDC VSS VREF VBN VBP KICK VBT
 XMP1   VBN  VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XMP2   VBP  VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XMP3   VREF VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
+XMPT   VBT  VBP  VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XM1    VBN  VBN  VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+XMT    VBT  VBT  VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XM2_1  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XM2_2  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XM2_3  Y    VBN  X   VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
@@ -84,8 +89,8 @@ XS7    VSS  VSS  S6  S6  sg13_hv_pmos w=1u l=10u ng=1 m=1
 * slowly before REF_OK, enables the comparator's tail, and OKB is REF_OK
 * inverted.
 
-.subckt ref_ok VDC VSS VBN KICK REF_OK EN OKB
-XMCN   MG     VBN    VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
+.subckt ref_ok VDC VSS VBT KICK REF_OK EN OKB
+XMCN   MG     VBT    VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1
 XMCD   MG     MG     VDC VDC sg13_hv_pmos w=2u l=40u ng=1 m=1
 XMC    EN     MG     VDC VDC sg13_hv_pmos w=0.5u l=80u ng=1 m=1
 XCT    EN     VSS    cap_cmim w=23u l=23u

@@ -61,10 +61,16 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # gate plus node_capacitance. rate_scale is the slow-passage constant K that
 # `tool/atalaia rate` fitted at tt from the trip_static bench at 0.1 V/ms and
 # 1 V/ms on a B = 6.5 candidate, where it held 0.3 V/ms within 15 %. The same
-# fit on the committed design gives 17.9 and misses the 50 mV/us fall
+# fit on the committed design gives 17.8 and misses the 50 mV/us fall
 # (tests/misses).
 # mirror_efficiency scales B in equations 22 and 23, so that the static
 # hysteresis of that candidate matched trip_static at tt.
+# The boost is a hand choice, not solved. Its MOS capacitor from the tail node
+# to the rail draws boost_oxide (F/um^2, from an ngspice transient at tt) times
+# its gate area times the slope through the pair while the rail falls, 50 nA
+# at 50 mV/us, and takes as much from the tail on a rise. Three units would
+# hold the turnoff bench within 2 us at every corner, but the slower rising
+# edge then draws 3.24 pC from the storage rail at sf_m20, so two are used.
 
 solver \
     pair_types         {n p} \
@@ -87,4 +93,7 @@ solver \
     rate_scale         9.6 \
     mirror_efficiency  0.86 \
     mismatch_sigmas    0.25 \
-    reference_mirror   {sg13_hv_pmos 2 40}
+    reference_mirror   {sg13_hv_pmos 2 40} \
+    boost_unit         {10 11.4} \
+    boost_units        2 \
+    boost_oxide        4.4e-15

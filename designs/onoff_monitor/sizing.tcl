@@ -17,6 +17,8 @@ sizing {
     element         {sg13_hv_pmos 1 10}
     element_c       8e-13
     compensation_c  5.1e-15
+    boost_unit      {10 11.4}
+    boost_units     2
     area_um2        126.0
     all_met         0
     binding         hysteresis
@@ -53,6 +55,8 @@ runner_up {
     element         {sg13_hv_pmos 1 10}
     element_c       8e-13
     compensation_c  5.1e-15
+    boost_unit      {10 11.4}
+    boost_units     2
     area_um2        126.0
     all_met         0
     binding         hysteresis

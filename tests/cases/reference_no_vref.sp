@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 VDD   VDC 0 2.0
-XREF  VDC 0 VREF VBN VBP KICK reference
+XREF  VDC 0 VREF VBN VBP KICK VBT reference
 XOK   VDC 0 VBP KICK REF_OK EN OKB ref_ok
 
 .control

@@ -242,7 +242,8 @@ proc atalaia::design::command_solver {args} {
     variable design
     set keys {pair_types pair_units pair_counts tail_unit tail_units b_values unit_limit
         mirror_units stack_sizes element element_capacitors well_capacitance tap_wiring
-        oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror}
+        oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror
+        boost_unit boost_units boost_oxide}
     set given [options solver $args $keys]
     foreach type [dict get $given pair_types] {
         if {$type ni {n p}} {
@@ -289,7 +290,17 @@ proc atalaia::design::command_solver {args} {
     device $model
     positive "solver reference_mirror W" $width
     positive "solver reference_mirror L" $length
-    foreach key {oxide_capacitance mismatch_sigmas load_capacitance node_capacitance rate_scale} {
+    set unit [dict get $given boost_unit]
+    if {[llength $unit] != 2} {
+        error "solver: boost_unit '$unit' is not {W L}"
+    }
+    positive "solver boost_unit W" [lindex $unit 0]
+    positive "solver boost_unit L" [lindex $unit 1]
+    set count [dict get $given boost_units]
+    if {![string is integer -strict $count] || $count < 0} {
+        error "solver: boost_units must be an integer of 0 or more, not '$count'"
+    }
+    foreach key {oxide_capacitance mismatch_sigmas load_capacitance node_capacitance rate_scale boost_oxide} {
         positive "solver $key" [dict get $given $key]
     }
     set efficiency [dict get $given mirror_efficiency]

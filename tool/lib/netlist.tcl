@@ -132,15 +132,18 @@ proc atalaia::netlist::comparator {sizing rail} {
     set pair [dict get $sizing pair_unit]
     set count [dict get $sizing pair_count]
     set tail_units [dict get $sizing tail_units]
-    set lines [list ".subckt comparator VDC VSS VREF VCRESC VBN VBP EN OKB REF_OK OFF ON"]
+    set boost_unit [dict get $sizing boost_unit]
+    set boost_units [dict get $sizing boost_units]
+    set lines [list ".subckt comparator VDC VSS VREF VCRESC VBT VBP EN OKB REF_OK OFF ON"]
     if {[dict get $sizing pair_type] eq "n"} {
         lappend lines {*}[units XM1 $count OFF VREF TAIL VSS sg13_hv_nmos $pair]
         lappend lines {*}[units XM2 $count ON VCRESC TAIL VSS sg13_hv_nmos $pair]
-        lappend lines {*}[units XM3 $tail_units TAIL VBN SW VSS sg13_hv_nmos [dict get $sizing tail_unit]]
+        lappend lines {*}[units XM3 $tail_units TAIL VBT SW VSS sg13_hv_nmos [dict get $sizing tail_unit]]
         lappend lines [device_line XM3S SW EN VSS VSS sg13_hv_nmos $switch_shape]
-        lappend lines [device_line XMF FS VBN VSS VSS sg13_hv_nmos $force_shape]
+        lappend lines [device_line XMF FS VBT VSS VSS sg13_hv_nmos $force_shape]
         lappend lines [device_line XMFS OFF OKB FS VSS sg13_hv_nmos $switch_shape]
         lappend lines [device_line XCON VDC ON VDC VDC sg13_hv_pmos $keep_shape]
+        lappend lines {*}[units XCB $boost_units TAIL VDC TAIL VSS sg13_hv_nmos $boost_unit]
         lappend lines "XLOAD    OFF    ON     VDC    hyst_mirror"
     } else {
         lappend lines {*}[units XM1 $count OFF VCRESC TAIL VDC sg13_hv_pmos $pair]
@@ -149,6 +152,7 @@ proc atalaia::netlist::comparator {sizing rail} {
         lappend lines [device_line XM3S SW OKB VDC VDC sg13_hv_pmos $switch_shape]
         lappend lines [device_line XMF FS VBP VDC VDC sg13_hv_pmos $tail_shape_p]
         lappend lines [device_line XMFS OFF REF_OK FS VDC sg13_hv_pmos $switch_shape]
+        lappend lines {*}[units XCB $boost_units VSS TAIL VSS VSS sg13_hv_nmos $boost_unit]
         lappend lines "XLOAD    OFF    ON     VSS    hyst_mirror"
     }
     lappend lines ".ends comparator"
@@ -218,7 +222,7 @@ proc atalaia::netlist::output_stage {sizing} {
 # Returns the netlist text for a sizing dict and the hand-drawn cells file.
 proc atalaia::netlist::text {sizing cells_path command} {
     foreach key {pair_type pair_unit pair_count tail_unit tail_units b_strings mirror_unit
-            stack element element_c compensation_c} {
+            stack element element_c compensation_c boost_unit boost_units} {
         if {![dict exists $sizing $key]} {
             error "the sizing has no $key"
         }
@@ -260,7 +264,10 @@ proc atalaia::netlist::text {sizing cells_path command} {
         "* ramps the tail up before REF_OK rises; while REF_OK is low, MF draws a copy" \
         "* of the reference current through the OFF load, which holds the latch in its" \
         "* off state, and CON keeps ON at the rail as the rail rises. MFS sits above" \
-        "* MF, so that MF's gate, on VBN, never sees a channel that moves with the rail." ""] [comparator $sizing $rail]]]
+        "* MF, so that MF's gate, on VBT, never sees a channel that moves with the rail." \
+        "* CB, a MOS capacitor from TAIL to the far rail, adds its displacement current" \
+        "* to the tail while the rail falls, so the latch turns over faster on the load" \
+        "* discharge. A rising rail takes as much back." ""] [comparator $sizing $rail]]]
     lappend parts [section "Push-pull output stage" [concat [list \
         "* MA copies the OFF load and MB the ON load, each with as many units as a" \
         "* diode load, and MG and MH turn the ON copy over at twice its current," \
@@ -272,10 +279,10 @@ proc atalaia::netlist::text {sizing cells_path command} {
         "* ramps up. PD holds VCTR low while REF_OK is low." ""] [output_stage $sizing]]]
     lappend parts [section "On/off monitor" [list \
         ".subckt onoff_monitor VDC VSS VCTR" \
-        "XREF     VDC    VSS    VREF   VBN    VBP    KICK   reference" \
-        "XOK      VDC    VSS    VBN    KICK   REF_OK EN     OKB    ref_ok" \
+        "XREF     VDC    VSS    VREF   VBN    VBP    KICK   VBT    reference" \
+        "XOK      VDC    VSS    VBT    KICK   REF_OK EN     OKB    ref_ok" \
         "XDIV     VDC    VSS    VCRESC divider" \
-        "XCMP     VDC    VSS    VREF   VCRESC VBN    VBP    EN     OKB    REF_OK OFF    ON     comparator" \
+        "XCMP     VDC    VSS    VREF   VCRESC VBT    VBP    EN     OKB    REF_OK OFF    ON     comparator" \
         "XOUT     VDC    VSS    OFF    ON     OKB    VCTR   output_stage" \
         ".ends onoff_monitor"]]
     lappend parts ".end"

@@ -86,10 +86,17 @@ proc atalaia::rate::fit_scale {points unit_terms} {
 }
 
 # The law's term with K = 1 at a slope, for the inputs of
-# atalaia::solve::rate_inputs.
-proc atalaia::rate::unit_term {inputs slope} {
+# atalaia::solve::rate_inputs. On a fall the boost capacitor on the tail adds
+# its current, the boost (its branch share of the capacitance) times the slope.
+proc atalaia::rate::unit_term {inputs slope {edge both}} {
+    set current [dict get $inputs current]
+    if {$edge eq "fall"} {
+        set current [expr {$current + [dict get $inputs boost] * $slope}]
+    } elseif {$edge ne "both"} {
+        error "edge must be both or fall, not '$edge'"
+    }
     law 1.0 [dict get $inputs n] [dict get $inputs phi] [dict get $inputs k] $slope \
-        [dict get $inputs capacitance] [dict get $inputs current]
+        [dict get $inputs capacitance] $current
 }
 
 # The divider's modelled delays {on off} at the rail at a slope. Its tap
@@ -165,7 +172,8 @@ proc atalaia::rate::simulate {kit netlist static_bench fall_bench corner workdir
 }
 
 # Fits K and checks it. measured is simulate's dict; unit is a command prefix
-# that gives the law's term with K = 1 at a slope; divider gives the modelled
+# that gives the law's term with K = 1 at a slope, and on the fall at the
+# slope followed by the word fall; divider gives the modelled
 # divider terms {on off} at the rail at a slope, each positive where it delays
 # the trip. Returns a dict: power (exponent of the raw fit), scale (K), check
 # and fall, each {model simulated relative}.
@@ -217,7 +225,7 @@ proc atalaia::rate::fit {measured unit divider} {
     lassign [dict get $measured fall] v_off_ramp t_off
     set simulated [expr {$off_static - ($v_off_ramp - $fall_slope * $t_off * 1e-6)}]
     lassign [{*}$divider $fall_slope] divider_on divider_off
-    set model [expr {$scale * [{*}$unit $fall_slope] + $divider_off}]
+    set model [expr {$scale * [{*}$unit $fall_slope fall] + $divider_off}]
     set fall [list $model $simulated [relative $model $simulated]]
     dict create power $power scale $scale check $check fall $fall
 }

@@ -523,6 +523,8 @@ proc atalaia::solve::sizing_of {candidate solver} {
         element        [dict get $solver element] \
         element_c      [format %.4g [dict get $candidate divider c]] \
         compensation_c [format %.4g [dict get $candidate divider c_x]] \
+        boost_unit     [dict get $solver boost_unit] \
+        boost_units    [dict get $solver boost_units] \
         area_um2       [format %.1f [dict get $candidate area]] \
         all_met        [dict get $candidate pass] \
         binding        [dict get $candidate binding]
@@ -617,6 +619,12 @@ proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
     return [check $context $candidate 0]
 }
 
+# Capacitance (F) of the tail's boost capacitor, gate area times its oxide.
+proc atalaia::solve::boost_capacitance {solver} {
+    lassign [dict get $solver boost_unit] width length
+    expr {[dict get $solver boost_units] * $width * $length * [dict get $solver boost_oxide]}
+}
+
 # What the rate fit needs at one corner: the law's inputs and the divider's
 # tap errors (rise, fall, fast, V at the comparator's input).
 proc atalaia::solve::rate_inputs {design rows pelgrom limits sizing name} {
@@ -636,6 +644,7 @@ proc atalaia::solve::rate_inputs {design rows pelgrom limits sizing name} {
         k [expr {double([dict get $candidate m]) / [dict get $candidate n]}] \
         capacitance [latch_capacitance $solver [dict get $candidate strings] $mirror] \
         current [expr {$i_t * $b / ($b + 1.0)}] \
+        boost [expr {[boost_capacitance $solver] * $b / ($b + 1.0)}] \
         errors [dict get $candidate divider errors $name]
 }
 

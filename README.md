@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, the static trip rows included, as `signoff run` judges it under ROW/schematic (`doc/benches.rst`, section 3). The project's own rows for the storage rail, the reference on the load discharge, a slow start-up and the divider's well junctions are judged in the same run. The charge per VCTR edge and the slow start-up are met, while the autonomy, the reference on the fall and the well junctions are not. Only the hysteresis mirror tile `hyst_mirror` is laid out: Magic draws it from the netlist, and signoff runs DRC, LVS and extraction on it. The rows themselves stay open until the whole monitor is laid out. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, the static trip rows included, as `signoff run` judges it under ROW/schematic (`doc/benches.rst`, section 3). The project's own rows for the storage rail, the reference on the load discharge, a slow start-up and the divider's well junctions are judged in the same run. The charge per VCTR edge, the reference on the fall, the slow start-up and the turn-off stretch row are met, while the autonomy and the well junctions are not. Only the hysteresis mirror tile `hyst_mirror` is laid out: Magic draws it from the netlist, and signoff runs DRC, LVS and extraction on it. The rows themselves stay open until the whole monitor is laid out. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
