@@ -34,10 +34,19 @@ $(BUILT_NETLIST): designs/onoff_monitor/sizing.tcl designs/onoff_monitor/cells.s
 update: size
 	$(ATALAIA) netlist
 
-layout: build/gds/hyst_mirror.gds
+# Every tile is a subcircuit of the netlist laid out by tool/layout/tile.tcl,
+# which writes build/gds/CELL.gds and build/layout/CELL.mag. A tile that
+# instantiates another is built after it, from its .mag.
+TILES       := hyst_mirror comparator output_stage reference ref_ok divider
+TILE_SOURCE := $(BUILT_NETLIST) tool/layout/tile.tcl tool/lib/spice.tcl tool/lib/tile.tcl \
+               $(wildcard tool/layout/mim.tcl)
 
-build/gds/hyst_mirror.gds: $(BUILT_NETLIST) tool/layout/mirror_tile.tcl tool/lib/spice.tcl tool/lib/tile.tcl
-	TILE_NETLIST=$(BUILT_NETLIST) $(MAGIC) tool/layout/mirror_tile.tcl < /dev/null
+layout: $(TILES:%=build/gds/%.gds)
+
+build/gds/%.gds build/layout/%.mag: $(TILE_SOURCE)
+	TILE_NETLIST=$(BUILT_NETLIST) TILE_CELL=$* $(MAGIC) tool/layout/tile.tcl < /dev/null
+
+build/gds/comparator.gds build/layout/comparator.mag: build/layout/hyst_mirror.mag
 
 # ------------------------------------------------------------------------------
 # Device tables
@@ -84,3 +93,25 @@ lock:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Pictures
+# ------------------------------------------------------------------------------
+
+# A floorplan picture in doc/layout/ of every tile that the signoff
+# configuration gives a layout, drawn by tool/layout/picture.py. A tile whose
+# layout has not been built stops the target, so that no picture is left out.
+.PHONY: pictures
+
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN_TILES    := $(shell awk -F'"' '/^\[/ { name = "" } /^name *=/ { name = $$2 } \
+                      /^layout *=/ && $$2 != "" { print name "=" $$2 }' $(CONFIG))
+
+pictures: tool/layout/picture.py $(CONFIG)
+	@test -n "$(DRAWN_TILES)" || { echo "pictures: $(CONFIG) gives no tile a layout" >&2; exit 1; }
+	@for entry in $(DRAWN_TILES); do \
+	    test -f "$${entry#*=}" || { echo "pictures: $${entry#*=} of $${entry%%=*} is missing; run make layout first" >&2; exit 1; }; \
+	done
+	@for entry in $(DRAWN_TILES); do \
+	    $(KLAYOUT_PYTHON) tool/layout/picture.py "$${entry#*=}" "doc/layout/$${entry%%=*}.png" || exit 1; \
+	done

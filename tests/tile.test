@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tile.test   unit check and common-centroid placement
+# tile.test   unit check, device sorting and common-centroid placement
 # ------------------------------------------------------------------------------
 
 package require tcltest 2
@@ -140,11 +140,111 @@ test tile-plan-7 {spare slots are dummies} -body {
     llength [lsearch -all [concat {*}[atalaia::tile::plan $devices 4]] -1]
 } -result 3
 
-test tile-plan-8 {a column count below 2 fails} -body {
-    atalaia::tile::plan [dict get [units_of 2 2] devices] 1
-} -returnCodes error -result {columns must be an integer of at least 2}
+test tile-plan-8 {a column count below 1 fails} -body {
+    atalaia::tile::plan [dict get [units_of 2 2] devices] 0
+} -returnCodes error -result {columns must be an integer of at least 1}
 
 test tile-plan-9 {the plan is the same on two runs} -body {
     set devices [atalaia::tile::units [atalaia::spice::read_subckt $monitor hyst_mirror]]
     expr {[atalaia::tile::plan $devices 8] eq [atalaia::tile::plan $devices 8]}
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Centroids of matched groups, groups given in both orders
+# ------------------------------------------------------------------------------
+
+# A subcircuit of units split between two groups, the B group first.
+proc units_of_reversed {first second} {
+    set devices {}
+    for {set i 0} {$i < $second} {incr i} {
+        lappend devices [unit XB_$i {B A VDC VDC}]
+    }
+    for {set i 0} {$i < $first} {incr i} {
+        lappend devices [unit XA_$i {A B VDC VDC}]
+    }
+    dict create ports {A B VDC} devices $devices
+}
+
+foreach {case first second} {1 8 4  2 4 8  3 6 6  4 10 2  5 8 8} {
+    foreach {order maker} {given units_of reversed units_of_reversed} {
+        test tile-centroid-$case-$order "groups of $first and $second units, $order order: both centroids on the centre" -body {
+            set devices [dict get [$maker $first $second] devices]
+            lassign [atalaia::tile::shape [llength $devices] 8] rows columns
+            set grid [atalaia::tile::plan $devices $columns]
+            concat [rounded [atalaia::tile::centroid $grid [members $devices XA_]]] \
+                   [rounded [atalaia::tile::centroid $grid [members $devices XB_]]]
+        } -result {0.000 0.000 0.000 0.000}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Rows: capacity and wrapping
+# ------------------------------------------------------------------------------
+
+test tile-row-1 {short units: the column limit holds a row} -body {
+    atalaia::tile::capacity 2.5 340 8
+} -result 8
+
+test tile-row-2 {long units: the row width holds a row, two dummies counted} -body {
+    atalaia::tile::capacity 41.5 340 8
+} -result 6
+
+test tile-row-3 {a unit and its two dummies that do not fit a row fail} -body {
+    atalaia::tile::capacity 121.5 340 8
+} -returnCodes error -result {a unit of pitch 121.5 um and its two dummies do not fit a row of 340 um}
+
+test tile-row-4 {as many units as a row holds stay in one row} -body {
+    atalaia::tile::shape 8 8
+} -result {1 8}
+
+test tile-row-5 {one unit past what a row holds wraps to a second row} -body {
+    atalaia::tile::shape 9 8
+} -result {2 5}
+
+test tile-row-6 {the wrapped plan places every unit once in two rows} -body {
+    set devices [dict get [units_of 5 4] devices]
+    lassign [atalaia::tile::shape [llength $devices] 8] rows columns
+    set grid [atalaia::tile::plan $devices $columns]
+    set placed [lsort -integer [lsearch -all -inline -not [concat {*}$grid] -1]]
+    list [llength $grid] [llength [lindex $grid 0]] $placed
+} -result {2 5 {0 1 2 3 4 5 6 7 8}}
+
+# ------------------------------------------------------------------------------
+# Device sorting and blocks
+# ------------------------------------------------------------------------------
+
+test tile-classify-1 {transistors, capacitors and subcircuit instances are sorted} -body {
+    set subckt [dict create ports {A B VDC VSS} devices [list \
+        [unit XP {A B VDC VDC}] \
+        [unit XN {A B VSS VSS} 2e-6 1e-6 sg13_hv_nmos] \
+        [dict create name XC line 0 nets {A VSS} model cap_cmim params {w 5e-6 l 5e-6}] \
+        [dict create name XLOAD line 0 nets {A B VDC} model hyst_mirror params {}]]]
+    set sorted [atalaia::tile::classify $subckt {hyst_mirror comparator}]
+    lmap key {mos caps instances} {lmap device [dict get $sorted $key] {dict get $device name}}
+} -result {{XP XN} XC XLOAD}
+
+test tile-classify-2 {a model that is neither the kit's nor a subcircuit fails} -body {
+    atalaia::tile::classify [atalaia::spice::read_subckt \
+        [file join $cases tile_nokit_nmos.spice] hyst_mirror] {hyst_mirror}
+} -returnCodes error -result {XM1: model nokit_nmos is neither a device the tile draws (sg13_hv_pmos, sg13_hv_nmos, cap_cmim) nor a subcircuit of the netlist}
+
+test tile-classify-3 {a capacitor with three terminals fails} -body {
+    atalaia::tile::classify [dict create ports {A} devices [list \
+        [dict create name XC line 0 nets {A B C} model cap_cmim params {w 5e-6 l 5e-6}]]] {}
+} -returnCodes error -result {XC: 3 terminals, a cap_cmim has 2}
+
+test tile-classify-4 {the subcircuits of the monitor netlist are found} -body {
+    atalaia::tile::subcircuits [file join [file dirname [info script]] .. designs onoff_monitor onoff_monitor.spice]
+} -result {reference ref_ok divider hyst_mirror comparator output_stage onoff_monitor}
+
+test tile-blocks-1 {units of one model, W and L form a block, in order of first use} -body {
+    set devices [list [unit XA {A B VDC VDC}] [unit XN {A B VSS VSS} 1e-6 5e-6 sg13_hv_nmos] \
+        [unit XB {B A VDC VDC}] [unit XC {B A VDC VDC} 2e-6]]
+    lmap block [atalaia::tile::blocks $devices] {
+        list [dict get $block model] [llength [dict get $block devices]]
+    }
+} -result {{sg13_hv_pmos 2} {sg13_hv_nmos 1} {sg13_hv_pmos 1}}
+
+test tile-blocks-2 {65 units of one block fail} -body {
+    atalaia::tile::blocks [dict get [units_of 33 32] devices]
+} -returnCodes error -result {65 units of sg13_hv_pmos W = 1 um L = 5 um, a block accepts at most 64}

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
-# tile.tcl   unit-transistor array planning for mirror tiles
+# tile.tcl   unit-transistor array planning for layout tiles
 # ------------------------------------------------------------------------------
 
 namespace eval atalaia::tile {
-    namespace export units plan centroid
+    namespace export units subcircuits classify blocks capacity shape plan centroid
 
     variable max_units 64
     variable models    {sg13_hv_pmos sg13_hv_nmos}
+    variable capacitors {cap_cmim}
 }
 
 # ------------------------------------------------------------------------------
@@ -62,6 +63,111 @@ proc atalaia::tile::units {subckt} {
 }
 
 # ------------------------------------------------------------------------------
+# Devices of a tile
+# ------------------------------------------------------------------------------
+
+# Sorts the devices of a subcircuit into transistors, capacitors and instances
+# of the given subcircuits. A transistor has four terminals, a positive w and l,
+# one finger and m = 1; a capacitor two terminals and a positive w and l. Any
+# other model is an error: no device is left out.
+proc atalaia::tile::classify {subckt subcircuits} {
+    variable models
+    variable capacitors
+
+    set result [dict create mos {} caps {} instances {}]
+    foreach device [dict get $subckt devices] {
+        set name [dict get $device name]
+        set nets [dict get $device nets]
+        set model [dict get $device model]
+        set params [dict get $device params]
+
+        if {$model in $models || $model in $capacitors} {
+            set terminals [expr {$model in $models ? 4 : 2}]
+            if {[llength $nets] != $terminals} {
+                error "$name: [llength $nets] terminals, a $model has $terminals"
+            }
+            foreach key {w l} {
+                if {![dict exists $params $key]} {
+                    error "$name: no $key"
+                }
+                if {[dict get $params $key] <= 0} {
+                    error "$name: $key must be positive"
+                }
+            }
+            foreach key {ng m} {
+                if {[dict exists $params $key] && [dict get $params $key] != 1} {
+                    error "$name: $key = [dict get $params $key], write each unit on a line of its own"
+                }
+            }
+            dict lappend result [expr {$model in $models ? "mos" : "caps"}] $device
+        } elseif {$model in $subcircuits} {
+            dict lappend result instances $device
+        } else {
+            error "$name: model $model is neither a device the tile draws ([join [concat $models $capacitors] {, }]) nor a subcircuit of the netlist"
+        }
+    }
+    return $result
+}
+
+# Names of the subcircuits that a netlist defines.
+proc atalaia::tile::subcircuits {path} {
+    set names {}
+    foreach entry [atalaia::spice::logical_lines $path] {
+        set words [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            lappend names [lindex $words 1]
+        }
+    }
+    return $names
+}
+
+# Groups transistors with the same model, W and L, in the order of their first
+# unit. Returns a list of dicts: model, w, l (SI units) and devices.
+proc atalaia::tile::blocks {devices} {
+    variable max_units
+    set blocks [dict create]
+    foreach device $devices {
+        set params [dict get $device params]
+        set key [list [dict get $device model] [dict get $params w] [dict get $params l]]
+        dict lappend blocks $key $device
+    }
+    set result {}
+    dict for {key members} $blocks {
+        lassign $key model w l
+        if {[llength $members] > $max_units} {
+            error [format "%d units of %s W = %g um L = %g um, a block accepts at most %d" \
+                [llength $members] $model [expr {$w * 1e6}] [expr {$l * 1e6}] $max_units]
+        }
+        lappend result [dict create model $model w $w l $l devices $members]
+    }
+    return $result
+}
+
+# Unit columns of one row of a matched block: as many as fit, with a dummy at
+# each end, in a row of at most width, and no more than most.
+proc atalaia::tile::capacity {pitch width most} {
+    if {$pitch <= 0 || $width <= 0} {
+        error "pitch and row width must be positive"
+    }
+    set fit [expr {int(floor($width / $pitch + 1e-9)) - 2}]
+    if {$fit < 1} {
+        error "a unit of pitch $pitch um and its two dummies do not fit a row of $width um"
+    }
+    return [expr {min($fit, $most)}]
+}
+
+# Rows and columns of an array of count units with at most capacity units a
+# row: the fewest rows, filled as evenly as they go.
+proc atalaia::tile::shape {count capacity} {
+    if {$count < 1 || $capacity < 1} {
+        error "count and capacity must be at least 1"
+    }
+    set rows [expr {($count + $capacity - 1) / $capacity}]
+    set columns [expr {($count + $rows - 1) / $rows}]
+    return [list $rows $columns]
+}
+
+# ------------------------------------------------------------------------------
 # Common-centroid placement
 # ------------------------------------------------------------------------------
 
@@ -70,8 +176,8 @@ proc atalaia::tile::units {subckt} {
 # group paired with one another, then the pairs of every group in turn. Groups
 # of even size therefore sit exactly on the array centre.
 proc atalaia::tile::plan {devices columns} {
-    if {![string is integer -strict $columns] || $columns < 2} {
-        error "columns must be an integer of at least 2"
+    if {![string is integer -strict $columns] || $columns < 1} {
+        error "columns must be an integer of at least 1"
     }
     set count [llength $devices]
     if {$count == 0} {

@@ -1,0 +1,1048 @@
+# ------------------------------------------------------------------------------
+# tile.tcl   Magic script: one subcircuit of the netlist laid out as a tile
+# ------------------------------------------------------------------------------
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#         tool/layout/tile.tcl < /dev/null
+# TILE_NETLIST, TILE_CELL, TILE_GDS and TILE_MAG override the defaults below.
+# Subcircuit instances are placed from the layouts beside TILE_MAG, so a tile
+# is built after the tiles it instantiates.
+#
+# The devices and nets come from the netlist only. Transistors of one model, W
+# and L form a block; a block of two or more units is a common-centroid array
+# with a dummy at each row end. Rows hold devices of one kind: NMOS on the
+# substrate, PMOS in the common well, or PMOS each in a well of its own (body
+# on its own source). From the bottom, a row is:
+#
+#   routing channel   Metal2 tracks, one per net of the row's terminals
+#   devices           gate contact at the bottom, Metal1 stubs down to the tracks
+#   tie strip         substrate or well tie above the devices
+#
+# A net of one channel stays on its Metal2 track, labelled there; spans that
+# do not overlap share a track. Ports, the ring's net and nets of several
+# channels run on to Metal3 rails at the right, which end at the top edge of
+# the tile with the net's label; the ports are numbered in subcircuit order.
+# A guard ring surrounds the tile in a cell of its own, instance guard_ring:
+# an n-tap in one well where every device is a PMOS of that well, else a
+# substrate tap. Where the n-tap ring is in reach of every device it is the
+# only well tie and the rows have no tie strip.
+#
+# Subcircuit instances sit in rows of their own, from their written .mag; their
+# pins (Metal3 at their top edge) go up to tracks of the channel above. MIM
+# capacitors are placed over the rows by tool/layout/mim.tcl, the tile growing
+# upwards until they fit, and both plates are strapped to the rails.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib spice.tcl]
+source [file join $here .. lib tile.tcl]
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+set netlist [setting TILE_NETLIST designs/onoff_monitor/onoff_monitor.spice]
+set cell    [setting TILE_CELL    hyst_mirror]
+set gds     [setting TILE_GDS     build/gds/$cell.gds]
+set mag     [setting TILE_MAG     build/layout/$cell.mag]
+
+# ------------------------------------------------------------------------------
+# Geometry, um
+# ------------------------------------------------------------------------------
+
+array set rule {
+    columns        8
+    row_width      340.0
+    unit_gap       0.82
+    segment_gap    1.5
+    row_overhead   6.0
+    track_pitch    0.7
+    track_width    0.4
+    track_space    0.5
+    via            0.3
+    stub_sd        0.2
+    stub_gate      0.3
+    m1_space       0.18
+    clearance      0.4
+    rail_gap       1.0
+    rail_pitch     0.9
+    rail_width     0.4
+    tap_gap        0.8
+    tap_diffusion  0.5
+    tap_end        0.3
+    ring_gap       1.2
+    ring_diffusion 0.5
+    well_surround  0.95
+    well_space     2.0
+    reach          15.0
+}
+
+# Least distance between the top of one row and the bottom of the next, by
+# kind; the well surround is counted in the extent of a well row.
+array set row_space {
+    nmos,nmos       0.3
+    pmos,pmos       0.3
+    nmos,pmos       1.0
+    nmos,island     1.0
+    pmos,island     2.0
+    island,island   2.0
+    subcell,any     1.5
+}
+
+array set flavour {
+    sg13_hv_pmos {generator sg13g2::sg13_hv_pmos diff hvpdiff contact hvnsc diffusion hvnsd kind pmos}
+    sg13_hv_nmos {generator sg13g2::sg13_hv_nmos diff hvndiff contact hvpsc diffusion hvpsd kind nmos}
+}
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# The kit's via procedures read the box in internal units.
+proc via_at {kind x y} {
+    set half [expr {$::rule(via) / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+               [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    units internal
+    if {$kind == 1} {
+        sg13g2::via1_draw horz
+    } else {
+        sg13g2::via2_draw
+    }
+    units microns
+}
+
+# Metal1 to Metal3 at one point, with a Metal2 pad of the least area.
+proc via_stack {x y} {
+    rect metal2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    via_at 1 $x $y
+    via_at 2 $x $y
+}
+
+# Bounding box of one layer of the loaded cell within a region, or {}.
+proc layer_box {layer x1 y1 x2 y2} {
+    select clear
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
+        return {}
+    }
+    return $found
+}
+
+proc row_space {a b} {
+    global row_space
+    if {$a eq "subcell" || $b eq "subcell"} {
+        return $row_space(subcell,any)
+    }
+    if {[info exists row_space($a,$b)]} {
+        return $row_space($a,$b)
+    }
+    return $row_space($b,$a)
+}
+
+# ------------------------------------------------------------------------------
+# Unit cells
+# ------------------------------------------------------------------------------
+
+# Draws a one-finger device with the gate contact at the bottom and measures
+# it: diffusion, the two source/drain strips and the gate contact's Metal1,
+# relative to the cell's origin.
+proc unit_cell {model w l} {
+    global flavour rule
+    array set kind $flavour($model)
+    box values 0 0 0 0
+    # a gate contact short of the gate's ends leaves room for the stubs
+    set polycov [expr {max(10, int(floor(100.0 * ($l - 0.3) / ($l - 0.14))))}]
+    set name [magic::gencell_makecell $kind(generator) \
+        w $w l $l nf 1 m 1 topc 0 botc 1 guard 0 polycov $polycov \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+    load $name -silent
+    select top cell
+    set bbox [box values]
+    set big 1000
+    set diff [layer_box $kind(diff) -$big -$big $big $big]
+    lassign $diff dx1 dy1 dx2 dy2
+    set gate_half [expr {$l / 2.0}]
+    set left [layer_box m1 -$big $dy1 -$gate_half $dy2]
+    set right [layer_box m1 $gate_half $dy1 $big $dy2]
+    set gate [layer_box m1 -$big -$big $big $dy1]
+    if {$diff eq "" || $left eq "" || $right eq "" || $gate eq ""} {
+        error "$name: the generator's drawing of $model W = $w um L = $l um lacks a source/drain strip or gate contact"
+    }
+    # stubs take the outer edge of the strips, clear of the gate contact
+    set stub_left [list [lindex $left 0] [expr {[lindex $left 0] + $rule(stub_sd)}]]
+    set stub_right [list [expr {[lindex $right 2] - $rule(stub_sd)}] [lindex $right 2]]
+    if {[lindex $gate 0] - [lindex $stub_left 1] < $rule(m1_space) - 1e-6 ||
+        [lindex $stub_right 0] - [lindex $gate 2] < $rule(m1_space) - 1e-6} {
+        error "$name: source/drain stubs come closer than $rule(m1_space) um to the gate contact"
+    }
+    return [dict create name $name model $model kind $kind(kind) bbox $bbox \
+        diff $diff left $left right $right gate $gate \
+        stub_left $stub_left stub_right $stub_right]
+}
+
+# ------------------------------------------------------------------------------
+# Subcell pins
+# ------------------------------------------------------------------------------
+
+# Port labels of a written tile: name -> {x1 y1 x2 y2} in um, from its .mag.
+proc mag_pins {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set scale 1.0
+    if {[regexp -line {^magscale\s+(\d+)\s+(\d+)} $text -> num den]} {
+        set scale [expr {double($num) / $den}]
+    }
+    set pins [dict create]
+    set number {(-?[0-9]+)}
+    set gap {[ \t]+}
+    foreach line [split $text \n] {
+        if {[regexp "^rlabel${gap}\\S+${gap}$number${gap}$number${gap}$number${gap}$number${gap}\\S+${gap}(\\S+)\$" \
+                $line -> x1 y1 x2 y2 name] ||
+            [regexp "^flabel${gap}\\S+${gap}(?:s${gap})?$number${gap}$number${gap}$number${gap}$number${gap}.*${gap}(\\S+)\$" \
+                $line -> x1 y1 x2 y2 name]} {
+            dict set pins $name [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale * 0.01}}]
+        }
+    }
+    return $pins
+}
+
+# ------------------------------------------------------------------------------
+# Tile
+# ------------------------------------------------------------------------------
+
+proc build_tile {netlist cell gds mag} {
+    global rule flavour
+
+    set subckt [atalaia::spice::read_subckt $netlist $cell]
+    set ports [dict get $subckt ports]
+    set known [atalaia::tile::subcircuits $netlist]
+    set sorted [atalaia::tile::classify $subckt $known]
+    set layout_dir [file dirname $mag]
+
+    # capacitors: placed by tool/layout/mim.tcl over the transistors, both
+    # plates brought down to Metal3 and strapped to the rails of their nets
+    set caps {}
+    set cap_nets {}
+    if {[llength [dict get $sorted caps]]} {
+        set mim [file join [file dirname [file normalize [info script]]] mim.tcl]
+        if {![file readable $mim]} {
+            set first [lindex [dict get $sorted caps] 0]
+            error "[dict get $first name]: cap_cmim is not yet supported ([llength [dict get $sorted caps]] in $cell): tool/layout/mim.tcl is not there"
+        }
+        source $mim
+        foreach device [dict get $sorted caps] {
+            set cap [atalaia::mim::device $device]
+            lappend caps $cap
+            lappend cap_nets [dict get $cap top] [dict get $cap bottom]
+        }
+    }
+
+    # subcells: their ports and written layouts
+    set subcells {}
+    foreach instance [dict get $sorted instances] {
+        set name [dict get $instance name]
+        set model [dict get $instance model]
+        if {$model eq $cell} {
+            error "$name: $cell instantiates itself"
+        }
+        set child_ports [dict get [atalaia::spice::read_subckt $netlist $model] ports]
+        set nets [dict get $instance nets]
+        if {[llength $nets] != [llength $child_ports]} {
+            error "$name: [llength $nets] nets on $model, which has [llength $child_ports] ports"
+        }
+        set path [file join $layout_dir $model.mag]
+        if {![file readable $path]} {
+            error "$name: no layout of $model at $path; build its tile first"
+        }
+        set pins [mag_pins $path]
+        foreach port $child_ports {
+            if {![dict exists $pins $port]} {
+                error "$name: $path has no label for port $port of $model"
+            }
+        }
+        lappend subcells [dict create name $name model $model path $path \
+            ports $child_ports nets $nets pins $pins]
+    }
+
+    # wells: NMOS on one substrate net, PMOS in the common well unless their
+    # body is elsewhere, when the whole block goes to wells of their own
+    set mos [dict get $sorted mos]
+    set substrate {}
+    set well_count [dict create]
+    foreach device $mos {
+        set body [lindex [dict get $device nets] 3]
+        if {[dict get $device model] eq "sg13_hv_nmos"} {
+            if {$substrate eq ""} {
+                set substrate $body
+            } elseif {$body ne $substrate} {
+                error "[dict get $device name]: NMOS body on $body, the substrate is $substrate"
+            }
+        } elseif {$body in $ports} {
+            dict incr well_count $body
+        }
+    }
+    set well_net {}
+    set most 0
+    foreach port $ports {
+        if {[dict exists $well_count $port] && [dict get $well_count $port] > $most} {
+            set well_net $port
+            set most [dict get $well_count $port]
+        }
+    }
+    if {$substrate ne "" && $substrate ni $ports} {
+        error "substrate net $substrate is not a port of $cell"
+    }
+
+    set blocks [atalaia::tile::blocks $mos]
+    set all_common [expr {[llength $subcells] == 0 && [llength $mos] > 0}]
+    set island_blocks {}
+    set b 0
+    foreach block $blocks {
+        set island 0
+        if {[dict get $block model] eq "sg13_hv_pmos"} {
+            foreach device [dict get $block devices] {
+                lassign [dict get $device nets] d g s body
+                if {$body ne $well_net} {
+                    set island 1
+                }
+            }
+        } else {
+            set all_common 0
+        }
+        if {$island} {
+            set all_common 0
+            foreach device [dict get $block devices] {
+                lassign [dict get $device nets] d g s body
+                if {$body ne $s} {
+                    error "[dict get $device name]: body on $body, neither the common well $well_net nor its source"
+                }
+            }
+        }
+        dict set blocks_island $b $island
+        incr b
+    }
+    # the ring: an n-tap in the tile's well where every device is in it, else
+    # a substrate tap on the substrate net
+    if {$all_common} {
+        set ring_net $well_net
+        set ring_kind pmos
+    } else {
+        set ring_net $substrate
+        if {$ring_net eq ""} {
+            foreach name {VSS GND vss gnd} {
+                if {$name in $ports} {
+                    set ring_net $name
+                    break
+                }
+            }
+        }
+        if {$ring_net eq ""} {
+            error "$cell has no NMOS body and no VSS or GND port to tie the substrate to"
+        }
+        set ring_kind nmos
+    }
+
+    # The tile and its ring are made new in memory, so that no copy written
+    # by an earlier run beside a subcell's layout is read in their place.
+    units microns
+    foreach name [list $cell ${cell}_ring] {
+        if {![cellname list exists $name]} {
+            cellname create $name
+        }
+    }
+
+    # unit cells, before any subcell is read, which may share them
+    load $cell -silent
+    set unit_cells {}
+    set segments {}
+    set dummy_count 0
+    set b 0
+    foreach block $blocks {
+        set model [dict get $block model]
+        set w [expr {[dict get $block w] * 1e6}]
+        set l [expr {[dict get $block l] * 1e6}]
+        set unit [unit_cell $model $w $l]
+        lappend unit_cells [dict get $unit name]
+        load $cell -silent
+        set island [dict get $blocks_island $b]
+        incr b
+        set kind [expr {$island ? "island" : [dict get $unit kind]}]
+        dict set unit kind $kind
+        lassign [dict get $unit diff] dx1 dy1 dx2 dy2
+        set span [expr {$dx2 - $dx1}]
+        if {$island} {
+            set pitch [expr {$span + 2 * $rule(well_surround) + $rule(well_space)}]
+        } else {
+            set pitch [expr {$span + $rule(unit_gap)}]
+        }
+        dict set unit pitch $pitch
+        set body [expr {$kind eq "nmos" ? $substrate : $well_net}]
+        if {$body eq ""} {
+            set body [lindex [dict get [lindex [dict get $block devices] 0] nets] 3]
+        }
+        set dummy_nets [list $body $body $body $body]
+        set devices [dict get $block devices]
+
+        if {[llength $devices] == 1} {
+            set device [lindex $devices 0]
+            lappend segments [dict create unit $unit kind $kind grid_rows 1 \
+                entries [list [list [dict get $device name] [dict get $device nets]]]]
+            continue
+        }
+        set capacity [atalaia::tile::capacity $pitch $rule(row_width) $rule(columns)]
+        lassign [atalaia::tile::shape [llength $devices] $capacity] rows columns
+        set grid [atalaia::tile::plan $devices $columns]
+        set grid_rows [llength $grid]
+        foreach grid_row $grid {
+            set entries [list [list XDUMMY_[incr dummy_count] $dummy_nets]]
+            foreach index $grid_row {
+                if {$index < 0} {
+                    lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets]
+                } else {
+                    set device [lindex $devices $index]
+                    lappend entries [list [dict get $device name] [dict get $device nets]]
+                }
+            }
+            lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets]
+            lappend segments [dict create unit $unit kind $kind grid_rows $grid_rows entries $entries]
+        }
+    }
+
+    # subcell layouts, read after the unit cells they may share
+    set read {}
+    foreach subcell $subcells {
+        set model [dict get $subcell model]
+        if {![cellname list exists $model]} {
+            load [file rootname [dict get $subcell path]] -silent
+        } else {
+            load $model -silent
+        }
+        select top cell
+        dict set subcell bbox [box values]
+        lappend read $subcell
+    }
+    set subcells $read
+    load $cell -silent
+
+    # rows: multi-row arrays start rows of their own, at the left; other
+    # segments go to the first row of their kind with room
+    # Rows are packed to a width near the side of a square of the tile's
+    # estimated area, never narrower than its widest segment or subcell.
+    set widest 0.0
+    set estimate 0.0
+    set sized {}
+    foreach segment $segments {
+        set width [expr {[llength [dict get $segment entries]] * [dict get $segment unit pitch]}]
+        lassign [dict get $segment unit bbox] bx1 by1 bx2 by2
+        set estimate [expr {$estimate + $width * ($by2 - $by1 + $rule(row_overhead))}]
+        set widest [expr {max($widest, $width)}]
+        dict set segment width $width
+        lappend sized $segment
+    }
+    set segments $sized
+    foreach subcell $subcells {
+        lassign [dict get $subcell bbox] x1 y1 x2 y2
+        set estimate [expr {$estimate + ($x2 - $x1) * ($y2 - $y1)}]
+        set widest [expr {max($widest, $x2 - $x1)}]
+    }
+    set pack_width [expr {min($rule(row_width), max($widest, sqrt($estimate)))}]
+
+    set rows {}
+    set index 0
+    foreach segment $segments {
+        set width [dict get $segment width]
+        set kind [dict get $segment kind]
+        set placed 0
+        if {[dict get $segment grid_rows] == 1} {
+            for {set r 0} {$r < [llength $rows]} {incr r} {
+                set row [lindex $rows $r]
+                if {[dict get $row kind] ne $kind} continue
+                set x [expr {[dict get $row width] + $rule(segment_gap)}]
+                if {$x + $width <= $pack_width} {
+                    dict set segment x $x
+                    dict lappend row segments $segment
+                    dict set row width [expr {$x + $width}]
+                    lset rows $r $row
+                    set placed 1
+                    break
+                }
+            }
+        }
+        if {!$placed} {
+            dict set segment x 0.0
+            lappend rows [dict create kind $kind width $width segments [list $segment]]
+        }
+    }
+    foreach subcell $subcells {
+        lassign [dict get $subcell bbox] x1 y1 x2 y2
+        lappend rows [dict create kind subcell width [expr {$x2 - $x1}] subcell $subcell]
+    }
+    set order {subcell nmos pmos island}
+    set rows [lsort -command [list apply {{order a b} {
+        expr {[lsearch $order [dict get $a kind]] - [lsearch $order [dict get $b kind]]}
+    }} $order] $rows]
+    set nrows [llength $rows]
+
+    # channels: the terminals of the row above, the pins of a subcell below,
+    # with the x of each stub
+    set channels {}
+    array set stub_x {}
+    for {set r 0} {$r <= $nrows} {incr r} {
+        set nets {}
+        if {$r < $nrows && [dict get [lindex $rows $r] kind] ne "subcell"} {
+            foreach segment [dict get [lindex $rows $r] segments] {
+                set unit [dict get $segment unit]
+                set pitch [dict get $unit pitch]
+                lassign [dict get $unit gate] gx1 gy1 gx2 gy2
+                set c 0
+                foreach entry [dict get $segment entries] {
+                    lassign [lindex $entry 1] d g s
+                    set x [expr {[dict get $segment x] + $pitch / 2.0 + $c * $pitch}]
+                    incr c
+                    lappend stub_x($r,$d) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_left]] - $rule(stub_sd) / 2.0}]
+                    lappend stub_x($r,$s) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_right]] - $rule(stub_sd) / 2.0}]
+                    lappend stub_x($r,$g) [expr {$x + ($gx1 + $gx2) / 2.0}]
+                    lappend nets $d $g $s
+                }
+            }
+        }
+        if {$r > 0 && [dict get [lindex $rows [expr {$r - 1}]] kind] eq "subcell"} {
+            set subcell [dict get [lindex $rows [expr {$r - 1}]] subcell]
+            set ox [expr {-[lindex [dict get $subcell bbox] 0]}]
+            foreach port [dict get $subcell ports] net [dict get $subcell nets] {
+                lassign [dict get $subcell pins $port] px1 py1 px2 py2
+                lappend stub_x($r,$net) [expr {$ox + ($px1 + $px2) / 2.0}]
+                lappend nets $net
+            }
+        }
+        lappend channels [lsort -unique $nets]
+    }
+
+    # nets: ports, the ring's net and nets of more than one channel go to
+    # rails; a net of one channel stays on its track
+    set all_nets [list $ring_net]
+    set rail_nets [list $ring_net]
+    array set seen {}
+    foreach nets $channels {
+        foreach net $nets {
+            if {[info exists seen($net)]} {
+                lappend rail_nets $net
+            }
+            set seen($net) 1
+        }
+        lappend all_nets {*}$nets
+    }
+    set all_nets [lsort -unique $all_nets]
+    # a port that no device uses still gets its pin, on a rail of its own
+    set alone {}
+    foreach port $ports {
+        if {$port ni $all_nets} {
+            lappend alone $port
+            lappend all_nets $port
+        }
+    }
+    foreach net $cap_nets {
+        if {$net ni $all_nets} {
+            lappend all_nets $net
+        }
+        lappend rail_nets $net
+    }
+    set internal [lsort -dictionary [lmap net [lsort -unique $rail_nets] {
+        if {$net in $ports} continue
+        set net
+    }]]
+    set rail_nets [concat $ports $internal]
+
+    # horizontal extent of the content
+    set content_x1 0.0
+    set content_x2 0.0
+    for {set r 0} {$r < $nrows} {incr r} {
+        set row [lindex $rows $r]
+        if {[dict get $row kind] eq "subcell"} {
+            set content_x2 [expr {max($content_x2, [dict get $row width])}]
+            continue
+        }
+        set grow [expr {[dict get $row kind] in {pmos island} && !$all_common ? $rule(well_surround) : 0.0}]
+        foreach segment [dict get $row segments] {
+            lassign [dict get $segment unit diff] dx1 dy1 dx2 dy2
+            set pitch [dict get $segment unit pitch]
+            set n [llength [dict get $segment entries]]
+            set x0 [expr {[dict get $segment x] + $pitch / 2.0}]
+            set content_x1 [expr {min($content_x1, $x0 + $dx1 - $grow)}]
+            set content_x2 [expr {max($content_x2, $x0 + ($n - 1) * $pitch + $dx2 + $grow)}]
+        }
+    }
+    foreach cap $caps {
+        set plate [expr {[dict get $cap w] + 2 * $atalaia::mim::rule(plate_surround)}]
+        set content_x2 [expr {max($content_x2, $content_x1 + $plate)}]
+    }
+    set rail_start [expr {$content_x2 + $rule(rail_gap)}]
+    set i 0
+    foreach net $rail_nets {
+        set rail_x($net) [expr {$rail_start + $i * $rule(rail_pitch)}]
+        incr i
+    }
+
+    # tracks: each net of a channel spans its stubs and its rail; spans
+    # that do not overlap share a track, first fit from the left
+    set lanes {}
+    set half_via [expr {$rule(via) / 2.0}]
+    for {set k 0} {$k <= $nrows} {incr k} {
+        set spans {}
+        foreach net [lindex $channels $k] {
+            set xs $stub_x($k,$net)
+            if {[info exists rail_x($net)]} {
+                lappend xs $rail_x($net)
+            }
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half_via}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half_via}]
+            set track_span($k,$net) [list $x1 $x2]
+            lappend spans [list $x1 $x2 $net]
+        }
+        set channel_lanes {}
+        set ends {}
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span x1 x2 net
+            set placed 0
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] + $rule(track_space) <= $x1} {
+                    lset ends $i $x2
+                    lset channel_lanes $i [concat [lindex $channel_lanes $i] [list $net]]
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} {
+                lappend ends $x2
+                lappend channel_lanes [list $net]
+            }
+        }
+        lappend lanes $channel_lanes
+    }
+
+    # tie strips unless the ring ties every row
+    set strips 1
+    if {$all_common} {
+        set geometry [vertical $rows $lanes 0]
+        if {[within_reach $rows $geometry]} {
+            set strips 0
+        }
+    }
+    set geometry [vertical $rows $lanes $strips]
+    dict with geometry {}
+
+    # capacitors over the rows; the tile grows upwards until they fit
+    set cap_plan {}
+    if {[llength $caps]} {
+        set top $content_y2
+        while {[catch {atalaia::mim::plan $caps $content_x1 $content_y1 $content_x2 $top} cap_plan]} {
+            if {![string match "*um of height*" $cap_plan] || $top - $content_y2 > 1000} {
+                error $cap_plan
+            }
+            set top [expr {$top + 1.0}]
+        }
+        set content_y2 $top
+    }
+
+    set half_rail [expr {$rule(rail_width) / 2.0}]
+    set ring_left   [expr {$content_x1 - $rule(ring_gap)}]
+    set ring_right  [expr {$rail_x([lindex $rail_nets end]) + $half_rail + $rule(ring_gap)}]
+    set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
+    set ring_top    [expr {$content_y2 + $rule(ring_gap)}]
+    set edge_top    [expr {$ring_top + $rule(well_surround)}]
+
+    # ------------------------------------------------------------------
+    # drawing
+    # ------------------------------------------------------------------
+    load $cell -silent
+    set half_track [expr {$rule(track_width) / 2.0}]
+    array set span_x {}
+    set rail_y($ring_net) [list $ring_bottom]
+    foreach port $alone {
+        set rail_y($port) [list [expr {$edge_top - 2.0}]]
+    }
+
+    for {set r 0} {$r < $nrows} {incr r} {
+        set row [lindex $rows $r]
+        set kind [dict get $row kind]
+
+        if {$kind eq "subcell"} {
+            set subcell [dict get $row subcell]
+            lassign [dict get $subcell bbox] bx1 by1 bx2 by2
+            set ox [expr {-$bx1}]
+            set oy [expr {[dict get $row_bottom $r] - $by1}]
+            box values [um $ox] [um $oy] [um $ox] [um $oy]
+            getcell [dict get $subcell model] child 0 0
+            identify [dict get $subcell name]
+            # pins up into the channel above
+            set k [expr {$r + 1}]
+            foreach port [dict get $subcell ports] net [dict get $subcell nets] {
+                lassign [dict get $subcell pins $port] px1 py1 px2 py2
+                set x [expr {$ox + ($px1 + $px2) / 2.0}]
+                set ty $track_y($k,$net)
+                rect metal3 [expr {$ox + $px1}] [expr {$oy + $py1}] [expr {$ox + $px2}] [expr {$ty + $rule(via) / 2 + 0.05}]
+                via_at 2 $x $ty
+                lappend span_x($k,$net) $x
+            }
+            continue
+        }
+
+        set dev_base [dict get $row_base $r]
+        foreach segment [dict get $row segments] {
+            set unit [dict get $segment unit]
+            set pitch [dict get $unit pitch]
+            lassign [dict get $unit bbox] bx1 by1 bx2 by2
+            lassign [dict get $unit diff] dx1 dy1 dx2 dy2
+            lassign [dict get $unit left] lx1 ly1 lx2 ly2
+            lassign [dict get $unit right] rx1 ry1 rx2 ry2
+            lassign [dict get $unit gate] gx1 gy1 gx2 gy2
+            lassign [dict get $unit stub_left] slx1 slx2
+            lassign [dict get $unit stub_right] srx1 srx2
+            set y [expr {$dev_base - $by1}]
+            set c 0
+            foreach entry [dict get $segment entries] {
+                lassign $entry name nets
+                lassign $nets d g s body
+                set x [expr {[dict get $segment x] + $pitch / 2.0 + $c * $pitch}]
+                incr c
+                box values [um $x] [um $y] [um $x] [um $y]
+                getcell [dict get $unit name] child 0 0
+                identify $name
+
+                # stubs down to the tracks of the channel below
+                foreach {net sx1 sx2 top} [list \
+                        $d [expr {$x + $slx1}] [expr {$x + $slx2}] [expr {$y + $ly1 + 0.1}] \
+                        $s [expr {$x + $srx1}] [expr {$x + $srx2}] [expr {$y + $ry1 + 0.1}] \
+                        $g [expr {$x + ($gx1 + $gx2) / 2.0 - $rule(stub_gate) / 2.0}] \
+                           [expr {$x + ($gx1 + $gx2) / 2.0 + $rule(stub_gate) / 2.0}] \
+                           [expr {$y + $gy2}]] {
+                    set ty $track_y($r,$net)
+                    rect metal1 $sx1 $ty $sx2 $top
+                    set xc [expr {($sx1 + $sx2) / 2.0}]
+                    via_at 1 $xc $ty
+                    lappend span_x($r,$net) $xc
+                }
+
+                # a well of its own, tied to the source through a tap above
+                if {$kind eq "island"} {
+                    set tap_y [dict get $row_tap $r]
+                    set half [expr {$rule(tap_diffusion) / 2.0}]
+                    set tx1 [expr {$x + $dx1}]
+                    set tx2 [expr {$x + $dx2}]
+                    tie_strip $flavour(sg13_hv_pmos) $tx1 $tx2 $tap_y
+                    rect metal1 [expr {$x + $rx1}] [expr {$y + $ry2 - 0.1}] [expr {$x + $rx2}] [expr {$tap_y + 0.08}]
+                    set grow $rule(well_surround)
+                    rect nwell [expr {$tx1 - $grow}] [expr {$y + $dy1 - $grow}] \
+                               [expr {$tx2 + $grow}] [expr {$tap_y + $half + $grow}]
+                }
+            }
+        }
+
+        # tie strip of the row, joined to its body rail
+        if {$strips && $kind in {nmos pmos}} {
+            set body [dict get $row_body $r]
+            set tap_y [dict get $row_tap $r]
+            lassign [dict get $row_span $r] tx1 tx2
+            set model [expr {$kind eq "nmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+            tie_strip $flavour($model) $tx1 $tx2 $tap_y
+            rect metal1 $tx1 [expr {$tap_y - 0.08}] [expr {$rail_x($body) + 0.2}] [expr {$tap_y + 0.08}]
+            via_stack $rail_x($body) $tap_y
+            lappend rail_y($body) $tap_y
+        }
+    }
+
+    # wells of the common PMOS rows, one for each run of such rows
+    if {!$all_common} {
+        set run {}
+        for {set r 0} {$r <= $nrows} {incr r} {
+            if {$r < $nrows && [dict get [lindex $rows $r] kind] eq "pmos"} {
+                lappend run $r
+                continue
+            }
+            if {[llength $run]} {
+                set x1 1e9
+                set x2 -1e9
+                foreach k $run {
+                    lassign [dict get $row_span $k] a z
+                    set x1 [expr {min($x1, $a)}]
+                    set x2 [expr {max($x2, $z)}]
+                }
+                set grow $rule(well_surround)
+                rect nwell [expr {$x1 - $grow}] [dict get $row_lower [lindex $run 0]] \
+                           [expr {$x2 + $grow}] [dict get $row_upper [lindex $run end]]
+                set run {}
+            }
+        }
+    }
+
+    # tracks, to their rails or labelled where they stay
+    for {set k 0} {$k <= $nrows} {incr k} {
+        foreach net [lindex $channels $k] {
+            set ty $track_y($k,$net)
+            lassign $track_span($k,$net) x1 x2
+            rect metal2 $x1 [expr {$ty - $half_track}] $x2 [expr {$ty + $half_track}]
+            if {[info exists rail_x($net)]} {
+                via_at 2 $rail_x($net) $ty
+                lappend rail_y($net) $ty
+            } else {
+                box values [um $x1] [um [expr {$ty - $half_track}]] [um $x2] [um [expr {$ty + $half_track}]]
+                label $net c metal2
+            }
+        }
+    }
+
+    # the ring's net comes down its rail to the ring
+    via_stack $rail_x($ring_net) $ring_bottom
+
+    # capacitors and their straps to the rails
+    set cap_cells {}
+    dict for {name placed} $cap_plan {
+        load $cell -silent
+        atalaia::mim::draw $placed
+        foreach cap $caps {
+            if {[dict get $cap name] eq $name} {
+                break
+            }
+        }
+        foreach end {top bottom} {
+            set net [dict get $cap $end]
+            set pad [dict get $placed $end]
+            atalaia::mim::strap $pad $rail_x($net)
+            lappend rail_y($net) [lindex $pad 1]
+        }
+    }
+    if {[llength $caps]} {
+        set cap_cells [dict values $atalaia::mim::cells]
+    }
+    load $cell -silent
+
+    # rails on metal3, labelled at the top edge; ports numbered in order
+    foreach net $rail_nets {
+        set x $rail_x($net)
+        set y1 [expr {[tcl::mathfunc::min {*}$rail_y($net)] - $rule(via) / 2 - 0.05}]
+        rect metal3 [expr {$x - $half_rail}] $y1 [expr {$x + $half_rail}] $edge_top
+        box values [um [expr {$x - $half_rail}]] [um [expr {$edge_top - 0.4}]] \
+                   [um [expr {$x + $half_rail}]] [um $edge_top]
+        label $net c metal3
+        if {$net in $ports} {
+            port make [expr {[lsearch -exact $ports $net] + 1}]
+            port use [expr {$net in [list $ring_net $well_net $substrate] ? "power" : "signal"}]
+        }
+    }
+
+    # guard ring in a cell of its own
+    set ring_cell ${cell}_ring
+    set ring_model [expr {$ring_kind eq "nmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+    array set ring $flavour($ring_model)
+    load $ring_cell -silent
+    tech unlock *
+    box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
+    sg13g2::guard_ring_draw $ring(contact) $ring(diffusion)
+
+    # The kit's ring diffusion is 0.3 um wide, which leaves its thick-oxide
+    # cover under TGO.f (0.86 um), so widen it.
+    set half [expr {$rule(ring_diffusion) / 2}]
+    foreach {x1 y1 x2 y2} [list \
+            $ring_left $ring_bottom $ring_right $ring_bottom \
+            $ring_left $ring_top $ring_right $ring_top \
+            $ring_left $ring_bottom $ring_left $ring_top \
+            $ring_right $ring_bottom $ring_right $ring_top] {
+        rect $ring(diffusion) [expr {$x1 - $half}] [expr {$y1 - $half}] \
+                              [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+    tech revert
+    load $cell -silent
+    box values 0 0 0 0
+    getcell $ring_cell child 0 0 parent 0 0
+    identify guard_ring
+
+    if {$all_common} {
+        set grow $rule(well_surround)
+        rect nwell [expr {$ring_left - $grow}] [expr {$ring_bottom - $grow}] \
+                   [expr {$ring_right + $grow}] [expr {$ring_top + $grow}]
+    }
+
+    # outputs
+    file mkdir [file dirname $gds] $layout_dir
+    load $cell -silent
+    gds write $gds
+    foreach written [concat [list $cell $ring_cell] [lsort -unique $unit_cells] $cap_cells] {
+        load $written -silent
+        save [file join $layout_dir $written.mag]
+    }
+    puts "tile: $cell [llength $mos] transistors in [llength $blocks] blocks, [llength $caps] capacitors, [llength $subcells] subcells, $dummy_count dummies, $nrows rows, [llength $all_nets] nets, [llength $rail_nets] rails"
+    foreach port $alone {
+        puts "tile: note: port $port of $cell has no device terminal; its pin is a rail alone"
+    }
+    puts "tile: wrote $gds"
+}
+
+# A tie strip from x1 to x2 at y: diffusion, contacts along it and Metal1.
+proc tie_strip {flavour x1 x2 y} {
+    global rule
+    array set kind $flavour
+    set half [expr {$rule(tap_diffusion) / 2.0}]
+    rect $kind(diffusion) $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    rect metal1 [expr {$x1 + $rule(tap_end) - 0.05}] [expr {$y - 0.08}] \
+                [expr {$x2 - $rule(tap_end) + 0.05}] [expr {$y + 0.08}]
+    rect $kind(contact) [expr {$x1 + $rule(tap_end)}] [expr {$y - 0.08}] \
+                        [expr {$x2 - $rule(tap_end)}] [expr {$y + 0.08}]
+}
+
+# ------------------------------------------------------------------------------
+# Vertical positions
+# ------------------------------------------------------------------------------
+
+# Returns a dict of: track_y (array as a list), row_base, row_bottom, row_tap,
+# row_lower, row_upper, row_span, row_body, content_y1 and content_y2.
+proc vertical {rows lanes strips} {
+    global rule
+    upvar 1 substrate substrate well_net well_net all_common all_common
+    set nrows [llength $rows]
+    set half_track [expr {$rule(track_width) / 2.0}]
+    set tap_half [expr {$rule(tap_diffusion) / 2.0}]
+    set result [dict create row_base {} row_bottom {} row_tap {} row_lower {} \
+        row_upper {} row_span {} row_body {}]
+    set tracks {}
+    set chan_base 0.0
+    set previous_upper {}
+    set previous_kind {}
+    set content_y1 0.0
+    set content_y2 0.0
+
+    for {set r 0} {$r <= $nrows} {incr r} {
+        # channel
+        set i 0
+        set top_edge $chan_base
+        foreach lane [lindex $lanes $r] {
+            set ty [expr {$chan_base + $half_track + $i * $rule(track_pitch)}]
+            foreach net $lane {
+                lappend tracks $r,$net $ty
+            }
+            set top_edge [expr {$ty + $half_track}]
+            incr i
+        }
+        set content_y2 [expr {max($content_y2, $top_edge)}]
+        if {$r == $nrows} {
+            break
+        }
+        set row [lindex $rows $r]
+        set kind [dict get $row kind]
+
+        if {$kind eq "subcell"} {
+            lassign [dict get $row subcell bbox] bx1 by1 bx2 by2
+            set bottom [expr {$i ? $top_edge + $rule(clearance) : $chan_base}]
+            if {$previous_kind ne ""} {
+                set bottom [expr {max($bottom, $previous_upper + [row_space $previous_kind $kind])}]
+            }
+            set top [expr {$bottom + $by2 - $by1}]
+            dict set result row_bottom $r $bottom
+            dict set result row_lower $r $bottom
+            dict set result row_upper $r $top
+            set content_y1 [expr {min($content_y1, $bottom)}]
+            set content_y2 [expr {max($content_y2, $top)}]
+            set previous_upper $top
+            set previous_kind $kind
+            set chan_base [expr {$top + $rule(clearance)}]
+            continue
+        }
+
+        # devices: bottoms (gate contacts) aligned above the channel
+        set well [expr {$kind in {pmos island} && !$all_common}]
+        set grow [expr {$well ? $rule(well_surround) : 0.0}]
+        set base [expr {$top_edge + $rule(clearance)}]
+        set lift 1e9
+        set top_diff -1e9
+        set x1 1e9
+        set x2 -1e9
+        foreach segment [dict get $row segments] {
+            lassign [dict get $segment unit bbox] bx1 by1 bx2 by2
+            lassign [dict get $segment unit diff] dx1 dy1 dx2 dy2
+            set lift [expr {min($lift, $dy1 - $by1)}]
+            set top_diff [expr {max($top_diff, $dy2 - $by1)}]
+            set pitch [dict get $segment unit pitch]
+            set n [llength [dict get $segment entries]]
+            set x0 [expr {[dict get $segment x] + $pitch / 2.0}]
+            set x1 [expr {min($x1, $x0 + $dx1)}]
+            set x2 [expr {max($x2, $x0 + ($n - 1) * $pitch + $dx2)}]
+        }
+        set lower [expr {$base + $lift - $grow}]
+        if {$previous_kind ne ""} {
+            set need [expr {$previous_upper + [row_space $previous_kind $kind]}]
+            if {$lower < $need} {
+                set base [expr {$base + $need - $lower}]
+                set lower $need
+            }
+        }
+        set diff_top [expr {$base + $top_diff}]
+        if {$strips || $kind eq "island"} {
+            set tap_y [expr {$diff_top + $rule(tap_gap) + $tap_half}]
+            set upper [expr {$tap_y + $tap_half + $grow}]
+            set metal_top [expr {$tap_y + 0.08}]
+            dict set result row_tap $r $tap_y
+        } else {
+            set upper [expr {$diff_top + $grow}]
+            set metal_top $diff_top
+        }
+        dict set result row_base $r $base
+        dict set result row_lower $r $lower
+        dict set result row_upper $r $upper
+        dict set result row_span $r [list $x1 $x2]
+        dict set result row_body $r [expr {$kind eq "nmos" ? $substrate : $well_net}]
+        set content_y1 [expr {min($content_y1, $lower)}]
+        set content_y2 [expr {max($content_y2, $upper)}]
+        set previous_upper $upper
+        set previous_kind $kind
+        set chan_base [expr {max($metal_top, $diff_top) + $rule(clearance)}]
+    }
+    dict set result track_list $tracks
+    dict set result content_y1 $content_y1
+    dict set result content_y2 $content_y2
+    # track_y as an array for the caller
+    upvar 1 track_y track_y
+    array unset track_y
+    array set track_y $tracks
+    return $result
+}
+
+# Whether every device of a ring-tied tile lies within reach of the ring.
+proc within_reach {rows geometry} {
+    global rule
+    set x1 1e9
+    set x2 -1e9
+    set nrows [llength $rows]
+    for {set r 0} {$r < $nrows} {incr r} {
+        lassign [dict get $geometry row_span $r] a z
+        set x1 [expr {min($x1, $a)}]
+        set x2 [expr {max($x2, $z)}]
+    }
+    # the rails add about a pitch a net on the right; counted as none here
+    set y1 [dict get $geometry content_y1]
+    set y2 [dict get $geometry content_y2]
+    set half_width [expr {($x2 - $x1) / 2.0 + $rule(ring_gap)}]
+    set half_height [expr {($y2 - $y1) / 2.0 + $rule(ring_gap)}]
+    return [expr {min($half_width, $half_height) <= $rule(reach)}]
+}
+
+if {[catch {build_tile $netlist $cell $gds $mag} message]} {
+    puts stderr "tile: $message"
+    exit 1
+}
+exit 0

@@ -44,6 +44,7 @@ The environment must hold `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2`, which the Ma
 | `strings RATIO ?LIMIT?` | a ratio as p units in parallel against s |
 | `rate DESIGN ?-corner NAME?` | the latch's slow-passage constant K from trip_static at four sweeps and the turnoff bench, with its checks at 0.3 V/ms and 50 mV/us |
 | `netlist` | the monitor netlist from `designs/onoff_monitor/sizing.tcl` and the hand-drawn cells |
+| `wiring EXTRACTED_SPICE NET ...` | wiring capacitance of each net of an extracted tile, to VSS and to every other net |
 
 ngspice runs go in parallel, one process and one thread each, on as many cores as `nproc` reports (`ATALAIA_JOBS` sets another count).
 
@@ -65,17 +66,9 @@ Every package that the project's files name was served here, so no substitute st
 
 ## 4 Layout
 
-`tool/layout/mirror_tile.tcl` reads the unit devices of `hyst_mirror` and their nets from the monitor netlist. Units with the same four nets form one device. The units are placed in rows of eight in point-symmetric pairs from the centre outwards, so that each device of an even unit count has its centroid on the array centre. Each row gets a dummy at both ends, with all terminals on the well net. Sources and drains are strapped down to metal2 tracks in the channel below their row, gates up to the channel above, and each net runs on a metal3 rail at the right edge, where the ports are labelled. An n-tap guard ring, drawn as a cell of its own, surrounds the array inside one n-well.
+`tool/layout/tile.tcl` lays out any subcircuit of the monitor netlist as a tile in Magic, from the devices and nets of the netlist alone. Transistors of one model, W and L form a block, and a block of two or more units is placed as a common-centroid array with a dummy at each row end. Each row of devices has a routing channel of Metal2 tracks below it and a tie strip above it. Nets that leave their channel run on Metal3 rails at the right edge, where every port is labelled. A guard ring in a cell of its own surrounds the tile. MIM capacitors are placed over the rows by `tool/layout/mim.tcl`, with both plates brought down to the rails. `make layout` builds every tile, and `make pictures` draws each one into `doc/layout/` with `tool/layout/picture.py`.
 
-The solver chose an NMOS pair, so the loads are PMOS, and B = 8 from units of W = 1 um, L = 1 um. The table below gives the tile as built by the last run of `signoff run signoff/onoff_monitor.toml`.
-
-| Figure | Value |
-|--------|-------|
-| Units | 18 (1 + 8 + 8 + 1) |
-| Dummies | 12 |
-| Array | 3 rows of 10 places |
-| Area | 539.8 um^2 |
-| Wiring capacitance | 46.8 fF |
+The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile is clean in signoff's DRC and LVS, but together they are about nine times the 4500 um^2 layout target, and the whole monitor is not assembled yet (`signoff/pending`).
 
 ## 5 Repository
 
@@ -89,4 +82,4 @@ The solver chose an NMOS pair, so the loads are PMOS, and B = 8 from units of W 
 | `signoff/` | configuration, copy of the locked limits, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (deliberate test bugs that the faults of `signoff/onoff_monitor.toml` apply to a copy) |
 | `benches/onoff_monitor/` | ngspice benches |
-| `doc/` | design review table, extraction, autonomy, reference, sizing, bench and crossing reports |
+| `doc/` | design review table, extraction, autonomy, reference, sizing, bench, layout and crossing reports |
