@@ -6,7 +6,7 @@
 # a capacitor's footprint: its Metal5 plate and the channel below it.
 
 namespace eval atalaia::mim {
-    namespace export size device channel layout plan place fill strap draw kit_cell
+    namespace export size device channel layout arrange height widths plan place fill strap draw kit_cell
 
     # Sizes. A side under 1.54 um leaves no room in the kit generator's
     # contact (MIM less 0.2 um a side) for one Vmim with 0.36 um of MIM
@@ -260,41 +260,7 @@ proc atalaia::mim::plan {caps x1 y1 x2 y2} {
         lappend sides $checked
     }
 
-    # rows, filled left to right
-    set width [expr {$x2 - $x1}]
-    set rows {}
-    set row {}
-    set used 0.0
-    foreach name $names pair $sides {
-        lassign $pair w l
-        set plate_w [expr {$w + 2 * $rule(plate_surround)}]
-        if {$plate_w > $width + 1e-9} {
-            error "$name: its plate is [snap $plate_w] um wide, the rectangle [snap $width] um"
-        }
-        set need [expr {[llength $row] ? $used + $rule(plate_gap) + $plate_w : $plate_w}]
-        if {$need > $width + 1e-9} {
-            lappend rows $row
-            set row {}
-            set need $plate_w
-        }
-        lappend row [list $name $w $l]
-        set used $need
-    }
-    lappend rows $row
-
-    # height of the rows from the top, plates of a row on one line
-    set heights {}
-    set need 0.0
-    foreach row $rows {
-        set plate_h 0.0
-        foreach entry $row {
-            set plate_h [expr {max($plate_h, [lindex $entry 2] + 2 * $rule(plate_surround))}]
-        }
-        set count [llength $row]
-        lappend heights $plate_h
-        set need [expr {$need + $plate_h + [channel [expr {2 * $count - 2}] [expr {2 * $count - 1}]]}]
-    }
-    set need [expr {$need + ([llength $rows] - 1) * $rule(row_gap)}]
+    lassign [arrange $names $sides [expr {$x2 - $x1}]] rows heights need
     if {$need > $y2 - $y1 + 1e-9} {
         set rows_text [expr {[llength $rows] == 1 ? "1 row" : "[llength $rows] rows"}]
         error "[llength $names] capacitors need [snap $need] um of height in $rows_text, the rectangle is [snap [expr {$y2 - $y1}]] um high"
@@ -334,6 +300,68 @@ proc atalaia::mim::plan {caps x1 y1 x2 y2} {
         incr index
     }
     return $result
+}
+
+# Rows of a set in a rectangle of the given width, filled left to right.
+# Returns the rows, the plate height of each and the height they all need.
+proc atalaia::mim::arrange {names sides width} {
+    variable rule
+    set rows {}
+    set row {}
+    set used 0.0
+    foreach name $names pair $sides {
+        lassign $pair w l
+        set plate_w [expr {$w + 2 * $rule(plate_surround)}]
+        if {$plate_w > $width + 1e-9} {
+            error "$name: its plate is [snap $plate_w] um wide, the rectangle [snap $width] um"
+        }
+        set need [expr {[llength $row] ? $used + $rule(plate_gap) + $plate_w : $plate_w}]
+        if {$need > $width + 1e-9} {
+            lappend rows $row
+            set row {}
+            set need $plate_w
+        }
+        lappend row [list $name $w $l]
+        set used $need
+    }
+    lappend rows $row
+
+    # plates of a row on one line, the row's channel below them
+    set heights {}
+    set need 0.0
+    foreach row $rows {
+        set plate_h 0.0
+        foreach entry $row {
+            set plate_h [expr {max($plate_h, [lindex $entry 2] + 2 * $rule(plate_surround))}]
+        }
+        set count [llength $row]
+        lappend heights $plate_h
+        set need [expr {$need + $plate_h + [channel [expr {2 * $count - 2}] [expr {2 * $count - 1}]]}]
+    }
+    set need [expr {$need + ([llength $rows] - 1) * $rule(row_gap)}]
+    list $rows $heights $need
+}
+
+# Height that a set needs in a rectangle of the given width.
+proc atalaia::mim::height {caps width} {
+    set names [lmap cap $caps {dict get $cap name}]
+    set sides [lmap cap $caps {size [dict get $cap w] [dict get $cap l]}]
+    lindex [arrange $names $sides $width] 2
+}
+
+# Widths at which the rows of a set change, one for each count of
+# capacitors in the first row.
+proc atalaia::mim::widths {caps} {
+    variable rule
+    set widths {}
+    set used 0.0
+    foreach cap $caps {
+        lassign [size [dict get $cap w] [dict get $cap l]] w l
+        set plate_w [expr {$w + 2 * $rule(plate_surround)}]
+        set used [expr {[llength $widths] ? $used + $rule(plate_gap) + $plate_w : $plate_w}]
+        lappend widths [snap $used]
+    }
+    return $widths
 }
 
 # ------------------------------------------------------------------------------

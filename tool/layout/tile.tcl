@@ -61,6 +61,7 @@ array set rule {
     track_pitch    0.7
     track_width    0.4
     track_space    0.5
+    track_least    0.5
     via            0.3
     stub_sd        0.2
     stub_gate      0.3
@@ -77,6 +78,7 @@ array set rule {
     well_surround  0.95
     well_space     2.0
     reach          15.0
+    dummy_length   1.0
 }
 
 # Least distance between the top of one row and the bottom of the next, by
@@ -194,6 +196,100 @@ proc unit_cell {model w l} {
     return [dict create name $name model $model kind $kind(kind) bbox $bbox \
         diff $diff left $left right $right gate $gate \
         stub_left $stub_left stub_right $stub_right]
+}
+
+# A unit cell with its row kind and pitch: diffusion and the gap to the next,
+# or for a well of its own, the well and the well spacing.
+proc measured_unit {model w l kind} {
+    global rule
+    set unit [unit_cell $model $w $l]
+    dict set unit kind $kind
+    lassign [dict get $unit diff] dx1 dy1 dx2 dy2
+    set span [expr {$dx2 - $dx1}]
+    if {$kind eq "island"} {
+        set gap [expr {2 * $rule(well_surround) + $rule(well_space)}]
+    } else {
+        set gap $rule(unit_gap)
+    }
+    dict set unit gap $gap
+    dict set unit pitch [expr {$span + $gap}]
+    return $unit
+}
+
+proc unit_height {unit} {
+    lassign [dict get $unit bbox] x1 y1 x2 y2
+    expr {$y2 - $y1}
+}
+
+# A block is matched, and so gets an array with dummies, when it has two or
+# more units and they are not all MOS capacitors (drain on source).
+proc matched {block} {
+    set devices [dict get $block devices]
+    if {[llength $devices] < 2} {
+        return 0
+    }
+    foreach device $devices {
+        lassign [dict get $device nets] d g s
+        if {$d ne $s} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A segment from entries {name nets unit}: each entry gets the offset of its
+# cell origin from the segment's left end, the diffusions a unit gap apart.
+proc segment {kind grid_rows entries} {
+    set placed {}
+    set x 0.0
+    set previous {}
+    foreach entry $entries {
+        lassign $entry name nets unit
+        lassign [dict get $unit diff] dx1 dy1 dx2 dy2
+        if {$previous eq ""} {
+            set x [expr {[dict get $unit gap] / 2.0 - $dx1}]
+        } else {
+            set x [expr {$x + $previous + [dict get $unit gap] - $dx1}]
+        }
+        set previous $dx2
+        lappend placed [list $name $nets $unit $x]
+    }
+    set width [expr {$x + $previous + [dict get $unit gap] / 2.0}]
+    dict create kind $kind grid_rows $grid_rows entries $placed width $width
+}
+
+# Left and right ends of a placed segment's diffusion.
+proc segment_span {segment} {
+    set x [dict get $segment x]
+    lassign [lindex [dict get $segment entries] 0] - - first first_x
+    lassign [lindex [dict get $segment entries] end] - - last last_x
+    list [expr {$x + $first_x + [lindex [dict get $first diff] 0]}] \
+         [expr {$x + $last_x + [lindex [dict get $last diff] 2]}]
+}
+
+# Width of a tile with capacitors: of the widths at which the capacitors'
+# rows change, the one with the least area, where the transistors ask an
+# estimated area and at least the given width.
+proc cap_width {caps least estimate} {
+    set best {}
+    set best_area 0.0
+    foreach width [concat [list $least] [atalaia::mim::widths $caps]] {
+        if {$width < $least - 1e-9} {
+            continue
+        }
+        if {[catch {atalaia::mim::height $caps $width} height]} {
+            continue
+        }
+        set area [expr {$width * max($height, $estimate / $width)}]
+        if {$best eq "" || $area < $best_area - 1e-9} {
+            set best $width
+            set best_area $area
+        }
+    }
+    if {$best eq ""} {
+        error "no tile width up to the widest capacitor row holds the capacitors"
+    }
+    return $best
 }
 
 # ------------------------------------------------------------------------------
@@ -371,58 +467,32 @@ proc build_tile {netlist cell gds mag} {
     # unit cells, before any subcell is read, which may share them
     load $cell -silent
     set unit_cells {}
-    set segments {}
-    set dummy_count 0
+    set units {}
     set b 0
     foreach block $blocks {
         set model [dict get $block model]
         set w [expr {[dict get $block w] * 1e6}]
         set l [expr {[dict get $block l] * 1e6}]
-        set unit [unit_cell $model $w $l]
-        lappend unit_cells [dict get $unit name]
-        load $cell -silent
         set island [dict get $blocks_island $b]
         incr b
-        set kind [expr {$island ? "island" : [dict get $unit kind]}]
-        dict set unit kind $kind
-        lassign [dict get $unit diff] dx1 dy1 dx2 dy2
-        set span [expr {$dx2 - $dx1}]
-        if {$island} {
-            set pitch [expr {$span + 2 * $rule(well_surround) + $rule(well_space)}]
-        } else {
-            set pitch [expr {$span + $rule(unit_gap)}]
-        }
-        dict set unit pitch $pitch
-        set body [expr {$kind eq "nmos" ? $substrate : $well_net}]
-        if {$body eq ""} {
-            set body [lindex [dict get [lindex [dict get $block devices] 0] nets] 3]
-        }
-        set dummy_nets [list $body $body $body $body]
-        set devices [dict get $block devices]
+        set kind [expr {$island ? "island" : [dict get $flavour($model) kind]}]
+        set unit [measured_unit $model $w $l $kind]
+        lappend unit_cells [dict get $unit name]
 
-        if {[llength $devices] == 1} {
-            set device [lindex $devices 0]
-            lappend segments [dict create unit $unit kind $kind grid_rows 1 \
-                entries [list [list [dict get $device name] [dict get $device nets]]]]
-            continue
-        }
-        set capacity [atalaia::tile::capacity $pitch $rule(row_width) $rule(columns)]
-        lassign [atalaia::tile::shape [llength $devices] $capacity] rows columns
-        set grid [atalaia::tile::plan $devices $columns]
-        set grid_rows [llength $grid]
-        foreach grid_row $grid {
-            set entries [list [list XDUMMY_[incr dummy_count] $dummy_nets]]
-            foreach index $grid_row {
-                if {$index < 0} {
-                    lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets]
-                } else {
-                    set device [lindex $devices $index]
-                    lappend entries [list [dict get $device name] [dict get $device nets]]
-                }
+        # A dummy only has to give the end unit its neighbour, so it is drawn
+        # at the unit's width and a short length rather than at full length.
+        set dummy {}
+        if {[matched $block]} {
+            set dummy_l [expr {min($l, $rule(dummy_length))}]
+            if {$dummy_l == $l} {
+                set dummy $unit
+            } else {
+                set dummy [measured_unit $model $w $dummy_l $kind]
+                lappend unit_cells [dict get $dummy name]
             }
-            lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets]
-            lappend segments [dict create unit $unit kind $kind grid_rows $grid_rows entries $entries]
         }
+        lappend units [list $unit $dummy]
+        load $cell -silent
     }
 
     # subcell layouts, read after the unit cells they may share
@@ -441,29 +511,80 @@ proc build_tile {netlist cell gds mag} {
     set subcells $read
     load $cell -silent
 
-    # rows: multi-row arrays start rows of their own, at the left; other
-    # segments go to the first row of their kind with room
-    # Rows are packed to a width near the side of a square of the tile's
-    # estimated area, never narrower than its widest segment or subcell.
-    set widest 0.0
+    # tile width: near the side of a square of the estimated area, no
+    # narrower than the longest device and its dummies
     set estimate 0.0
-    set sized {}
-    foreach segment $segments {
-        set width [expr {[llength [dict get $segment entries]] * [dict get $segment unit pitch]}]
-        lassign [dict get $segment unit bbox] bx1 by1 bx2 by2
-        set estimate [expr {$estimate + $width * ($by2 - $by1 + $rule(row_overhead))}]
-        set widest [expr {max($widest, $width)}]
-        dict set segment width $width
-        lappend sized $segment
+    set longest 0.0
+    foreach block $blocks pair $units {
+        lassign $pair unit dummy
+        set count [llength [dict get $block devices]]
+        set height [expr {[unit_height $unit] + $rule(row_overhead)}]
+        set estimate [expr {$estimate + $count * [dict get $unit pitch] * $height}]
+        set least [dict get $unit pitch]
+        if {$dummy ne ""} {
+            set estimate [expr {$estimate + 2 * [dict get $dummy pitch] * $height}]
+            set least [expr {$least + 2 * [dict get $dummy pitch]}]
+        }
+        set longest [expr {max($longest, $least)}]
     }
-    set segments $sized
     foreach subcell $subcells {
         lassign [dict get $subcell bbox] x1 y1 x2 y2
         set estimate [expr {$estimate + ($x2 - $x1) * ($y2 - $y1)}]
-        set widest [expr {max($widest, $x2 - $x1)}]
+        set longest [expr {max($longest, $x2 - $x1)}]
     }
-    set pack_width [expr {min($rule(row_width), max($widest, sqrt($estimate)))}]
+    set tile_width [expr {min($rule(row_width), max($longest, sqrt($estimate)))}]
+    if {[llength $blocks] == 1 && [llength $subcells] == 0 && [llength $caps] == 0} {
+        # one array alone: more rows would only add channels
+        set tile_width $rule(row_width)
+    }
+    if {[llength $caps]} {
+        set tile_width [cap_width $caps $tile_width $estimate]
+    }
 
+    # segments: matched arrays in rows of up to the tile width with a dummy
+    # at each end, every other device a segment of its own
+    set segments {}
+    set dummy_count 0
+    set b 0
+    foreach block $blocks pair $units {
+        lassign $pair unit dummy
+        set kind [dict get $unit kind]
+        set body [expr {$kind eq "nmos" ? $substrate : $well_net}]
+        if {$body eq ""} {
+            set body [lindex [dict get [lindex [dict get $block devices] 0] nets] 3]
+        }
+        set dummy_nets [list $body $body $body $body]
+        set devices [dict get $block devices]
+
+        if {$dummy eq ""} {
+            foreach device $devices {
+                lappend segments [segment $kind 1 [list \
+                    [list [dict get $device name] [dict get $device nets] $unit]]]
+            }
+            continue
+        }
+        set room [expr {$tile_width - 2 * [dict get $dummy pitch] + 2 * [dict get $unit pitch]}]
+        set capacity [atalaia::tile::capacity [dict get $unit pitch] $room $rule(columns)]
+        lassign [atalaia::tile::shape [llength $devices] $capacity] rows columns
+        set grid [atalaia::tile::plan $devices $columns]
+        set grid_rows [llength $grid]
+        foreach grid_row $grid {
+            set entries [list [list XDUMMY_[incr dummy_count] $dummy_nets $dummy]]
+            foreach index $grid_row {
+                if {$index < 0} {
+                    lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets $unit]
+                } else {
+                    set device [lindex $devices $index]
+                    lappend entries [list [dict get $device name] [dict get $device nets] $unit]
+                }
+            }
+            lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets $dummy]
+            lappend segments [segment $kind $grid_rows $entries]
+        }
+    }
+
+    # rows: multi-row arrays start rows of their own, at the left; other
+    # segments go to the first row of their kind with room
     set rows {}
     set index 0
     foreach segment $segments {
@@ -475,7 +596,7 @@ proc build_tile {netlist cell gds mag} {
                 set row [lindex $rows $r]
                 if {[dict get $row kind] ne $kind} continue
                 set x [expr {[dict get $row width] + $rule(segment_gap)}]
-                if {$x + $width <= $pack_width} {
+                if {$x + $width <= $tile_width + 1e-9} {
                     dict set segment x $x
                     dict lappend row segments $segment
                     dict set row width [expr {$x + $width}]
@@ -508,14 +629,11 @@ proc build_tile {netlist cell gds mag} {
         set nets {}
         if {$r < $nrows && [dict get [lindex $rows $r] kind] ne "subcell"} {
             foreach segment [dict get [lindex $rows $r] segments] {
-                set unit [dict get $segment unit]
-                set pitch [dict get $unit pitch]
-                lassign [dict get $unit gate] gx1 gy1 gx2 gy2
-                set c 0
                 foreach entry [dict get $segment entries] {
-                    lassign [lindex $entry 1] d g s
-                    set x [expr {[dict get $segment x] + $pitch / 2.0 + $c * $pitch}]
-                    incr c
+                    lassign $entry name entry_nets unit offset
+                    lassign $entry_nets d g s
+                    lassign [dict get $unit gate] gx1 gy1 gx2 gy2
+                    set x [expr {[dict get $segment x] + $offset}]
                     lappend stub_x($r,$d) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_left]] - $rule(stub_sd) / 2.0}]
                     lappend stub_x($r,$s) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_right]] - $rule(stub_sd) / 2.0}]
                     lappend stub_x($r,$g) [expr {$x + ($gx1 + $gx2) / 2.0}]
@@ -581,23 +699,69 @@ proc build_tile {netlist cell gds mag} {
         }
         set grow [expr {[dict get $row kind] in {pmos island} && !$all_common ? $rule(well_surround) : 0.0}]
         foreach segment [dict get $row segments] {
-            lassign [dict get $segment unit diff] dx1 dy1 dx2 dy2
-            set pitch [dict get $segment unit pitch]
-            set n [llength [dict get $segment entries]]
-            set x0 [expr {[dict get $segment x] + $pitch / 2.0}]
-            set content_x1 [expr {min($content_x1, $x0 + $dx1 - $grow)}]
-            set content_x2 [expr {max($content_x2, $x0 + ($n - 1) * $pitch + $dx2 + $grow)}]
+            lassign [segment_span $segment] x1 x2
+            set content_x1 [expr {min($content_x1, $x1 - $grow)}]
+            set content_x2 [expr {max($content_x2, $x2 + $grow)}]
         }
     }
-    foreach cap $caps {
-        set plate [expr {[dict get $cap w] + 2 * $atalaia::mim::rule(plate_surround)}]
-        set content_x2 [expr {max($content_x2, $content_x1 + $plate)}]
+    if {[llength $caps]} {
+        set content_x2 [expr {max($content_x2, $content_x1 + $tile_width)}]
     }
+
+    # rails: over the devices, each near the middle of its stubs, where
+    # Metal3 is free; to the right of the content where capacitor pads or a
+    # subcell hold Metal3 in the way
     set rail_start [expr {$content_x2 + $rule(rail_gap)}]
-    set i 0
+    if {[llength $caps]} {
+        set i 0
+        foreach net $rail_nets {
+            set rail_x($net) [expr {$rail_start + $i * $rule(rail_pitch)}]
+            incr i
+        }
+    } else {
+        set blocked {}
+        for {set r 0} {$r < $nrows} {incr r} {
+            if {[dict get [lindex $rows $r] kind] eq "subcell"} {
+                set reach [expr {$r + 1}]
+                set margin [expr {$rule(rail_pitch) - $rule(rail_width) / 2.0}]
+                lappend blocked [list $reach [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
+            }
+        }
+        set wanted {}
+        foreach net $rail_nets {
+            set xs {}
+            set lowest $nrows
+            for {set k 0} {$k <= $nrows} {incr k} {
+                if {[info exists stub_x($k,$net)]} {
+                    lappend xs {*}$stub_x($k,$net)
+                    set lowest [expr {min($lowest, $k)}]
+                }
+            }
+            if {[llength $xs]} {
+                set xs [lsort -real $xs]
+                set x [lindex $xs [expr {[llength $xs] / 2}]]
+            } else {
+                set x $content_x2
+            }
+            lappend wanted [list $x $net $lowest]
+        }
+        set last -1e9
+        foreach entry [lsort -real -index 0 $wanted] {
+            lassign $entry x net lowest
+            set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $rule(rail_pitch))}]
+            foreach zone $blocked {
+                lassign $zone reach z1 z2
+                if {$lowest <= $reach && $x > $z1 && $x < $z2} {
+                    set x $z2
+                }
+            }
+            set rail_x($net) $x
+            set last $x
+        }
+    }
+    set rail_right $content_x2
     foreach net $rail_nets {
-        set rail_x($net) [expr {$rail_start + $i * $rule(rail_pitch)}]
-        incr i
+        set rail_right [expr {max($rail_right, $rail_x($net) + $rule(rail_width) / 2.0)}]
     }
 
     # tracks: each net of a channel spans its stubs and its rail; spans
@@ -613,6 +777,12 @@ proc build_tile {netlist cell gds mag} {
             }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half_via}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half_via}]
+            # a stub right under its rail leaves a track short of M2.d
+            set short [expr {$rule(track_least) - ($x2 - $x1)}]
+            if {$short > 0} {
+                set x1 [expr {$x1 - $short / 2.0}]
+                set x2 [expr {$x2 + $short / 2.0}]
+            }
             set track_span($k,$net) [list $x1 $x2]
             lappend spans [list $x1 $x2 $net]
         }
@@ -663,7 +833,7 @@ proc build_tile {netlist cell gds mag} {
 
     set half_rail [expr {$rule(rail_width) / 2.0}]
     set ring_left   [expr {$content_x1 - $rule(ring_gap)}]
-    set ring_right  [expr {$rail_x([lindex $rail_nets end]) + $half_rail + $rule(ring_gap)}]
+    set ring_right  [expr {$rail_right + $rule(ring_gap)}]
     set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
     set ring_top    [expr {$content_y2 + $rule(ring_gap)}]
     set edge_top    [expr {$ring_top + $rule(well_surround)}]
@@ -674,7 +844,7 @@ proc build_tile {netlist cell gds mag} {
     load $cell -silent
     set half_track [expr {$rule(track_width) / 2.0}]
     array set span_x {}
-    set rail_y($ring_net) [list $ring_bottom]
+    set rail_y($ring_net) [list $ring_top]
     foreach port $alone {
         set rail_y($port) [list [expr {$edge_top - 2.0}]]
     }
@@ -706,22 +876,18 @@ proc build_tile {netlist cell gds mag} {
 
         set dev_base [dict get $row_base $r]
         foreach segment [dict get $row segments] {
-            set unit [dict get $segment unit]
-            set pitch [dict get $unit pitch]
-            lassign [dict get $unit bbox] bx1 by1 bx2 by2
-            lassign [dict get $unit diff] dx1 dy1 dx2 dy2
-            lassign [dict get $unit left] lx1 ly1 lx2 ly2
-            lassign [dict get $unit right] rx1 ry1 rx2 ry2
-            lassign [dict get $unit gate] gx1 gy1 gx2 gy2
-            lassign [dict get $unit stub_left] slx1 slx2
-            lassign [dict get $unit stub_right] srx1 srx2
-            set y [expr {$dev_base - $by1}]
-            set c 0
             foreach entry [dict get $segment entries] {
-                lassign $entry name nets
+                lassign $entry name nets unit offset
                 lassign $nets d g s body
-                set x [expr {[dict get $segment x] + $pitch / 2.0 + $c * $pitch}]
-                incr c
+                lassign [dict get $unit bbox] bx1 by1 bx2 by2
+                lassign [dict get $unit diff] dx1 dy1 dx2 dy2
+                lassign [dict get $unit left] lx1 ly1 lx2 ly2
+                lassign [dict get $unit right] rx1 ry1 rx2 ry2
+                lassign [dict get $unit gate] gx1 gy1 gx2 gy2
+                lassign [dict get $unit stub_left] slx1 slx2
+                lassign [dict get $unit stub_right] srx1 srx2
+                set y [expr {$dev_base - $by1}]
+                set x [expr {[dict get $segment x] + $offset}]
                 box values [um $x] [um $y] [um $x] [um $y]
                 getcell [dict get $unit name] child 0 0
                 identify $name
@@ -762,7 +928,8 @@ proc build_tile {netlist cell gds mag} {
             lassign [dict get $row_span $r] tx1 tx2
             set model [expr {$kind eq "nmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
             tie_strip $flavour($model) $tx1 $tx2 $tap_y
-            rect metal1 $tx1 [expr {$tap_y - 0.08}] [expr {$rail_x($body) + 0.2}] [expr {$tap_y + 0.08}]
+            rect metal1 [expr {min($tx1, $rail_x($body) - 0.2)}] [expr {$tap_y - 0.08}] \
+                        [expr {max($tx2, $rail_x($body) + 0.2)}] [expr {$tap_y + 0.08}]
             via_stack $rail_x($body) $tap_y
             lappend rail_y($body) $tap_y
         }
@@ -808,8 +975,8 @@ proc build_tile {netlist cell gds mag} {
         }
     }
 
-    # the ring's net comes down its rail to the ring
-    via_stack $rail_x($ring_net) $ring_bottom
+    # the ring's net meets its rail where the rail crosses the ring's top
+    via_stack $rail_x($ring_net) $ring_top
 
     # capacitors and their straps to the rails
     set cap_cells {}
@@ -973,15 +1140,16 @@ proc vertical {rows lanes strips} {
         set x1 1e9
         set x2 -1e9
         foreach segment [dict get $row segments] {
-            lassign [dict get $segment unit bbox] bx1 by1 bx2 by2
-            lassign [dict get $segment unit diff] dx1 dy1 dx2 dy2
-            set lift [expr {min($lift, $dy1 - $by1)}]
-            set top_diff [expr {max($top_diff, $dy2 - $by1)}]
-            set pitch [dict get $segment unit pitch]
-            set n [llength [dict get $segment entries]]
-            set x0 [expr {[dict get $segment x] + $pitch / 2.0}]
-            set x1 [expr {min($x1, $x0 + $dx1)}]
-            set x2 [expr {max($x2, $x0 + ($n - 1) * $pitch + $dx2)}]
+            foreach entry [dict get $segment entries] {
+                set unit [lindex $entry 2]
+                lassign [dict get $unit bbox] bx1 by1 bx2 by2
+                lassign [dict get $unit diff] dx1 dy1 dx2 dy2
+                set lift [expr {min($lift, $dy1 - $by1)}]
+                set top_diff [expr {max($top_diff, $dy2 - $by1)}]
+            }
+            lassign [segment_span $segment] a z
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $z)}]
         }
         set lower [expr {$base + $lift - $grow}]
         if {$previous_kind ne ""} {
