@@ -267,29 +267,36 @@ proc segment_span {segment} {
          [expr {$x + $last_x + [lindex [dict get $last diff] 2]}]
 }
 
-# Width of a tile with capacitors: of the widths at which the capacitors'
-# rows change, the one with the least area, where the transistors ask an
-# estimated area and at least the given width.
-proc cap_width {caps least estimate} {
-    set best {}
-    set best_area 0.0
-    foreach width [concat [list $least] [atalaia::mim::widths $caps]] {
-        if {$width < $least - 1e-9} {
+# Tile widths worth planning: those at which an array gains a column or the
+# capacitors' rows change, and steps about the side of a square of the
+# estimated area, none under the longest device with its dummies.
+proc tile_widths {blocks units caps longest estimate} {
+    global rule
+    set widths {}
+    foreach block $blocks pair $units {
+        lassign $pair unit dummy
+        if {$dummy eq ""} {
             continue
         }
-        if {[catch {atalaia::mim::height $caps $width} height]} {
-            continue
-        }
-        set area [expr {$width * max($height, $estimate / $width)}]
-        if {$best eq "" || $area < $best_area - 1e-9} {
-            set best $width
-            set best_area $area
+        set ends [expr {2 * [dict get $dummy pitch]}]
+        for {set c 1} {$c <= min($rule(columns), [llength [dict get $block devices]])} {incr c} {
+            lappend widths [expr {$ends + $c * [dict get $unit pitch]}]
         }
     }
-    if {$best eq ""} {
-        error "no tile width up to the widest capacitor row holds the capacitors"
+    if {[llength $caps]} {
+        lappend widths {*}[atalaia::mim::widths $caps]
     }
-    return $best
+    set side [expr {sqrt($estimate)}]
+    for {set step 6} {$step <= 25} {incr step} {
+        lappend widths [expr {$side * $step / 10.0}]
+    }
+    set result [list $longest]
+    foreach width $widths {
+        if {$width > $longest && $width <= $rule(row_width)} {
+            lappend result [format %.3f $width]
+        }
+    }
+    lsort -real -unique $result
 }
 
 # ------------------------------------------------------------------------------
@@ -511,8 +518,7 @@ proc build_tile {netlist cell gds mag} {
     set subcells $read
     load $cell -silent
 
-    # tile width: near the side of a square of the estimated area, no
-    # narrower than the longest device and its dummies
+    # estimated area and the least width
     set estimate 0.0
     set longest 0.0
     foreach block $blocks pair $units {
@@ -532,311 +538,334 @@ proc build_tile {netlist cell gds mag} {
         set estimate [expr {$estimate + ($x2 - $x1) * ($y2 - $y1)}]
         set longest [expr {max($longest, $x2 - $x1)}]
     }
-    set tile_width [expr {min($rule(row_width), max($longest, sqrt($estimate)))}]
+    set widths [tile_widths $blocks $units $caps $longest $estimate]
     if {[llength $blocks] == 1 && [llength $subcells] == 0 && [llength $caps] == 0} {
         # one array alone: more rows would only add channels
-        set tile_width $rule(row_width)
-    }
-    if {[llength $caps]} {
-        set tile_width [cap_width $caps $tile_width $estimate]
+        set widths [list $rule(row_width)]
     }
 
-    # segments: matched arrays in rows of up to the tile width with a dummy
-    # at each end, every other device a segment of its own
-    set segments {}
-    set dummy_count 0
-    set b 0
-    foreach block $blocks pair $units {
-        lassign $pair unit dummy
-        set kind [dict get $unit kind]
-        set body [expr {$kind eq "nmos" ? $substrate : $well_net}]
-        if {$body eq ""} {
-            set body [lindex [dict get [lindex [dict get $block devices] 0] nets] 3]
+    # Every width is planned and the one of least area drawn: a pass ends at
+    # the ring's box, and the last pass plans the chosen width again.
+    set best_width {}
+    set best_area 0.0
+    foreach tile_width [concat $widths [list final]] {
+        set final [expr {$tile_width eq "final"}]
+        if {$final} {
+            set tile_width $best_width
         }
-        set dummy_nets [list $body $body $body $body]
-        set devices [dict get $block devices]
+        foreach name {stub_x rail_x track_span seen} {
+            array unset $name
+        }
 
-        if {$dummy eq ""} {
-            foreach device $devices {
-                lappend segments [segment $kind 1 [list \
-                    [list [dict get $device name] [dict get $device nets] $unit]]]
+        # segments: matched arrays in rows of up to the tile width with a dummy
+        # at each end, every other device a segment of its own
+        set segments {}
+        set dummy_count 0
+        set b 0
+        foreach block $blocks pair $units {
+            lassign $pair unit dummy
+            set kind [dict get $unit kind]
+            set body [expr {$kind eq "nmos" ? $substrate : $well_net}]
+            if {$body eq ""} {
+                set body [lindex [dict get [lindex [dict get $block devices] 0] nets] 3]
             }
-            continue
-        }
-        set room [expr {$tile_width - 2 * [dict get $dummy pitch] + 2 * [dict get $unit pitch]}]
-        set capacity [atalaia::tile::capacity [dict get $unit pitch] $room $rule(columns)]
-        lassign [atalaia::tile::shape [llength $devices] $capacity] rows columns
-        set grid [atalaia::tile::plan $devices $columns]
-        set grid_rows [llength $grid]
-        foreach grid_row $grid {
-            set entries [list [list XDUMMY_[incr dummy_count] $dummy_nets $dummy]]
-            foreach index $grid_row {
-                if {$index < 0} {
-                    lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets $unit]
-                } else {
-                    set device [lindex $devices $index]
-                    lappend entries [list [dict get $device name] [dict get $device nets] $unit]
+            set dummy_nets [list $body $body $body $body]
+            set devices [dict get $block devices]
+
+            if {$dummy eq ""} {
+                foreach device $devices {
+                    lappend segments [segment $kind 1 [list \
+                        [list [dict get $device name] [dict get $device nets] $unit]]]
                 }
+                continue
             }
-            lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets $dummy]
-            lappend segments [segment $kind $grid_rows $entries]
-        }
-    }
-
-    # rows: multi-row arrays start rows of their own, at the left; other
-    # segments go to the first row of their kind with room
-    set rows {}
-    set index 0
-    foreach segment $segments {
-        set width [dict get $segment width]
-        set kind [dict get $segment kind]
-        set placed 0
-        if {[dict get $segment grid_rows] == 1} {
-            for {set r 0} {$r < [llength $rows]} {incr r} {
-                set row [lindex $rows $r]
-                if {[dict get $row kind] ne $kind} continue
-                set x [expr {[dict get $row width] + $rule(segment_gap)}]
-                if {$x + $width <= $tile_width + 1e-9} {
-                    dict set segment x $x
-                    dict lappend row segments $segment
-                    dict set row width [expr {$x + $width}]
-                    lset rows $r $row
-                    set placed 1
-                    break
+            set room [expr {$tile_width - 2 * [dict get $dummy pitch] + 2 * [dict get $unit pitch]}]
+            set capacity [atalaia::tile::capacity [dict get $unit pitch] $room $rule(columns)]
+            lassign [atalaia::tile::shape [llength $devices] $capacity] rows columns
+            set grid [atalaia::tile::plan $devices $columns]
+            set grid_rows [llength $grid]
+            foreach grid_row $grid {
+                set entries [list [list XDUMMY_[incr dummy_count] $dummy_nets $dummy]]
+                foreach index $grid_row {
+                    if {$index < 0} {
+                        lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets $unit]
+                    } else {
+                        set device [lindex $devices $index]
+                        lappend entries [list [dict get $device name] [dict get $device nets] $unit]
+                    }
                 }
+                lappend entries [list XDUMMY_[incr dummy_count] $dummy_nets $dummy]
+                lappend segments [segment $kind $grid_rows $entries]
             }
         }
-        if {!$placed} {
-            dict set segment x 0.0
-            lappend rows [dict create kind $kind width $width segments [list $segment]]
-        }
-    }
-    foreach subcell $subcells {
-        lassign [dict get $subcell bbox] x1 y1 x2 y2
-        lappend rows [dict create kind subcell width [expr {$x2 - $x1}] subcell $subcell]
-    }
-    set order {subcell nmos pmos island}
-    set rows [lsort -command [list apply {{order a b} {
-        expr {[lsearch $order [dict get $a kind]] - [lsearch $order [dict get $b kind]]}
-    }} $order] $rows]
-    set nrows [llength $rows]
 
-    # channels: the terminals of the row above, the pins of a subcell below,
-    # with the x of each stub
-    set channels {}
-    array set stub_x {}
-    for {set r 0} {$r <= $nrows} {incr r} {
-        set nets {}
-        if {$r < $nrows && [dict get [lindex $rows $r] kind] ne "subcell"} {
-            foreach segment [dict get [lindex $rows $r] segments] {
-                foreach entry [dict get $segment entries] {
-                    lassign $entry name entry_nets unit offset
-                    lassign $entry_nets d g s
-                    lassign [dict get $unit gate] gx1 gy1 gx2 gy2
-                    set x [expr {[dict get $segment x] + $offset}]
-                    lappend stub_x($r,$d) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_left]] - $rule(stub_sd) / 2.0}]
-                    lappend stub_x($r,$s) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_right]] - $rule(stub_sd) / 2.0}]
-                    lappend stub_x($r,$g) [expr {$x + ($gx1 + $gx2) / 2.0}]
-                    lappend nets $d $g $s
-                }
-            }
-        }
-        if {$r > 0 && [dict get [lindex $rows [expr {$r - 1}]] kind] eq "subcell"} {
-            set subcell [dict get [lindex $rows [expr {$r - 1}]] subcell]
-            set ox [expr {-[lindex [dict get $subcell bbox] 0]}]
-            foreach port [dict get $subcell ports] net [dict get $subcell nets] {
-                lassign [dict get $subcell pins $port] px1 py1 px2 py2
-                lappend stub_x($r,$net) [expr {$ox + ($px1 + $px2) / 2.0}]
-                lappend nets $net
-            }
-        }
-        lappend channels [lsort -unique $nets]
-    }
-
-    # nets: ports, the ring's net and nets of more than one channel go to
-    # rails; a net of one channel stays on its track
-    set all_nets [list $ring_net]
-    set rail_nets [list $ring_net]
-    array set seen {}
-    foreach nets $channels {
-        foreach net $nets {
-            if {[info exists seen($net)]} {
-                lappend rail_nets $net
-            }
-            set seen($net) 1
-        }
-        lappend all_nets {*}$nets
-    }
-    set all_nets [lsort -unique $all_nets]
-    # a port that no device uses still gets its pin, on a rail of its own
-    set alone {}
-    foreach port $ports {
-        if {$port ni $all_nets} {
-            lappend alone $port
-            lappend all_nets $port
-        }
-    }
-    foreach net $cap_nets {
-        if {$net ni $all_nets} {
-            lappend all_nets $net
-        }
-        lappend rail_nets $net
-    }
-    set internal [lsort -dictionary [lmap net [lsort -unique $rail_nets] {
-        if {$net in $ports} continue
-        set net
-    }]]
-    set rail_nets [concat $ports $internal]
-
-    # horizontal extent of the content
-    set content_x1 0.0
-    set content_x2 0.0
-    for {set r 0} {$r < $nrows} {incr r} {
-        set row [lindex $rows $r]
-        if {[dict get $row kind] eq "subcell"} {
-            set content_x2 [expr {max($content_x2, [dict get $row width])}]
-            continue
-        }
-        set grow [expr {[dict get $row kind] in {pmos island} && !$all_common ? $rule(well_surround) : 0.0}]
-        foreach segment [dict get $row segments] {
-            lassign [segment_span $segment] x1 x2
-            set content_x1 [expr {min($content_x1, $x1 - $grow)}]
-            set content_x2 [expr {max($content_x2, $x2 + $grow)}]
-        }
-    }
-    if {[llength $caps]} {
-        set content_x2 [expr {max($content_x2, $content_x1 + $tile_width)}]
-    }
-
-    # rails: over the devices, each near the middle of its stubs, where
-    # Metal3 is free; to the right of the content where capacitor pads or a
-    # subcell hold Metal3 in the way
-    set rail_start [expr {$content_x2 + $rule(rail_gap)}]
-    if {[llength $caps]} {
-        set i 0
-        foreach net $rail_nets {
-            set rail_x($net) [expr {$rail_start + $i * $rule(rail_pitch)}]
-            incr i
-        }
-    } else {
-        set blocked {}
-        for {set r 0} {$r < $nrows} {incr r} {
-            if {[dict get [lindex $rows $r] kind] eq "subcell"} {
-                set reach [expr {$r + 1}]
-                set margin [expr {$rule(rail_pitch) - $rule(rail_width) / 2.0}]
-                lappend blocked [list $reach [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
-            }
-        }
-        set wanted {}
-        foreach net $rail_nets {
-            set xs {}
-            set lowest $nrows
-            for {set k 0} {$k <= $nrows} {incr k} {
-                if {[info exists stub_x($k,$net)]} {
-                    lappend xs {*}$stub_x($k,$net)
-                    set lowest [expr {min($lowest, $k)}]
-                }
-            }
-            if {[llength $xs]} {
-                set xs [lsort -real $xs]
-                set x [lindex $xs [expr {[llength $xs] / 2}]]
-            } else {
-                set x $content_x2
-            }
-            lappend wanted [list $x $net $lowest]
-        }
-        set last -1e9
-        foreach entry [lsort -real -index 0 $wanted] {
-            lassign $entry x net lowest
-            set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $rule(rail_pitch))}]
-            foreach zone $blocked {
-                lassign $zone reach z1 z2
-                if {$lowest <= $reach && $x > $z1 && $x < $z2} {
-                    set x $z2
-                }
-            }
-            set rail_x($net) $x
-            set last $x
-        }
-    }
-    set rail_right $content_x2
-    foreach net $rail_nets {
-        set rail_right [expr {max($rail_right, $rail_x($net) + $rule(rail_width) / 2.0)}]
-    }
-
-    # tracks: each net of a channel spans its stubs and its rail; spans
-    # that do not overlap share a track, first fit from the left
-    set lanes {}
-    set half_via [expr {$rule(via) / 2.0}]
-    for {set k 0} {$k <= $nrows} {incr k} {
-        set spans {}
-        foreach net [lindex $channels $k] {
-            set xs $stub_x($k,$net)
-            if {[info exists rail_x($net)]} {
-                lappend xs $rail_x($net)
-            }
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half_via}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half_via}]
-            # a stub right under its rail leaves a track short of M2.d
-            set short [expr {$rule(track_least) - ($x2 - $x1)}]
-            if {$short > 0} {
-                set x1 [expr {$x1 - $short / 2.0}]
-                set x2 [expr {$x2 + $short / 2.0}]
-            }
-            set track_span($k,$net) [list $x1 $x2]
-            lappend spans [list $x1 $x2 $net]
-        }
-        set channel_lanes {}
-        set ends {}
-        foreach span [lsort -real -index 0 $spans] {
-            lassign $span x1 x2 net
+        # rows: multi-row arrays start rows of their own, at the left; other
+        # segments go to the first row of their kind with room
+        set rows {}
+        set index 0
+        foreach segment $segments {
+            set width [dict get $segment width]
+            set kind [dict get $segment kind]
             set placed 0
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {[lindex $ends $i] + $rule(track_space) <= $x1} {
-                    lset ends $i $x2
-                    lset channel_lanes $i [concat [lindex $channel_lanes $i] [list $net]]
-                    set placed 1
-                    break
+            if {[dict get $segment grid_rows] == 1} {
+                for {set r 0} {$r < [llength $rows]} {incr r} {
+                    set row [lindex $rows $r]
+                    if {[dict get $row kind] ne $kind} continue
+                    set x [expr {[dict get $row width] + $rule(segment_gap)}]
+                    if {$x + $width <= $tile_width + 1e-9} {
+                        dict set segment x $x
+                        dict lappend row segments $segment
+                        dict set row width [expr {$x + $width}]
+                        lset rows $r $row
+                        set placed 1
+                        break
+                    }
                 }
             }
             if {!$placed} {
-                lappend ends $x2
-                lappend channel_lanes [list $net]
+                dict set segment x 0.0
+                lappend rows [dict create kind $kind width $width segments [list $segment]]
             }
         }
-        lappend lanes $channel_lanes
-    }
-
-    # tie strips unless the ring ties every row
-    set strips 1
-    if {$all_common} {
-        set geometry [vertical $rows $lanes 0]
-        if {[within_reach $rows $geometry]} {
-            set strips 0
+        foreach subcell $subcells {
+            lassign [dict get $subcell bbox] x1 y1 x2 y2
+            lappend rows [dict create kind subcell width [expr {$x2 - $x1}] subcell $subcell]
         }
-    }
-    set geometry [vertical $rows $lanes $strips]
-    dict with geometry {}
+        set order {subcell nmos pmos island}
+        set rows [lsort -command [list apply {{order a b} {
+            expr {[lsearch $order [dict get $a kind]] - [lsearch $order [dict get $b kind]]}
+        }} $order] $rows]
+        set nrows [llength $rows]
 
-    # capacitors over the rows; the tile grows upwards until they fit
-    set cap_plan {}
-    if {[llength $caps]} {
-        set top $content_y2
-        while {[catch {atalaia::mim::plan $caps $content_x1 $content_y1 $content_x2 $top} cap_plan]} {
-            if {![string match "*um of height*" $cap_plan] || $top - $content_y2 > 1000} {
-                error $cap_plan
+        # channels: the terminals of the row above, the pins of a subcell below,
+        # with the x of each stub
+        set channels {}
+        array set stub_x {}
+        for {set r 0} {$r <= $nrows} {incr r} {
+            set nets {}
+            if {$r < $nrows && [dict get [lindex $rows $r] kind] ne "subcell"} {
+                foreach segment [dict get [lindex $rows $r] segments] {
+                    foreach entry [dict get $segment entries] {
+                        lassign $entry name entry_nets unit offset
+                        lassign $entry_nets d g s
+                        lassign [dict get $unit gate] gx1 gy1 gx2 gy2
+                        set x [expr {[dict get $segment x] + $offset}]
+                        lappend stub_x($r,$d) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_left]] - $rule(stub_sd) / 2.0}]
+                        lappend stub_x($r,$s) [expr {$x + [tcl::mathfunc::max {*}[dict get $unit stub_right]] - $rule(stub_sd) / 2.0}]
+                        lappend stub_x($r,$g) [expr {$x + ($gx1 + $gx2) / 2.0}]
+                        lappend nets $d $g $s
+                    }
+                }
             }
-            set top [expr {$top + 1.0}]
+            if {$r > 0 && [dict get [lindex $rows [expr {$r - 1}]] kind] eq "subcell"} {
+                set subcell [dict get [lindex $rows [expr {$r - 1}]] subcell]
+                set ox [expr {-[lindex [dict get $subcell bbox] 0]}]
+                foreach port [dict get $subcell ports] net [dict get $subcell nets] {
+                    lassign [dict get $subcell pins $port] px1 py1 px2 py2
+                    lappend stub_x($r,$net) [expr {$ox + ($px1 + $px2) / 2.0}]
+                    lappend nets $net
+                }
+            }
+            lappend channels [lsort -unique $nets]
         }
-        set content_y2 $top
-    }
 
-    set half_rail [expr {$rule(rail_width) / 2.0}]
-    set ring_left   [expr {$content_x1 - $rule(ring_gap)}]
-    set ring_right  [expr {$rail_right + $rule(ring_gap)}]
-    set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
-    set ring_top    [expr {$content_y2 + $rule(ring_gap)}]
-    set edge_top    [expr {$ring_top + $rule(well_surround)}]
+        # nets: ports, the ring's net and nets of more than one channel go to
+        # rails; a net of one channel stays on its track
+        set all_nets [list $ring_net]
+        set rail_nets [list $ring_net]
+        array set seen {}
+        foreach nets $channels {
+            foreach net $nets {
+                if {[info exists seen($net)]} {
+                    lappend rail_nets $net
+                }
+                set seen($net) 1
+            }
+            lappend all_nets {*}$nets
+        }
+        set all_nets [lsort -unique $all_nets]
+        # a port that no device uses still gets its pin, on a rail of its own
+        set alone {}
+        foreach port $ports {
+            if {$port ni $all_nets} {
+                lappend alone $port
+                lappend all_nets $port
+            }
+        }
+        foreach net $cap_nets {
+            if {$net ni $all_nets} {
+                lappend all_nets $net
+            }
+            lappend rail_nets $net
+        }
+        set internal [lsort -dictionary [lmap net [lsort -unique $rail_nets] {
+            if {$net in $ports} continue
+            set net
+        }]]
+        set rail_nets [concat $ports $internal]
+
+        # horizontal extent of the content
+        set content_x1 0.0
+        set content_x2 0.0
+        for {set r 0} {$r < $nrows} {incr r} {
+            set row [lindex $rows $r]
+            if {[dict get $row kind] eq "subcell"} {
+                set content_x2 [expr {max($content_x2, [dict get $row width])}]
+                continue
+            }
+            set grow [expr {[dict get $row kind] in {pmos island} && !$all_common ? $rule(well_surround) : 0.0}]
+            foreach segment [dict get $row segments] {
+                lassign [segment_span $segment] x1 x2
+                set content_x1 [expr {min($content_x1, $x1 - $grow)}]
+                set content_x2 [expr {max($content_x2, $x2 + $grow)}]
+            }
+        }
+        if {[llength $caps]} {
+            set content_x2 [expr {max($content_x2, $content_x1 + $tile_width)}]
+        }
+
+        # rails: over the devices, each near the middle of its stubs, where
+        # Metal3 is free; to the right of the content where capacitor pads or a
+        # subcell hold Metal3 in the way
+        set rail_start [expr {$content_x2 + $rule(rail_gap)}]
+        if {[llength $caps]} {
+            set i 0
+            foreach net $rail_nets {
+                set rail_x($net) [expr {$rail_start + $i * $rule(rail_pitch)}]
+                incr i
+            }
+        } else {
+            set blocked {}
+            for {set r 0} {$r < $nrows} {incr r} {
+                if {[dict get [lindex $rows $r] kind] eq "subcell"} {
+                    set reach [expr {$r + 1}]
+                    set margin [expr {$rule(rail_pitch) - $rule(rail_width) / 2.0}]
+                    lappend blocked [list $reach [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
+                }
+            }
+            set wanted {}
+            foreach net $rail_nets {
+                set xs {}
+                set lowest $nrows
+                for {set k 0} {$k <= $nrows} {incr k} {
+                    if {[info exists stub_x($k,$net)]} {
+                        lappend xs {*}$stub_x($k,$net)
+                        set lowest [expr {min($lowest, $k)}]
+                    }
+                }
+                if {[llength $xs]} {
+                    set xs [lsort -real $xs]
+                    set x [lindex $xs [expr {[llength $xs] / 2}]]
+                } else {
+                    set x $content_x2
+                }
+                lappend wanted [list $x $net $lowest]
+            }
+            set last -1e9
+            foreach entry [lsort -real -index 0 $wanted] {
+                lassign $entry x net lowest
+                set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $rule(rail_pitch))}]
+                foreach zone $blocked {
+                    lassign $zone reach z1 z2
+                    if {$lowest <= $reach && $x > $z1 && $x < $z2} {
+                        set x $z2
+                    }
+                }
+                set rail_x($net) $x
+                set last $x
+            }
+        }
+        set rail_right $content_x2
+        foreach net $rail_nets {
+            set rail_right [expr {max($rail_right, $rail_x($net) + $rule(rail_width) / 2.0)}]
+        }
+
+        # tracks: each net of a channel spans its stubs and its rail; spans
+        # that do not overlap share a track, first fit from the left
+        set lanes {}
+        set half_via [expr {$rule(via) / 2.0}]
+        for {set k 0} {$k <= $nrows} {incr k} {
+            set spans {}
+            foreach net [lindex $channels $k] {
+                set xs $stub_x($k,$net)
+                if {[info exists rail_x($net)]} {
+                    lappend xs $rail_x($net)
+                }
+                set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half_via}]
+                set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half_via}]
+                # a stub right under its rail leaves a track short of M2.d
+                set short [expr {$rule(track_least) - ($x2 - $x1)}]
+                if {$short > 0} {
+                    set x1 [expr {$x1 - $short / 2.0}]
+                    set x2 [expr {$x2 + $short / 2.0}]
+                }
+                set track_span($k,$net) [list $x1 $x2]
+                lappend spans [list $x1 $x2 $net]
+            }
+            set channel_lanes {}
+            set ends {}
+            foreach span [lsort -real -index 0 $spans] {
+                lassign $span x1 x2 net
+                set placed 0
+                for {set i 0} {$i < [llength $ends]} {incr i} {
+                    if {[lindex $ends $i] + $rule(track_space) <= $x1} {
+                        lset ends $i $x2
+                        lset channel_lanes $i [concat [lindex $channel_lanes $i] [list $net]]
+                        set placed 1
+                        break
+                    }
+                }
+                if {!$placed} {
+                    lappend ends $x2
+                    lappend channel_lanes [list $net]
+                }
+            }
+            lappend lanes $channel_lanes
+        }
+
+        # tie strips only where the ring is out of reach; the rows are first
+        # placed with a strip each, and dropping strips only brings rows
+        # nearer to the ties that are kept
+        set strips [lrepeat $nrows {}]
+        set ring_ties 0
+        if {$all_common} {
+            set geometry [vertical $rows $lanes $strips]
+            set ring_ties [within_reach $rows $geometry]
+        }
+        if {!$ring_ties} {
+            set strips [lmap row $rows {expr {[dict get $row kind] in {nmos pmos} ? {0 0} : {}}}]
+            set geometry [vertical $rows $lanes $strips]
+            set strips [tie_rows $rows $geometry $ring_kind [llength $caps]]
+            set geometry [vertical $rows $lanes $strips]
+        }
+        dict with geometry {}
+
+        # capacitors over the rows; the tile grows upwards until they fit
+        set cap_plan {}
+        if {[llength $caps]} {
+            set need [atalaia::mim::height $caps [expr {$content_x2 - $content_x1}]]
+            set content_y2 [expr {max($content_y2, $content_y1 + $need)}]
+            if {$final} {
+                set cap_plan [atalaia::mim::plan $caps $content_x1 $content_y1 $content_x2 $content_y2]
+            }
+        }
+
+        set half_rail [expr {$rule(rail_width) / 2.0}]
+        set ring_left   [expr {$content_x1 - $rule(ring_gap)}]
+        set ring_right  [expr {$rail_right + $rule(ring_gap)}]
+        set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
+        set ring_top    [expr {$content_y2 + $rule(ring_gap)}]
+        set edge_top    [expr {$ring_top + $rule(well_surround)}]
+
+        if {$final} {
+            break
+        }
+        set area [expr {($ring_right - $ring_left) * ($edge_top - $ring_bottom)}]
+        if {$best_width eq "" || $area < $best_area - 1e-6} {
+            set best_width $tile_width
+            set best_area $area
+        }
+    }
 
     # ------------------------------------------------------------------
     # drawing
@@ -922,10 +951,10 @@ proc build_tile {netlist cell gds mag} {
         }
 
         # tie strip of the row, joined to its body rail
-        if {$strips && $kind in {nmos pmos}} {
+        if {[llength [lindex $strips $r]]} {
             set body [dict get $row_body $r]
             set tap_y [dict get $row_tap $r]
-            lassign [dict get $row_span $r] tx1 tx2
+            lassign [lindex $strips $r] tx1 tx2
             set model [expr {$kind eq "nmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
             tie_strip $flavour($model) $tx1 $tx2 $tap_y
             rect metal1 [expr {min($tx1, $rail_x($body) - 0.2)}] [expr {$tap_y - 0.08}] \
@@ -1077,8 +1106,10 @@ proc tie_strip {flavour x1 x2 y} {
 # Vertical positions
 # ------------------------------------------------------------------------------
 
+# strips holds for each row the ends of its tie strip, or {} for none.
 # Returns a dict of: track_y (array as a list), row_base, row_bottom, row_tap,
-# row_lower, row_upper, row_span, row_body, content_y1 and content_y2.
+# row_lower, row_upper, row_span, row_diff, row_body, content_y1 and
+# content_y2.
 proc vertical {rows lanes strips} {
     global rule
     upvar 1 substrate substrate well_net well_net all_common all_common
@@ -1160,7 +1191,7 @@ proc vertical {rows lanes strips} {
             }
         }
         set diff_top [expr {$base + $top_diff}]
-        if {$strips || $kind eq "island"} {
+        if {[llength [lindex $strips $r]] || $kind eq "island"} {
             set tap_y [expr {$diff_top + $rule(tap_gap) + $tap_half}]
             set upper [expr {$tap_y + $tap_half + $grow}]
             set metal_top [expr {$tap_y + 0.08}]
@@ -1173,6 +1204,7 @@ proc vertical {rows lanes strips} {
         dict set result row_lower $r $lower
         dict set result row_upper $r $upper
         dict set result row_span $r [list $x1 $x2]
+        dict set result row_diff $r [list [expr {$base + $lift}] $diff_top]
         dict set result row_body $r [expr {$kind eq "nmos" ? $substrate : $well_net}]
         set content_y1 [expr {min($content_y1, $lower)}]
         set content_y2 [expr {max($content_y2, $upper)}]
@@ -1207,6 +1239,82 @@ proc within_reach {rows geometry} {
     set half_width [expr {($x2 - $x1) / 2.0 + $rule(ring_gap)}]
     set half_height [expr {($y2 - $y1) / 2.0 + $rule(ring_gap)}]
     return [expr {min($half_width, $half_height) <= $rule(reach)}]
+}
+
+# Tie strips for rows placed with a strip each: for each row, the ends of its
+# strip or {}. A strip ties the rows of its kind within reach above and
+# below it, a PMOS strip only those of its own well, and runs along all of
+# them. The ring ties the rows of its own kind within reach of its bottom,
+# and of its top unless capacitors may yet raise it.
+proc tie_rows {rows geometry ring_kind raised} {
+    global rule
+    set nrows [llength $rows]
+    set content_y1 [dict get $geometry content_y1]
+    set content_y2 [dict get $geometry content_y2]
+    set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
+    set ring_top [expr {$content_y2 + $rule(ring_gap)}]
+
+    # groups: the NMOS rows, and each run of PMOS rows in one well
+    set groups {}
+    set nmos {}
+    set run {}
+    for {set r 0} {$r <= $nrows} {incr r} {
+        set kind [expr {$r < $nrows ? [dict get [lindex $rows $r] kind] : ""}]
+        if {$kind eq "nmos"} {
+            lappend nmos $r
+        }
+        if {$kind eq "pmos"} {
+            lappend run $r
+        } elseif {[llength $run]} {
+            lappend groups [list pmos $run]
+            set run {}
+        }
+    }
+    if {[llength $nmos]} {
+        lappend groups [list nmos $nmos]
+    }
+
+    set strips [lrepeat $nrows {}]
+    foreach group $groups {
+        lassign $group kind members
+        set x1 1e9
+        set x2 -1e9
+        foreach r $members {
+            lassign [dict get $geometry row_span $r] a z
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $z)}]
+            set covered($r) 0
+            if {$kind eq $ring_kind} {
+                lassign [dict get $geometry row_diff $r] bottom top
+                if {$top - $ring_bottom <= $rule(reach) ||
+                    (!$raised && $ring_top - $bottom <= $rule(reach))} {
+                    set covered($r) 1
+                }
+            }
+        }
+        # the lowest row not yet tied takes the highest strip that reaches it
+        foreach r $members {
+            if {$covered($r)} {
+                continue
+            }
+            set bottom [lindex [dict get $geometry row_diff $r] 0]
+            set chosen $r
+            foreach s $members {
+                if {$s > $r && [dict get $geometry row_tap $s] - $bottom <= $rule(reach)} {
+                    set chosen $s
+                }
+            }
+            lset strips $chosen [list $x1 $x2]
+            set tap [dict get $geometry row_tap $chosen]
+            foreach q $members {
+                lassign [dict get $geometry row_diff $q] low high
+                if {$tap - $low <= $rule(reach) && $high - $tap <= $rule(reach)} {
+                    set covered($q) 1
+                }
+            }
+        }
+    }
+    return $strips
 }
 
 if {[catch {build_tile $netlist $cell $gds $mag} message]} {
