@@ -724,56 +724,61 @@ proc build_tile {netlist cell gds mag} {
             set content_x2 [expr {max($content_x2, $content_x1 + $tile_width)}]
         }
 
-        # rails: over the devices, each near the middle of its stubs, where
-        # Metal3 is free; to the right of the content where capacitor pads or a
-        # subcell hold Metal3 in the way
-        set rail_start [expr {$content_x2 + $rule(rail_gap)}]
+        # rails: over the devices, each near the middle of its stubs, clear
+        # of the Metal3 of subcells and of capacitor pads
+        set blocked {}
+        set margin [expr {$rule(rail_pitch) - $rule(rail_width) / 2.0}]
         if {[llength $caps]} {
-            set i 0
-            foreach net $rail_nets {
-                set rail_x($net) [expr {$rail_start + $i * $rule(rail_pitch)}]
-                incr i
-            }
-        } else {
-            set blocked {}
-            for {set r 0} {$r < $nrows} {incr r} {
-                if {[dict get [lindex $rows $r] kind] eq "subcell"} {
-                    set reach [expr {$r + 1}]
-                    set margin [expr {$rule(rail_pitch) - $rule(rail_width) / 2.0}]
-                    lappend blocked [list $reach [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
+            # only the pads' x matters here, so the rectangle is left tall
+            set trial [atalaia::mim::plan $caps $content_x1 0.0 $content_x2 1e6]
+            dict for {name placed} $trial {
+                foreach end {top bottom} {
+                    set x [lindex [dict get $placed $end] 0]
+                    lappend blocked [list $nrows [expr {$x - $margin}] [expr {$x + $margin}]]
                 }
             }
-            set wanted {}
-            foreach net $rail_nets {
-                set xs {}
-                set lowest $nrows
-                for {set k 0} {$k <= $nrows} {incr k} {
-                    if {[info exists stub_x($k,$net)]} {
-                        lappend xs {*}$stub_x($k,$net)
-                        set lowest [expr {min($lowest, $k)}]
-                    }
-                }
-                if {[llength $xs]} {
-                    set xs [lsort -real $xs]
-                    set x [lindex $xs [expr {[llength $xs] / 2}]]
-                } else {
-                    set x $content_x2
-                }
-                lappend wanted [list $x $net $lowest]
+        }
+        for {set r 0} {$r < $nrows} {incr r} {
+            if {[dict get [lindex $rows $r] kind] eq "subcell"} {
+                set reach [expr {$r + 1}]
+                lappend blocked [list $reach [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
             }
-            set last -1e9
-            foreach entry [lsort -real -index 0 $wanted] {
-                lassign $entry x net lowest
-                set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $rule(rail_pitch))}]
+        }
+        set wanted {}
+        foreach net $rail_nets {
+            set xs {}
+            set lowest $nrows
+            for {set k 0} {$k <= $nrows} {incr k} {
+                if {[info exists stub_x($k,$net)]} {
+                    lappend xs {*}$stub_x($k,$net)
+                    set lowest [expr {min($lowest, $k)}]
+                }
+            }
+            if {[llength $xs]} {
+                set xs [lsort -real $xs]
+                set x [lindex $xs [expr {[llength $xs] / 2}]]
+            } else {
+                set x $content_x2
+            }
+            lappend wanted [list $x $net $lowest]
+        }
+        set last -1e9
+        foreach entry [lsort -real -index 0 $wanted] {
+            lassign $entry x net lowest
+            set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $rule(rail_pitch))}]
+            set moved 1
+            while {$moved} {
+                set moved 0
                 foreach zone $blocked {
                     lassign $zone reach z1 z2
                     if {$lowest <= $reach && $x > $z1 && $x < $z2} {
                         set x $z2
+                        set moved 1
                     }
                 }
-                set rail_x($net) $x
-                set last $x
             }
+            set rail_x($net) $x
+            set last $x
         }
         set rail_right $content_x2
         foreach net $rail_nets {
