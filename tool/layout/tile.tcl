@@ -553,7 +553,7 @@ proc build_tile {netlist cell gds mag} {
         if {$final} {
             set tile_width $best_width
         }
-        foreach name {stub_x rail_x track_span seen} {
+        foreach name {stub_x pin_x rail_x track_span seen} {
             array unset $name
         }
 
@@ -663,6 +663,7 @@ proc build_tile {netlist cell gds mag} {
                 foreach port [dict get $subcell ports] net [dict get $subcell nets] {
                     lassign [dict get $subcell pins $port] px1 py1 px2 py2
                     lappend stub_x($r,$net) [expr {$ox + ($px1 + $px2) / 2.0}]
+                    lappend pin_x($r) [expr {$ox + ($px1 + $px2) / 2.0}]
                     lappend nets $net
                 }
             }
@@ -725,7 +726,9 @@ proc build_tile {netlist cell gds mag} {
         }
 
         # rails: over the devices, each near the middle of its stubs, clear
-        # of the Metal3 of subcells and of capacitor pads
+        # of capacitor pads, of the Metal3 of a subcell it passes and of the
+        # subcell's pins rising to the channel where it starts. A zone holds
+        # the channels a rail may start in and the x it is kept from.
         set blocked {}
         set margin [expr {$rule(rail_pitch) - $rule(rail_width) / 2.0}]
         if {[llength $caps]} {
@@ -734,14 +737,17 @@ proc build_tile {netlist cell gds mag} {
             dict for {name placed} $trial {
                 foreach end {top bottom} {
                     set x [lindex [dict get $placed $end] 0]
-                    lappend blocked [list $nrows [expr {$x - $margin}] [expr {$x + $margin}]]
+                    lappend blocked [list 0 $nrows [expr {$x - $margin}] [expr {$x + $margin}]]
                 }
             }
         }
         for {set r 0} {$r < $nrows} {incr r} {
             if {[dict get [lindex $rows $r] kind] eq "subcell"} {
-                set reach [expr {$r + 1}]
-                lappend blocked [list $reach [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
+                lappend blocked [list 0 $r [expr {-$margin}] [expr {[dict get [lindex $rows $r] width] + $margin}]]
+                set above [expr {$r + 1}]
+                foreach x $pin_x($above) {
+                    lappend blocked [list $above $above [expr {$x - $margin}] [expr {$x + $margin}]]
+                }
             }
         }
         set wanted {}
@@ -758,7 +764,7 @@ proc build_tile {netlist cell gds mag} {
                 set xs [lsort -real $xs]
                 set x [lindex $xs [expr {[llength $xs] / 2}]]
             } else {
-                set x $content_x2
+                set x $content_x1
             }
             lappend wanted [list $x $net $lowest]
         }
@@ -770,8 +776,8 @@ proc build_tile {netlist cell gds mag} {
             while {$moved} {
                 set moved 0
                 foreach zone $blocked {
-                    lassign $zone reach z1 z2
-                    if {$lowest <= $reach && $x > $z1 && $x < $z2} {
+                    lassign $zone from to z1 z2
+                    if {$lowest >= $from && $lowest <= $to && $x > $z1 && $x < $z2} {
                         set x $z2
                         set moved 1
                     }
