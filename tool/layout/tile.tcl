@@ -58,15 +58,15 @@ array set rule {
     unit_gap       0.82
     segment_gap    1.5
     row_overhead   6.0
-    track_pitch    0.7
+    track_pitch    0.63
     track_width    0.4
     track_space    0.5
-    track_least    0.5
+    track_least    0.6
     via            0.3
     stub_sd        0.2
     stub_gate      0.3
     m1_space       0.18
-    clearance      0.4
+    clearance      0.3
     rail_gap       1.0
     rail_pitch     0.9
     rail_width     0.4
@@ -1205,7 +1205,7 @@ proc vertical {rows lanes strips} {
         if {[llength [lindex $strips $r]] || $kind eq "island"} {
             set tap_y [expr {$diff_top + $rule(tap_gap) + $tap_half}]
             set upper [expr {$tap_y + $tap_half + $grow}]
-            set metal_top [expr {$tap_y + 0.08}]
+            set metal_top [expr {$tap_y + 0.22}]
             dict set result row_tap $r $tap_y
         } else {
             set upper [expr {$diff_top + $grow}]
