@@ -79,6 +79,7 @@ array set rule {
     well_space     2.0
     reach          15.0
     dummy_length   1.0
+    aspect         3.0
 }
 
 # Least distance between the top of one row and the bottom of the next, by
@@ -545,9 +546,13 @@ proc build_tile {netlist cell gds mag} {
     }
 
     # Every width is planned and the one of least area drawn: a pass ends at
-    # the ring's box, and the last pass plans the chosen width again.
+    # the ring's box, and the last pass plans the chosen width again. A tile
+    # more than rule(aspect) times as high as wide, or as wide as high, is
+    # taken only when no other width gives a better shape, so that the
+    # monitor can still be floorplanned.
     set best_width {}
     set best_area 0.0
+    set best_shaped 0
     foreach tile_width [concat $widths [list final]] {
         set final [expr {$tile_width eq "final"}]
         if {$final} {
@@ -872,9 +877,14 @@ proc build_tile {netlist cell gds mag} {
             break
         }
         set area [expr {($ring_right - $ring_left) * ($edge_top - $ring_bottom)}]
-        if {$best_width eq "" || $area < $best_area - 1e-6} {
+        set across [expr {$ring_right - $ring_left}]
+        set high [expr {$edge_top - $ring_bottom}]
+        set shaped [expr {max($across / $high, $high / $across) <= $rule(aspect)}]
+        if {$best_width eq "" || $shaped > $best_shaped ||
+            ($shaped == $best_shaped && $area < $best_area - 1e-6)} {
             set best_width $tile_width
             set best_area $area
+            set best_shaped $shaped
         }
     }
 
