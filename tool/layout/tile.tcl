@@ -72,7 +72,6 @@ array set rule {
     stub_gate      0.3
     m1_space       0.18
     clearance      0.3
-    rail_gap       1.0
     rail_pitch     0.9
     rail_width     0.4
     tap_gap        0.8
@@ -871,7 +870,6 @@ proc build_tile {netlist cell gds mag} {
             }
         }
 
-        set half_rail [expr {$rule(rail_width) / 2.0}]
         set ring_left   [expr {$content_x1 - $rule(ring_gap)}]
         set ring_right  [expr {$rail_right + $rule(ring_gap)}]
         set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
@@ -898,6 +896,7 @@ proc build_tile {netlist cell gds mag} {
     # ------------------------------------------------------------------
     load $cell -silent
     set half_track [expr {$rule(track_width) / 2.0}]
+    set half_rail [expr {$rule(rail_width) / 2.0}]
     array set span_x {}
     set rail_y($ring_net) [list $ring_top]
     foreach port $alone {
@@ -1259,7 +1258,6 @@ proc within_reach {rows geometry} {
         set x1 [expr {min($x1, $a)}]
         set x2 [expr {max($x2, $z)}]
     }
-    # the rails add about a pitch a net on the right; counted as none here
     set y1 [dict get $geometry content_y1]
     set y2 [dict get $geometry content_y2]
     set half_width [expr {($x2 - $x1) / 2.0 + $rule(ring_gap)}]
