@@ -10,9 +10,13 @@ Layout of the on/off monitor
 1 Tiles
 =======
 
-The monitor is laid out as tiles, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``. Magic draws each tile from that netlist, and signoff checks it on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. The tiles join in the level above. Only ``hyst_mirror`` is drawn so far. The reference, ref_ok, divider, comparator and output_stage tiles are not yet drawn.
+Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok`` and ``divider``. ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. The tiles are not yet placed and routed as one monitor.
 
-The figures of this document come from the runs in the following table. Each figure names its run.
+Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks at 0.63 um pitch, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices to the top edge of the tile, where each is labelled and the ports are numbered in subcircuit order. The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
+
+MIM capacitors are placed over the rows by ``tool/layout/mim.tcl``. Each plate is brought down to a Metal3 pad through a Via4 and Via3 stack and strapped on Metal4 to its rail. Plates are 0.6 um apart (M5.f) and TopMetal1 strips at least 1.7 um apart, and the least side drawn is 1.54 um, below which the kit generator's contact holds no Vmim. No rule of the kit's deck keeps MIM off active area, poly or Metal1 to Metal4.
+
+The figures below come from the runs in the following table, made on the netlist of commit 0765def (sha256 186eb1f2) with the generator of commit cc361aa.
 
 .. list-table::
    :header-rows: 1
@@ -22,195 +26,271 @@ The figures of this document come from the runs in the following table. Each fig
      - Command
      - Gives
    * - L1
-     - ``make layout`` (``tool/layout/mirror_tile.tcl`` in Magic)
-     - ``build/gds/hyst_mirror.gds``, sha256 f4caf188…, from the committed netlist, sha256 186eb1f2…
+     - ``make layout``
+     - ``build/gds/CELL.gds`` of the six tiles
    * - S1
-     - ``signoff run signoff/onoff_monitor.toml --only drawn``
-     - DRC, LVS and pex pass on the L1 GDS, figures ``hyst_mirror.area_um2`` and ``hyst_mirror.wiring_fF``
+     - ``signoff run signoff/onoff_monitor.toml --only drc,lvs,pex``
+     - drc 6 of 6 and lvs 12 of 12 passed, figures ``CELL.area_um2`` and ``CELL.wiring_fF``
    * - S2
-     - ``signoff extract signoff/onoff_monitor.toml hyst_mirror``
-     - ``build/extracted/hyst_mirror.spice``, flat, with the schematic's net names
+     - ``signoff extract signoff/onoff_monitor.toml CELL``
+     - ``build/extracted/CELL.spice``, flat, with the schematic's net names
    * - W1
-     - ``tclsh tool/atalaia wiring build/extracted/hyst_mirror.spice D1 D2 VDC``
-     - wiring capacitance of each port net of the S2 netlist
-   * - A1
-     - ngspice AC run at 1 MHz of the R and C lines of the S2 netlist, each port driven in turn with the others held at 0 V, as ``ac_capacitance`` of ``tests/wiring.test`` does
-     - the capacitances of W1, measured by ngspice
+     - ``tclsh tool/atalaia wiring build/extracted/CELL.spice NET ...``
+     - wiring capacitance of the named nets of the S2 netlists
    * - P1
      - ``make pictures`` (``tool/layout/picture.py`` in KLayout's Python)
-     - ``doc/layout/hyst_mirror.png`` from the L1 GDS
+     - ``doc/layout/CELL.png`` from the L1 GDS
+   * - N1
+     - ngspice, the trip bench at tt and at ss_m20 with the S2 netlist of ``divider`` in place of the schematic divider
+     - V_on, V_off and hysteresis at 1 V/ms
+   * - N2
+     - ngspice, the load discharge of ``reference_fall.sp`` at ff_m20 with the S2 netlist of ``reference`` in place of the schematic reference
+     - VREF as the rail passes V_off
 
-``tool/atalaia wiring`` reads the capacitors of an extracted netlist. Nodes joined by a wire resistor count as one net, so a net split by a resistance extraction is summed whole. The part to VSS is the capacitance to node 0 and to nets wired to it, such as the substrate that signoff ties to node 0 in a tile without a VSS port. The 1e15 Ohm resistors that signoff hangs on floating metal are not wires, so floating metal counts as another net. ``tests/wiring.test`` holds the tool against hand sums and against an ngspice AC run on ``tests/cases/wiring_latch.spice``.
+``tool/atalaia wiring`` sums the capacitors of an extracted netlist for each named net, to VSS and to every other net. Nodes joined by a wiring resistor count as one net. ``tests/wiring.test`` holds it against hand sums and against an ngspice AC run of a small case.
 
-The pictures show the wells, active area, poly, Metal1 to Metal3, MIM and TopMetal1, with a legend of the layers that the tile uses below it. Port labels are printed in black at their place.
+2 Area
+======
 
-2 hyst_mirror
+The following table gives each tile's area and outline from runs S1 and P1, and its devices from the schematic and from the S2 netlist, whose extra devices are the dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Area
+     - Outline
+     - Devices, schematic
+     - Devices, layout
+   * - hyst_mirror
+     - 381 um^2
+     - 23.9 um x 15.9 um
+     - 18
+     - 24
+   * - comparator, with hyst_mirror
+     - 1988 um^2
+     - 30.9 um x 64.4 um
+     - 33
+     - 45
+   * - output_stage
+     - 1018 um^2
+     - 28.6 um x 35.6 um
+     - 26
+     - 36
+   * - reference
+     - 5783 um^2
+     - 51.0 um x 113.3 um
+     - 35
+     - 71
+   * - ref_ok
+     - 3018 um^2
+     - 86.0 um x 35.1 um
+     - 14
+     - 22
+   * - divider
+     - 6089 um^2
+     - 52.5 um x 115.9 um
+     - 15
+     - 24
+
+The five tiles of the monitor (``hyst_mirror`` sits inside ``comparator``) take 17,895 um^2, four times the layout target of 4500 um^2 and three times the 6000 um^2 of the area row, before any wiring between tiles. The first drawing of the same tiles took 40,600 um^2. Shorter dummies, no dummies on MOS capacitors, arrays wrapped to a chosen tile width, rails over the devices and tie strips only where needed brought it down.
+
+The divider sets a floor. Its seven 23.04 um squares and the 1.79 um one hold about 3720 um^2 of MIM, or 4110 um^2 of Metal5 plate, which no transistor of its own tile is large enough to lie under. With plates at their least spacing and a ring, the tile cannot go below about 4700 um^2, more than the layout target for the whole monitor. The reference is limited by its long devices: the PMOS mirror units of L = 40 um and MS set its width, and its 19 rows each carry a channel. In ``ref_ok``, MC (L = 80 um) sets the width, and the 23 um MIM square lies over the rows.
+
+3 hyst_mirror
 =============
 
-2.1 Floorplan
--------------
-
-``hyst_mirror`` is the B-ratio PMOS load of the comparator's latch. It is an array of equal ``sg13_hv_pmos`` units of W = 1 um and L = 1 um in one n-well, inside an n-tap guard ring. The units are placed in point-symmetric pairs from the centre outwards, so that the eight-unit devices have their centroids on the array centre. Sources and drains are strapped to Metal2 tracks below each row, gates to tracks above it, and each net runs up a Metal3 rail at the right edge, where the ports are labelled.
-
 .. figure:: layout/hyst_mirror.png
-   :width: 100 %
+   :width: 60 %
 
-   ``hyst_mirror`` as drawn in run L1, pictured by ``tool/layout/picture.py`` (run P1).
+   ``hyst_mirror`` from run L1, pictured by run P1.
 
-The ports are given in the following table, with the comparator nets that they join.
+``hyst_mirror`` is the B-ratio PMOS load of the latch: 18 units of W = 1 um, L = 1 um (1 + 8 + 8 + 1) in three rows of six with a dummy at each row end, in one n-well inside an n-tap ring, which is the tile's only well tie. Its ports D1 and D2 join the comparator's OFF and ON.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 15 25 60
-
-   * - Port
-     - Comparator net
-     - Role
-   * - D1
-     - OFF
-     - drain of the OFF side, gate of the diode unit XM4 and of the eight XM5 units
-   * - D2
-     - ON
-     - drain of the ON side, gate of the diode unit XM7 and of the eight XM6 units
-   * - VDC
-     - VDC
-     - sources, n-well and guard ring
-
-2.2 Units and area
-------------------
-
-The units of the tile are counted in the following table from the S2 netlist, whose device groups equal those of ``tool/atalaia units`` on the schematic.
+The following table gives the wiring capacitance of its latch nodes from run W1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Device
-     - Drain
-     - Gate
-     - Units
-   * - XM4 (diode)
-     - D1
-     - D1
-     - 1
-   * - XM5
-     - D2
-     - D1
-     - 8
-   * - XM6
-     - D1
-     - D2
-     - 8
-   * - XM7 (diode)
-     - D2
-     - D2
-     - 1
-   * - dummy
-     - VDC
-     - VDC
-     - 12
-
-The 30 places form three rows of ten. The area figures follow.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - Value
-     - Run
-   * - Outline
-     - 30.69 um × 17.59 um
-     - L1
-   * - Area (``hyst_mirror.area_um2``)
-     - 539.84 um²
-     - S1
-   * - Gate area of the 18 active units
-     - 18 um²
-     - S2
-
-2.3 Wiring capacitance
-----------------------
-
-The wiring capacitance of each port net is given in the following table, from run W1 on the netlist of run S2 (Magic, ``parasitics = "c"``). The part to VSS is to the substrate, which the tile leaves untied and the monitor ties to VSS. Run A1 gave every figure of the table to within 1 aF.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 14 14 16 14 14 16
 
    * - Net
      - Total
      - To VSS
-     - To other nets
-     - To D1
-     - To D2
+     - To the other latch node
      - To VDC
-   * - D1
-     - 25.15 fF
-     - 0.61 fF
-     - 24.54 fF
-     -
-     - 14.32 fF
-     - 10.22 fF
-   * - D2
-     - 35.29 fF
-     - 0.11 fF
-     - 35.18 fF
-     - 14.32 fF
-     -
-     - 20.86 fF
-   * - VDC
-     - 31.73 fF
-     - 0.65 fF
-     - 31.08 fF
-     - 10.22 fF
-     - 20.86 fF
-     -
+   * - D1 (OFF)
+     - 22.5 fF
+     - 0.3 fF
+     - 11.1 fF
+     - 11.1 fF
+   * - D2 (ON)
+     - 25.3 fF
+     - 0.1 fF
+     - 11.1 fF
+     - 14.2 fF
 
-The tile holds 46.77 fF of wiring capacitance in all (``hyst_mirror.wiring_fF``, run S1), which is the sum of the extracted capacitors with each coupling counted once. Junction capacitance is not part of these figures, because it stays with the devices (0.34 um² of drain for each unit).
+4 comparator
+============
 
-2.4 Against the design
-----------------------
+.. figure:: layout/comparator.png
+   :width: 40 %
 
-The solver takes the capacitance of a latch node as ``load_capacitance`` per um² of mirror and copy gate plus ``node_capacitance`` (``designs/onoff_monitor/design.tcl``). With B = 8 from the strings {8 1}, a latch node carries 8 + 2 × 1 = 10 units of 1 um², so the design assumes the values in the following table for each of OFF and ON.
+   ``comparator`` from run L1, pictured by run P1.
+
+The comparator holds the NMOS pair (four units of 2 um by 1 um), the five tail units and MF (4 um by 5 um), the switches, CON, the two boost units (10 um by 11.4 um, MOS capacitors without dummies) and ``hyst_mirror`` as a subcell. The following table gives the wiring capacitance of its nets that matter from run W1, ``hyst_mirror`` included.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
-
-   * - Term
-     - Value
-     - Capacitance
-   * - ``load_capacitance`` × gate area
-     - 5 fF/um² × 10 um²
-     - 50 fF
-   * - ``node_capacitance``
-     -
-     - 70 fF
-   * - Latch node
-     -
-     - 120 fF
-
-``node_capacitance`` stands for everything on the node but the gates: wiring, drain junctions and the pair's drains. The tile's wiring is compared with it in the following table, from run W1. The second column counts the D1 to D2 coupling twice, because the two nodes move in opposite directions while the latch turns over.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
 
    * - Net
-     - Wiring
-     - Of node_capacitance
-     - Coupling counted twice
-     - Of node_capacitance
-   * - D1 (OFF)
-     - 25.15 fF
-     - 36 %
-     - 39.47 fF
-     - 56 %
-   * - D2 (ON)
-     - 35.29 fF
-     - 50 %
-     - 49.61 fF
-     - 71 %
+     - Total
+     - To VSS
+     - Largest couplings
+   * - OFF
+     - 32.5 fF
+     - 1.9 fF
+     - ON 11.2 fF, VDC 11.6 fF
+   * - ON
+     - 45.3 fF
+     - 5.3 fF
+     - OFF 11.2 fF, VDC 16.8 fF, TAIL 4.4 fF
+   * - TAIL
+     - 40.6 fF
+     - 12.3 fF
+     - VBT 9.4 fF, VDC 5.9 fF
+   * - VREF
+     - 14.4 fF
+     - 5.0 fF
+     - ON 3.6 fF, OFF 2.1 fF
+   * - VCRESC
+     - 14.8 fF
+     - 3.3 fF
+     - SW 3.7 fF, ON 3.5 fF, TAIL 3.5 fF
 
-The mirror tile alone takes half to three quarters of the 70 fF, before the comparator's drains, the drain junctions and the wiring between tiles are added. The two latch nodes also differ, because D2 carries 10.6 fF more to VDC than D1 does, while the solver takes them equal. Both points are to be checked again with the extracted comparator tile.
+The solver takes each latch node as 5 fF per um^2 of mirror and copy gate plus ``node_capacitance``, 70 fF, for wiring, junctions and the pair's drains (``designs/onoff_monitor/design.tcl``). The tile's wiring takes 32.5 fF of it on OFF and 45.3 fF on ON, and the output stage adds 3.2 fF and 4.7 fF. The assumption holds, but the two nodes differ by 14 fF, where the solver takes them equal. The tap VCRESC carries 14.8 fF here against the pair's gate alone in the solver (``tap_wiring`` is zero).
+
+5 output_stage
+==============
+
+.. figure:: layout/output_stage.png
+   :width: 40 %
+
+   ``output_stage`` from run L1, pictured by run P1.
+
+The output stage holds 26 devices, most of them single, with 16 nets, so each row's channel is about as tall as its devices. From run W1, N1 carries 9.7 fF (3.1 fF to VSS), X 28.4 fF, NG 15.9 fF and PG 22.2 fF. These nodes are driven by tens of nanoamperes, so their wiring adds well under a microsecond to an edge.
+
+6 reference
+===========
+
+.. figure:: layout/reference.png
+   :width: 40 %
+
+   ``reference`` from run L1, pictured by run P1.
+
+The reference holds the PMOS mirror (MP1, MP2, MP3 and MPT, 2 um by 40 um), the pair M1, MT and the M2 array (8 um by 10 um), the strings MR and MD (0.5 um by 15 um), the start-up and the diode string S1 to S7 in wells of their own. The following table gives the wiring capacitance of its bias nets from run W1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To VSS
+     - To VDC
+     - To nets held at VSS
+   * - VBP
+     - 102.9 fF
+     - 13.4 fF
+     - 71.0 fF
+     - 15.9 fF (VREF 4.3 fF, KICK 4.1 fF, VBN 2.1 fF and the nodes of MD)
+   * - VBN
+     - 101.5 fF
+     - 50.9 fF
+     - 6.0 fF
+     - 42.4 fF (Y 11.9 fF, X 11.6 fF, KICK 9.0 fF)
+   * - VREF
+     - 116.0 fF
+     - 55.6 fF
+     - 5.1 fF
+     - 50.7 fF (the nodes of MD 27.8 fF, R1 10.2 fF, X 5.2 fF)
+   * - VBT
+     - 26.8 fF
+     - 10.9 fF
+     - 4.0 fF
+     - 7.7 fF
+
+VBP must follow the rail on the load discharge, so the design allows only a few femtofarads on it to nodes held at VSS (``doc/benches.rst``, section 8). The tile puts about 29 fF there (13.4 fF to VSS and 15.9 fF to other such nodes), drawn by Metal3 rails that run past VBP over the whole height of the tile. In run N2, with the extracted reference in place of the schematic one, VREF is 0.747 V as the 50 mV/us fall passes V_off at ff_m20, against 0.800 V on the schematic and a settled 0.807 V, so the reference_on_fall row (1 %) is lost by a wide margin. The first drawing, with 111 fF from VBP to VBN, VBT and VREF, gave 0.641 V. VBP therefore needs a short route shielded by VDC.
+
+7 ref_ok
+========
+
+.. figure:: layout/ref_ok.png
+   :width: 80 %
+
+   ``ref_ok`` from run L1, pictured by run P1.
+
+The ready detector holds the timer leg, the inverters and the 23 um MIM square CT over its rows. From run W1, EN carries 44.4 fF (11.9 fF to VSS, 9.3 fF to EPS, 8.3 fF to REF_OK), against CT's 0.8 pF, and MG 75.9 fF, 51.7 fF of it to VDC, which is harmless on a node that follows the rail.
+
+8 divider
+=========
+
+.. figure:: layout/divider.png
+   :width: 40 %
+
+   ``divider`` from run L1, pictured by run P1.
+
+The divider holds the seven elements, each in a well of its own, under two columns of MIM squares. The solver's divider model has no shunt at the inner nodes (``well_capacitance`` and ``tap_wiring`` are zero until the layout gives them). The following table gives what the tile adds, from run W1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To VSS
+     - To VDC
+     - Largest coupling to a node that is not a neighbour
+   * - E1
+     - 52.3 fF
+     - 26.4 fF
+     - 3.9 fF
+     - E4 9.8 fF
+   * - E2
+     - 51.5 fF
+     - 15.9 fF
+     - 3.1 fF
+     - E6 10.6 fF
+   * - VCRESC
+     - 40.6 fF
+     - 11.5 fF
+     - 5.5 fF
+     - E4 8.6 fF, E2 7.9 fF (neighbours)
+   * - E4
+     - 61.6 fF
+     - 12.7 fF
+     - 3.6 fF
+     - E1 9.8 fF
+   * - E5
+     - 49.2 fF
+     - 12.8 fF
+     - 5.1 fF
+     - E2 1.8 fF
+   * - E6
+     - 52.6 fF
+     - 12.2 fF
+     - 11.6 fF
+     - E2 10.6 fF
+
+Against the 800 fF elements these shunts are 1.5 % to 3.3 % at each node, and they pull the capacitive ratio that the tap follows on a ramp away from 3/7. In run N1 the extracted divider moves the 1 V/ms trip points as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic divider: V_on, V_off, hysteresis
+     - Extracted divider: V_on, V_off, hysteresis
+   * - tt
+     - 2.154 V, 1.842 V, 0.313 V
+     - 2.255 V, 1.814 V, 0.441 V
+   * - ss_m20
+     - 2.223 V, 1.943 V, 0.280 V
+     - 2.340 V, 2.031 V, 0.308 V
+
+The hysteresis at tt leaves the 0.40 V window. The n-well of each element adds a further 15.6 fF to 21.2 fF to VSS at the same nodes, which no extraction carries (``doc/benches.rst``, section 5). The divider's wiring and wells therefore have to enter the design: each inner node's shunt compensated by its own capacitor, with the lag model counting them, and the layout kept symmetric so that couplings between nodes that are not neighbours vanish.

@@ -6,36 +6,8 @@
 #         tool/layout/tile.tcl < /dev/null
 # TILE_NETLIST, TILE_CELL, TILE_GDS and TILE_MAG override the defaults below.
 # Subcircuit instances are placed from the layouts beside TILE_MAG, so a tile
-# is built after the tiles it instantiates.
-#
-# The devices and nets come from the netlist only. Transistors of one model, W
-# and L form a block; a block of two or more units, unless every unit is a MOS
-# capacitor (drain on source), is a common-centroid array with a short dummy
-# at each row end. Rows hold devices of one kind: NMOS on the substrate, PMOS
-# in the common well, or PMOS each in a well of its own (body on its own
-# source), packed side by side up to the tile width. From the bottom, a row is:
-#
-#   routing channel   Metal2 tracks, one per net of the row's terminals
-#   devices           gate contact at the bottom, Metal1 stubs down to the tracks
-#   tie strip         substrate or well tie above the devices, where needed
-#
-# The tile width is the one of least area among the widths at which an array
-# gains a column or the capacitors' rows change.
-#
-# A net of one channel stays on its Metal2 track, labelled there; spans that
-# do not overlap share a track. Ports, the ring's net and nets of several
-# channels run on to Metal3 rails over the devices, which end at the top edge
-# of the tile with the net's label; the ports are numbered in subcircuit order.
-# A guard ring surrounds the tile in a cell of its own, instance guard_ring:
-# an n-tap in one well where every device is a PMOS of that well, else a
-# substrate tap. A row has a tie strip only where neither the ring nor the
-# strip of another row is in reach of it. Where the n-tap ring is in reach of
-# every device it is the only well tie.
-#
-# Subcircuit instances sit in rows of their own, from their written .mag; their
-# pins (Metal3 at their top edge) go up to tracks of the channel above. MIM
-# capacitors are placed over the rows by tool/layout/mim.tcl, the tile growing
-# upwards until they fit, and both plates are strapped to the rails.
+# is built after the tiles it instantiates. The floorplan is described in
+# doc/layout.rst.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib spice.tcl]

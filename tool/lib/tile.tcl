@@ -14,6 +14,23 @@ namespace eval atalaia::tile {
 # Unit check
 # ------------------------------------------------------------------------------
 
+# A device's w and l must be given and positive, with one finger and m = 1.
+proc atalaia::tile::check_size {name params} {
+    foreach key {w l} {
+        if {![dict exists $params $key]} {
+            error "$name: no $key"
+        }
+        if {[dict get $params $key] <= 0} {
+            error "$name: $key must be positive"
+        }
+    }
+    foreach key {ng m} {
+        if {[dict exists $params $key] && [dict get $params $key] != 1} {
+            error "$name: $key = [dict get $params $key], write each unit on a line of its own"
+        }
+    }
+}
+
 # Every device of a tile must be one unit: the same model, W and L, one
 # finger, m = 1, and four terminals. Returns the devices unchanged.
 proc atalaia::tile::units {subckt} {
@@ -34,19 +51,7 @@ proc atalaia::tile::units {subckt} {
         if {$model ni $models} {
             error "$name: model $model is not a unit device ([join $models {, }])"
         }
-        foreach key {w l} {
-            if {![dict exists $params $key]} {
-                error "$name: no $key"
-            }
-            if {[dict get $params $key] <= 0} {
-                error "$name: $key must be positive"
-            }
-        }
-        foreach key {ng m} {
-            if {[dict exists $params $key] && [dict get $params $key] != 1} {
-                error "$name: $key = [dict get $params $key], write each unit on a line of its own"
-            }
-        }
+        check_size $name $params
 
         set signature [list $model [dict get $params w] [dict get $params l]]
         if {$first eq ""} {
@@ -86,19 +91,7 @@ proc atalaia::tile::classify {subckt subcircuits} {
             if {[llength $nets] != $terminals} {
                 error "$name: [llength $nets] terminals, a $model has $terminals"
             }
-            foreach key {w l} {
-                if {![dict exists $params $key]} {
-                    error "$name: no $key"
-                }
-                if {[dict get $params $key] <= 0} {
-                    error "$name: $key must be positive"
-                }
-            }
-            foreach key {ng m} {
-                if {[dict exists $params $key] && [dict get $params $key] != 1} {
-                    error "$name: $key = [dict get $params $key], write each unit on a line of its own"
-                }
-            }
+            check_size $name $params
             dict lappend result [expr {$model in $models ? "mos" : "caps"}] $device
         } elseif {$model in $subcircuits} {
             dict lappend result instances $device

@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, the static trip rows included, as `signoff run` judges it under ROW/schematic (`doc/benches.rst`, section 3). The project's own rows for the storage rail, the reference on the load discharge, a slow start-up and the divider's well junctions are judged in the same run. The charge per VCTR edge, the reference on the fall, the slow start-up and the turn-off stretch row are met, while the autonomy and the well junctions are not. Only the hysteresis mirror tile `hyst_mirror` is laid out: Magic draws it from the netlist, and signoff runs DRC, LVS and extraction on it. The rows themselves stay open until the whole monitor is laid out. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, the static trip rows included, as `signoff run` judges it under ROW/schematic (`doc/benches.rst`, section 3). The project's own rows for the storage rail, the reference on the load discharge, a slow start-up and the divider's well junctions are judged in the same run. The charge per VCTR edge, the reference on the fall, the slow start-up and the turn-off stretch row are met, while the autonomy and the well junctions are not. Every part is laid out as a tile of its own: Magic draws each from the netlist, and signoff runs DRC, LVS and extraction on each (`doc/layout.rst`). The rows themselves stay open until the tiles are assembled into the whole monitor and judged on its extraction. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
@@ -24,7 +24,8 @@ The two set-up commands are these.
 
 | Command | Effect |
 |---------|--------|
-| `make` | writes the netlist from the sizing into `build/netlist/`, reads it back and draws `build/gds/hyst_mirror.gds` in Magic |
+| `make` | writes the netlist from the sizing into `build/netlist/`, reads it back and draws every tile into `build/gds/` in Magic |
+| `make pictures` | draws each built tile into `doc/layout/CELL.png` with `tool/layout/picture.py` |
 | `make test` | extracts the device tables afresh into `build/models/`, runs the Tcl unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/onoff_monitor.toml` on what was built |
 
 `tests/run.tcl` ends with the line `N passed, N failed`; `-files GLOB` runs only the matching suites. `make agreement` runs `tests/agreement.test` alone: the tool's predicted V_on and hysteresis against the trip bench at tt, ss_m20 and ff_85, within the limits that `doc/crossings.rst` gives. `tclsh benches/onoff_monitor/crossings.tcl` runs the shortest benches at the corner crossings; it is not part of CI. A failing test named in `tests/misses`, with its reason, is counted there but does not fail the run. `make lock` copies the locked limits into `signoff/` and is not part of CI. `make extract` writes the committed device tables in `models/` and their report again, and `make update` the committed sizing and netlist.
@@ -68,7 +69,7 @@ Every package that the project's files name was served here, so no substitute st
 
 `tool/layout/tile.tcl` lays out any subcircuit of the monitor netlist as a tile in Magic, from the devices and nets of the netlist alone. Transistors of one model, W and L form a block, and a block of two or more units is placed as a common-centroid array with a dummy at each row end. Each row of devices has a routing channel of Metal2 tracks below it and a tie strip above it. Nets that leave their channel run on Metal3 rails at the right edge, where every port is labelled. A guard ring in a cell of its own surrounds the tile. MIM capacitors are placed over the rows by `tool/layout/mim.tcl`, with both plates brought down to the rails. `make layout` builds every tile, and `make pictures` draws each one into `doc/layout/` with `tool/layout/picture.py`.
 
-The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile is clean in signoff's DRC and LVS, but together they are about nine times the 4500 um^2 layout target, and the whole monitor is not assembled yet (`signoff/pending`).
+The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile is clean in signoff's DRC and LVS, but together they are four times the 4500 um^2 layout target, and the extracted divider and reference miss rows that the schematic meets. The whole monitor is not assembled yet (`signoff/pending`).
 
 ## 5 Repository
 
