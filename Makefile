@@ -41,12 +41,18 @@ TILES       := hyst_mirror comparator output_stage reference ref_ok divider
 TILE_SOURCE := $(BUILT_NETLIST) tool/layout/tile.tcl tool/lib/spice.tcl tool/lib/tile.tcl \
                $(wildcard tool/layout/mim.tcl)
 
-layout: $(TILES:%=build/gds/%.gds)
+layout: $(TILES:%=build/gds/%.gds) build/gds/onoff_monitor.gds
 
 build/gds/%.gds build/layout/%.mag: $(TILE_SOURCE)
 	TILE_NETLIST=$(BUILT_NETLIST) TILE_CELL=$* $(MAGIC) tool/layout/tile.tcl < /dev/null
 
 build/gds/comparator.gds build/layout/comparator.mag: build/layout/hyst_mirror.mag
+
+# The whole monitor: the tiles of its instances placed in two rows about one
+# routing channel by tool/layout/monitor.tcl, from their .mag files.
+build/gds/onoff_monitor.gds build/layout/onoff_monitor.mag: $(BUILT_NETLIST) tool/layout/monitor.tcl \
+        tool/lib/spice.tcl tool/lib/tile.tcl $(TILES:%=build/layout/%.mag)
+	MONITOR_NETLIST=$(BUILT_NETLIST) $(MAGIC) tool/layout/monitor.tcl < /dev/null
 
 # ------------------------------------------------------------------------------
 # Device tables
