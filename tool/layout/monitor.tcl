@@ -439,6 +439,7 @@ proc route {tile place nets ports width} {
         }
     }
 
+    # lanes filled from the bottom, nets reached mostly from below first
     set lanes {}
     set done {}
     set left [lsort -real -index 4 [lsort -real -index 1 $spans]]

@@ -24,7 +24,7 @@ The two set-up commands are these.
 
 | Command | Effect |
 |---------|--------|
-| `make` | writes the netlist from the sizing into `build/netlist/`, reads it back and draws every tile into `build/gds/` in Magic |
+| `make` | writes the netlist from the sizing into `build/netlist/`, reads it back, draws every tile into `build/gds/` in Magic and assembles the monitor from them |
 | `make pictures` | draws each built tile into `doc/layout/CELL.png` with `tool/layout/picture.py` |
 | `make test` | extracts the device tables afresh into `build/models/`, runs the Tcl unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/onoff_monitor.toml` on what was built |
 
@@ -69,7 +69,9 @@ Every package that the project's files name was served here, so no substitute st
 
 `tool/layout/tile.tcl` lays out any subcircuit of the monitor netlist as a tile in Magic, from the devices and nets of the netlist alone. Transistors of one model, W and L form a block, and a block of two or more units is placed as a common-centroid array with a dummy at each row end. Each row of devices has a routing channel of Metal2 tracks below it and a tie strip above it. Nets that leave their channel run on Metal3 rails at the right edge, where every port is labelled. A guard ring in a cell of its own surrounds the tile. MIM capacitors are placed over the rows by `tool/layout/mim.tcl`, with both plates brought down to the rails. `make layout` builds every tile, and `make pictures` draws each one into `doc/layout/` with `tool/layout/picture.py`.
 
-The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile is clean in signoff's DRC and LVS, but together they are four times the 4500 um^2 layout target, and the extracted divider and reference miss rows that the schematic meets. The whole monitor is not assembled yet (`signoff/pending`).
+`tool/layout/monitor.tcl` assembles the whole monitor from the tiles' `.mag` files. It reads the instances of `onoff_monitor` and their nets from the netlist, places the tiles in two rows that face one routing channel, the upper row mirrored, and routes every net that two tiles use on Metal2 tracks in the channel with Metal3 stubs from the port rails. VDC, VSS and VCTR are pins at the block's edge. A port that its own tile never uses (the comparator's VBP and REF_OK) is left open, so that no wire loads the net.
+
+The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile and the assembled monitor are clean in signoff's DRC and LVS, but the monitor's outline is 20,843 um^2, against the 4500 um^2 layout target and the 6000 um^2 area row, it misses the kit's global density minima, and the extracted divider and reference miss rows that the schematic meets.
 
 ## 5 Repository
 
