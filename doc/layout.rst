@@ -10,7 +10,7 @@ Layout of the on/off monitor
 1 Tiles
 =======
 
-Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok`` and ``divider``. ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. The tiles are not yet placed and routed as one monitor.
+Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok`` and ``divider``. ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. ``tool/layout/monitor.tcl`` places the tiles and routes them into the whole monitor (section 9).
 
 Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks at 0.63 um pitch, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices to the top edge of the tile, where each is labelled and the ports are numbered in subcircuit order. The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
 
@@ -294,3 +294,34 @@ Against the 800 fF elements these shunts are 1.5 % to 3.3 % at each node, and th
      - 2.340 V, 2.031 V, 0.308 V
 
 The hysteresis at tt leaves the 0.40 V window. The n-well of each element adds a further 15.6 fF to 21.2 fF to VSS at the same nodes, which no extraction carries (``doc/benches.rst``, section 5). The divider's wiring and wells therefore have to enter the design: each inner node's shunt compensated by its own capacitor, with the lag model counting them, and the layout kept symmetric so that couplings between nodes that are not neighbours vanish.
+
+9 Whole monitor
+===============
+
+.. figure:: layout/onoff_monitor.png
+   :width: 80 %
+
+   ``onoff_monitor`` as assembled by ``tool/layout/monitor.tcl``, pictured by ``tool/layout/picture.py``.
+
+``tool/layout/monitor.tcl`` reads the instances of ``onoff_monitor`` and their nets from the netlist and places the tiles in two rows about one routing channel of Metal2 tracks, with Metal3 stubs continuing each tile's port rails. Of every split into two rows, order, mirror image and offset, it keeps the arrangement of least area and least weighted wire, with VCRESC and VBP weighted four times. VDC is a pin at the left edge, VSS and VCTR at the right, and the nets that benches probe are labelled in the top cell. Ports that only one tile uses (the comparator's VBP and REF_OK) are left open. The monitor is clean in signoff's DRC but for density, and in LVS. Its outline is 22,799 um^2 by signoff's figure, against the 6000 um^2 row. It has no fill: the kit's filler fills only inside a seal ring, and the global Activ, GatPoly and Metal1 to TopMetal2 minima are missed (``signoff/pending``).
+
+The rows are judged on the extraction. The divider's wiring capacitance first broke the 1 V/ms rows, so the sizing was mended at the cause, as the following table gives. Each pass measured the divider's wiring from ``signoff extract`` of the assembled monitor with ``tool/atalaia wiring``, entered it as ``divider_parasitics`` in ``designs/onoff_monitor/design.tcl`` and solved again (``make update``), after which the tiles and the monitor were drawn again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Compensation
+     - Extracted monitor at 1 V/ms, 11 corners
+   * - sizing of the schematic (B = 8, two pair units)
+     - 5.1 fF
+     - hysteresis 0.35 V to 0.55 V, V_on 2.15 V to 2.39 V (signoff run with wire resistance, stopped after the trip bench)
+   * - first pass: the solver now picks one pair unit and B = 15/2
+     - 31.2 fF
+     - not run, the tap's capacitive ratio on the redrawn layout was 0.4315 against 3/7
+   * - second pass (committed)
+     - 28.3 fF
+     - hysteresis 0.314 V to 0.337 V, V_on 1.997 V to 2.238 V (signoff run with wire resistance)
+
+On the same extraction, the rest of the table and what breaks it are given in ``signoff/pending``. The reference's VBP coupling (section 6) takes VREF 6.3 % to 8.2 % low on the load discharge, and the turn-off comes 5.6 us to 8.9 us after the rail passes V_off. The charge at turn-on (up to 3.97 pC) and the autonomy are missed too, and their causes on the extraction were not probed. The static hysteresis of the new pick is 0.2 mV to 1.4 mV short of 0.25 V at sf_m20, tt_m20 and fs_m20.
+

@@ -91,7 +91,7 @@ The run of ``make update`` whose output is committed evaluated 246240 candidates
      - 9.4 mV to 10.4 mV (above the 10 mV target at four corners)
      - the same
 
-The table below compares the chosen design's predicted figures with signoff's schematic run of the committed netlist, with the tail boost and VBT (``signoff run signoff/onoff_monitor.toml``, spec items ROW/schematic). The figures of every corner are in ``designs/onoff_monitor/sizing.tcl``.
+The table below compares the chosen design's predicted figures with signoff's schematic run of the netlist of commit 0765def (B = 8, two pair units, with the tail boost and VBT; ``signoff run signoff/onoff_monitor.toml``, spec items ROW/schematic). The sizing has since been solved again with the layout's divider parasitics (``doc/layout.rst``, section 9), and the agreement test now holds the prediction against the extracted monitor. The figures of every corner are in ``designs/onoff_monitor/sizing.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +282,7 @@ The 1 V/ms trip points move from the static ones by the latch's rate term and th
 
 The model and the bench disagree on the sign of the move at the hot corners, where the bench's 1 V/ms trip points lie inside the static ones, and by 10 mV to 25 mV at the cold ones.
 
-The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the committed design (test rate-bench of ``tests/rate.test``, with the tail boost's current counted on the fall) gives K = 17.8. It holds the 0.3 V/ms sweep within 10 % but puts the 50 mV/us turn-off 83 % too far below V_off (``tests/misses``), so the design file keeps K = 9.6.
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the sizing before the layout (test rate-bench of ``tests/rate.test``, with the tail boost's current counted on the fall) gave K = 17.8. It held the 0.3 V/ms sweep within 10 % but put the 50 mV/us turn-off 83 % too far below V_off, so the design file keeps K = 9.6. The test now runs on the extracted monitor of the sizing with the layout's divider parasitics, where the fit gives K = 32.8, holds 0.3 V/ms within 14 % and the fall within 1 %. That fall is set by the reference's sag on the extraction (``doc/layout.rst``, section 6), which the law does not model, so the agreement there is not taken as evidence for the law.
 
 4 Attempts on the windows
 =========================

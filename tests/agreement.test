@@ -69,6 +69,8 @@ foreach row [dict get [atalaia::extract::read_table [file join $root models sg13
 }
 set limits [atalaia::limits::read [file join $root signoff onoff_monitor.limits.toml]]
 
+source [file join $root tests extracted.tcl]
+
 # The prediction is computed afresh by the tool, never read back from the
 # sizing file, so that a change to the tool shows here. The static figures
 # are held against trip_static, the 1 V/ms ones against trip.
@@ -82,7 +84,7 @@ set status [catch {
         dict set predicted $name [dict create v_on $v_on hysteresis $hysteresis]
         dict set predicted_static $name [dict create v_on $v_on_static hysteresis $hysteresis_static]
     }
-    set netlist [file join $root designs onoff_monitor onoff_monitor.spice]
+    set netlist [extracted_monitor $root]
     set simulated [atalaia::agreement::bench_runs ihp-sg13g2 $netlist \
         [file join $root benches onoff_monitor trip.sp] [dict get $limits corners] \
         $corners_checked 500f {v_on hysteresis} [file join $scratch trip]]

@@ -102,3 +102,40 @@ test design-15 {a zero boost oxide fails} -body {
     solver_with boost_oxide 0
 } -returnCodes error -match glob -result {*solver boost_oxide must be a positive number, not '0'}
 
+# ------------------------------------------------------------------------------
+# Divider parasitics
+# ------------------------------------------------------------------------------
+
+# The monitor's solver command with one piece of text replaced.
+proc solver_edited {from to} {
+    set channel [open [file join $::root designs onoff_monitor design.tcl]]
+    set text [read $channel]
+    close $channel
+    regexp {\nsolver \\\n.*?\n(?=\S|$)} $text command
+    if {[string first $from $command] < 0} {
+        error "'$from' is not in the solver command"
+    }
+    design_of [string map [list $from $to] $command]
+}
+
+test design-16 {parasitics with two stack sizes fail} -body {
+    solver_edited "stack_sizes        {7}" "stack_sizes        {6 7}"
+} -returnCodes error -match glob -result {*solver: divider_parasitics are measured on one stack, but stack_sizes is '6 7'}
+
+test design-17 {a parasitic on a node past the rail fails} -body {
+    solver_edited "{5 7 5.22e-15}" "{5 8 5.22e-15}"
+} -returnCodes error -match glob -result {*solver: divider parasitic '5 8 5.22e-15': node '8' is not one of 0 to 7}
+
+test design-18 {a garbled parasitic fails} -body {
+    solver_edited "{0 1 26.39e-15}" "{0 1 26.39e-15x}"
+} -returnCodes error -match glob -result {*solver: divider parasitic '0 1 26.39e-15x': '26.39e-15x' is not a capacitance}
+
+test design-19 {without parasitics several stack sizes pass} -body {
+    set channel [open [file join $root designs onoff_monitor design.tcl]]
+    set text [read $channel]
+    close $channel
+    regexp {\nsolver \\\n.*?\n(?=\S|$)} $text command
+    regsub {divider_parasitics \{.*?\n    \}} $command {divider_parasitics {}} command
+    set command [string map {"stack_sizes        {7}" "stack_sizes        {3 7}"} $command]
+    dict get [design_of $command] solver stack_sizes
+} -result {3 7}

@@ -152,10 +152,12 @@ foreach row [dict get [atalaia::extract::read_table [file join $root models sg13
 }
 set limits [atalaia::limits::read [file join $root signoff onoff_monitor.limits.toml]]
 
+source [file join $root tests extracted.tcl]
+
 set bench_status [catch {
     lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing stored
     set inputs [atalaia::solve::rate_inputs $design $rows $pelgrom $limits $sizing tt]
-    set measured [atalaia::rate::simulate ihp-sg13g2 [file join $root designs onoff_monitor onoff_monitor.spice] \
+    set measured [atalaia::rate::simulate ihp-sg13g2 [extracted_monitor $root] \
         [file join $root benches onoff_monitor trip_static.sp] [file join $root benches onoff_monitor turnoff.sp] \
         [dict get $limits corners tt] $scratch]
     set fitted [atalaia::rate::fit $measured [list atalaia::rate::unit_term $inputs] \

@@ -72,6 +72,34 @@ test solve-divider-2 {the compensated ladder with wells divides by exactly k} -b
     near [atalaia::divider::capacitive_ratio $stack] [expr {3.0 / 7}] 1e-12
 } -result 1
 
+test solve-divider-parasitic-1 {a measured capacitor to VSS at every inner node equals c_well} -body {
+    set stack [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_well 0 c_x 10e-15]
+    set wells [dict replace $stack c_well 5e-15]
+    set measured [dict replace $stack parasitics {{0 1 5e-15} {2 0 5e-15} {0 3 5e-15} {4 0 5e-15} {0 5 5e-15} {6 0 5e-15}}]
+    near [atalaia::divider::capacitive_ratio $measured] [atalaia::divider::capacitive_ratio $wells] 1e-12
+} -result 1
+
+test solve-divider-parasitic-2 {a measured capacitor from the tap to the rail adds to c_x, in either order} -body {
+    set stack [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_well 0 c_x 10e-15]
+    set ratio [atalaia::divider::capacitive_ratio [dict replace $stack c_x 14e-15]]
+    list [near [atalaia::divider::capacitive_ratio [dict replace $stack parasitics {{3 7 4e-15}}]] $ratio 1e-12] \
+         [near [atalaia::divider::capacitive_ratio [dict replace $stack parasitics {{7 3 4e-15}}]] $ratio 1e-12]
+} -result {1 1}
+
+test solve-divider-parasitic-3 {a coupling across the tap by hand: two nodes, one capacitor each way} -body {
+    # one inner node between C1 to VSS and C2 to the rail: ratio C2 / (C1 + C2)
+    set stack [dict create m 1 n 2 c 100e-15 c_tap 0 c_well 0 c_x 0 parasitics {{1 2 50e-15}}]
+    near [atalaia::divider::capacitive_ratio $stack] [expr {150.0 / 250.0}] 1e-12
+} -result 1
+
+test solve-divider-parasitic-4 {a node past the rail fails} -body {
+    atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 8 1e-15}}]
+} -returnCodes error -result {divider parasitic '3 8 1e-15': node '8' is not one of 0 to 7}
+
+test solve-divider-parasitic-5 {a garbled capacitance fails} -body {
+    atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 7 1e-15x}}]
+} -returnCodes error -result {divider parasitic '3 7 1e-15x': '1e-15x' is not a capacitance}
+
 test solve-divider-3 {tap sigma by hand: sigma sqrt(m (n - m) / n)} -body {
     near [atalaia::divider::tap_sigma 0.002 2 5] [expr {0.002 * sqrt(6.0 / 5)}] 1e-15
 } -result 1

@@ -61,10 +61,20 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # gate plus node_capacitance. rate_scale is the slow-passage constant K that
 # `tool/atalaia rate` fitted at tt from the trip_static bench at 0.1 V/ms and
 # 1 V/ms on a B = 6.5 candidate, where it held 0.3 V/ms within 15 %. The same
-# fit on the committed design gives 17.8 and misses the 50 mV/us fall
-# (tests/misses).
+# fit on the extracted monitor of the committed sizing gives 32.8, with the
+# 50 mV/us fall dominated there by the reference's sag (doc/layout.rst).
 # mirror_efficiency scales B in equations 22 and 23, so that the static
 # hysteresis of that candidate matched trip_static at tt.
+# divider_parasitics are the wiring capacitors of the laid-out seven-element
+# stack, {node node farads} with 0 for VSS, 7 for the rail and 3 for the tap,
+# summed per net with `tool/atalaia wiring` from `signoff extract` of the
+# monitor laid out from the sizing that they themselves gave, the second pass
+# (the first, measured at commit 894f582, moved the compensation from 5.1 fF
+# to 31.2 fF and the solver's pick to one pair unit and B = 15/2). The tap's
+# couplings to comparator nodes are counted to VSS. They hold for the stack
+# they were measured on, so the grid keeps that stack alone. Without them the
+# tap's capacitive ratio fell from 3/7 to 0.394, and the extracted monitor's
+# hysteresis at 1 V/ms grew to 0.49 V at tt.
 # The boost is a hand choice, not solved. Its MOS capacitor from the tail node
 # to the rail draws boost_oxide (F/um^2, from an ngspice transient at tt) times
 # its gate area times the slope through the pair while the rail falls, 50 nA
@@ -81,7 +91,7 @@ solver \
     b_values           {2 2.5 3 3.5 4 4.5 5 5.25 5.5 5.75 6 6.25 6.33 6.5 6.67 6.75 7 7.33 7.5 8 9 10 11 12} \
     unit_limit         20 \
     mirror_units       {{1 1} {1 2}} \
-    stack_sizes        {3 4 5 6 7 8} \
+    stack_sizes        {7} \
     element            {sg13_hv_pmos 1 10} \
     element_capacitors {100e-15 200e-15 400e-15 800e-15} \
     well_capacitance   0 \
@@ -96,4 +106,12 @@ solver \
     reference_mirror   {sg13_hv_pmos 2 40} \
     boost_unit         {10 11.4} \
     boost_units        2 \
-    boost_oxide        4.4e-15
+    boost_oxide        4.4e-15 \
+    divider_parasitics {
+        {0 1 26.39e-15} {0 2 15.80e-15} {0 3 23.14e-15} {0 4 12.64e-15} {0 5 12.78e-15}
+        {0 6 12.05e-15} {1 2 7.56e-15}  {1 3 2.21e-15}  {1 4 9.77e-15}  {1 5 0.54e-15}
+        {1 6 2.07e-15}  {1 7 3.97e-15}  {2 3 7.99e-15}  {2 4 4.59e-15}  {2 5 1.80e-15}
+        {2 6 10.64e-15} {2 7 3.26e-15}  {3 4 8.66e-15}  {3 5 2.07e-15}  {3 6 3.23e-15}
+        {3 7 6.65e-15}  {4 5 17.97e-15} {4 6 4.38e-15}  {4 7 3.65e-15}  {5 6 8.79e-15}
+        {5 7 5.22e-15}  {6 7 11.62e-15}
+    }

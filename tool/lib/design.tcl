@@ -243,7 +243,7 @@ proc atalaia::design::command_solver {args} {
     set keys {pair_types pair_units pair_counts tail_unit tail_units b_values unit_limit
         mirror_units stack_sizes element element_capacitors well_capacitance tap_wiring
         oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror
-        boost_unit boost_units boost_oxide}
+        boost_unit boost_units boost_oxide divider_parasitics}
     set given [options solver $args $keys]
     foreach type [dict get $given pair_types] {
         if {$type ni {n p}} {
@@ -315,6 +315,27 @@ proc atalaia::design::command_solver {args} {
         set value [dict get $given $key]
         if {![string is double -strict $value] || $value < 0} {
             error "solver: $key must be zero or more, not '$value'"
+        }
+    }
+    set parasitics [dict get $given divider_parasitics]
+    if {[llength $parasitics]} {
+        set sizes [lsort -unique [dict get $given stack_sizes]]
+        if {[llength $sizes] != 1} {
+            error "solver: divider_parasitics are measured on one stack, but stack_sizes is '$sizes'"
+        }
+        foreach entry $parasitics {
+            if {[llength $entry] != 3} {
+                error "solver: divider parasitic '$entry' is not {node node farads}"
+            }
+            foreach node [lrange $entry 0 1] {
+                if {![string is integer -strict $node] || $node < 0 || $node > $sizes} {
+                    error "solver: divider parasitic '$entry': node '$node' is not one of 0 to $sizes"
+                }
+            }
+            set value [lindex $entry 2]
+            if {![string is double -strict $value] || $value < 0} {
+                error "solver: divider parasitic '$entry': '$value' is not a capacitance"
+            }
         }
     }
     set limit [dict get $given unit_limit]

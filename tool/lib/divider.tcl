@@ -65,7 +65,8 @@ proc atalaia::divider::check_stack {m n} {
 
 # Capacitive ratio of the tap: the ladder of element capacitors c, each
 # internal node loaded by c_well to VSS (the wells of the elements below the
-# rail), the tap by c_tap to VSS and c_x to the rail. Solved for a unit step.
+# rail), the tap by c_tap to VSS and c_x to the rail, with the layout's
+# measured capacitors (parasitics) where given. Solved for a unit step.
 proc atalaia::divider::capacitive_ratio {stack} {
     set m [dict get $stack m]
     set n [dict get $stack n]
@@ -97,8 +98,47 @@ proc atalaia::divider::capacitive_ratio {stack} {
         lappend matrix $row
         lappend rhs $source
     }
+    if {[dict exists $stack parasitics]} {
+        lassign [add_parasitics $matrix $rhs $n [dict get $stack parasitics]] matrix rhs
+    }
     set voltages [solve_linear $matrix $rhs]
     return [lindex $voltages [expr {$m - 1}]]
+}
+
+# Adds measured capacitors {a b farads} between the stack's nodes, 0 for VSS,
+# n for the rail and 1 .. n-1 for the inner nodes, to the nodal equations.
+proc atalaia::divider::add_parasitics {matrix rhs n parasitics} {
+    foreach entry $parasitics {
+        if {[llength $entry] != 3} {
+            error "divider parasitic '$entry' is not {node node farads}"
+        }
+        lassign $entry a b value
+        foreach node [list $a $b] {
+            if {![string is integer -strict $node] || $node < 0 || $node > $n} {
+                error "divider parasitic '$entry': node '$node' is not one of 0 to $n"
+            }
+        }
+        if {$a == $b} {
+            error "divider parasitic '$entry' joins a node to itself"
+        }
+        if {![string is double -strict $value] || $value < 0} {
+            error "divider parasitic '$entry': '$value' is not a capacitance"
+        }
+        foreach {here there} [list $a $b $b $a] {
+            if {$here == 0 || $here == $n} {
+                continue
+            }
+            set row [expr {$here - 1}]
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + $value}]
+            if {$there == $n} {
+                lset rhs $row [expr {[lindex $rhs $row] + $value}]
+            } elseif {$there != 0} {
+                set column [expr {$there - 1}]
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $value}]
+            }
+        }
+    }
+    return [list $matrix $rhs]
 }
 
 # Gaussian elimination with partial pivoting for a small dense system.

@@ -89,6 +89,9 @@ proc atalaia::solve::size_divider {context m n c_tap} {
             set cache(unit,$n,$c) [unit_errors $context $n $c]
         }
         set stack [dict create m $m n $n c $c c_tap $c_tap c_well $c_well]
+        if {[llength [dict get $solver divider_parasitics]]} {
+            dict set stack parasitics [dict get $solver divider_parasitics]
+        }
         if {[catch {atalaia::divider::compensation $stack} c_x]} {
             continue
         }

@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The whole monitor exists as a generated netlist and meets every binding row of the specification on the schematic at the eleven locked corners, the static trip rows included, as `signoff run` judges it under ROW/schematic (`doc/benches.rst`, section 3). The project's own rows for the storage rail, the reference on the load discharge, a slow start-up and the divider's well junctions are judged in the same run. The charge per VCTR edge, the reference on the fall, the slow start-up and the turn-off stretch row are met, while the autonomy and the well junctions are not. Every part is laid out as a tile of its own: Magic draws each from the netlist, and signoff runs DRC, LVS and extraction on each (`doc/layout.rst`). The rows themselves stay open until the tiles are assembled into the whole monitor and judged on its extraction. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. On the extraction, the 1 V/ms trip rows, the static V_on, the rail current, the glitch rows, the charge at turn-off, the slow start-up and V_on with the divider's wells are met. The static hysteresis misses 0.25 V by up to 2 mV at the cold corners, the reference sags on the load discharge because of VBP's wiring in the reference tile, and with it the turn-off, the autonomy and the charge at turn-on are missed. The area is 22,799 um^2 against 6000 um^2, and the monitor has no fill. On the schematic, before the layout, every binding row and the own rows but the autonomy and the wells were met (`doc/benches.rst`, section 3). Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
