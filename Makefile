@@ -38,7 +38,7 @@ update: size
 # which writes build/gds/CELL.gds and build/layout/CELL.mag. A tile that
 # instantiates another is built after it, from its .mag.
 TILES       := hyst_mirror comparator output_stage reference ref_ok divider
-TILE_SOURCE := $(BUILT_NETLIST) tool/layout/tile.tcl tool/lib/spice.tcl tool/lib/tile.tcl \
+TILE_SOURCE := $(BUILT_NETLIST) tool/layout/tile.tcl tool/layout/draw.tcl tool/lib/spice.tcl tool/lib/tile.tcl \
                $(wildcard tool/layout/mim.tcl)
 
 layout: $(TILES:%=build/gds/%.gds) build/gds/onoff_monitor.gds
@@ -51,7 +51,7 @@ build/gds/comparator.gds build/layout/comparator.mag: build/layout/hyst_mirror.m
 # The whole monitor: the tiles of its instances placed in two rows about one
 # routing channel by tool/layout/monitor.tcl, from their .mag files.
 build/gds/onoff_monitor.gds build/layout/onoff_monitor.mag: $(BUILT_NETLIST) tool/layout/monitor.tcl \
-        tool/lib/spice.tcl tool/lib/tile.tcl $(TILES:%=build/layout/%.mag)
+        tool/layout/draw.tcl tool/lib/spice.tcl tool/lib/tile.tcl $(TILES:%=build/layout/%.mag)
 	MONITOR_NETLIST=$(BUILT_NETLIST) $(MAGIC) tool/layout/monitor.tcl < /dev/null
 
 # ------------------------------------------------------------------------------

@@ -11,13 +11,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib spice.tcl]
 source [file join $here .. lib tile.tcl]
-
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
+source [file join $here draw.tcl]
 
 set netlist [setting MONITOR_NETLIST designs/onoff_monitor/onoff_monitor.spice]
 set cell    [setting MONITOR_CELL    onoff_monitor]
@@ -59,16 +53,6 @@ array set weight {
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-proc um {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # The kit's via procedure reads the box in internal units.
 proc via2_at {x y} {

@@ -12,13 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib spice.tcl]
 source [file join $here .. lib tile.tcl]
-
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
+source [file join $here draw.tcl]
 
 set netlist [setting TILE_NETLIST designs/onoff_monitor/onoff_monitor.spice]
 set cell    [setting TILE_CELL    hyst_mirror]
@@ -78,16 +72,6 @@ array set flavour {
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-proc um {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 # The kit's via procedures read the box in internal units.
 proc via_at {kind x y} {
