@@ -186,3 +186,15 @@ test layout-15 {the comparator holds the mirror as a subcell} -body {
          [string match "*note: port VBP of comparator has no device terminal*" $output]
 } -result {0 1 1}
 
+test layout-16 {the reference: VBP's rail ends inside the tile, its NMOS devices share the top NMOS row} -body {
+    lassign [run_tile [file join $root designs onoff_monitor onoff_monitor.spice] monitor_reference \
+        reference] code output
+    set text [read_text $scratch/monitor_reference/reference.mag]
+    foreach net {VBP VDC} {
+        regexp -line "^rlabel metal3 -?\\d+ -?\\d+ -?\\d+ (-?\\d+) \\S+ $net\$" $text -> top($net)
+    }
+    foreach name {XMK XMS XM2_1} {
+        regexp -line "^use \\S+\\s+$name\\n\\S+ \\S+\\ntransform -?\\d+ -?\\d+ -?\\d+ -?\\d+ -?\\d+ (-?\\d+)" $text -> row($name)
+    }
+    list $code [expr {$top(VBP) < $top(VDC) - 1000}] [expr {$row(XMK) == $row(XMS)}] [expr {$row(XMK) > $row(XM2_1)}]
+} -result {0 1 1 1}

@@ -248,3 +248,29 @@ test tile-blocks-1 {units of one model, W and L form a block, in order of first 
 test tile-blocks-2 {65 units of one block fail} -body {
     atalaia::tile::blocks [dict get [units_of 33 32] devices]
 } -returnCodes error -result {65 units of sg13_hv_pmos W = 1 um L = 5 um, a block accepts at most 64}
+
+# ------------------------------------------------------------------------------
+# Ports the level above leaves alone
+# ------------------------------------------------------------------------------
+
+test tile-local-1 {a port on a parent port or a used port of another tile is joined} -body {
+    atalaia::tile::local_ports [file join $cases tile_local.spice] leaf
+} -result {C D}
+
+test tile-local-2 {a port on another tile's unused port is still joined when its own tile uses it} -body {
+    atalaia::tile::local_ports [file join $cases tile_local.spice] other
+} -result {}
+
+test tile-local-3 {a subcircuit that nothing places has no local port} -body {
+    atalaia::tile::local_ports [file join $cases tile_local.spice] top
+} -result {}
+
+test tile-local-4 {an unknown subcircuit is an error} -body {
+    atalaia::tile::local_ports [file join $cases tile_local.spice] nokit_leaf
+} -returnCodes error -match glob -result {no subcircuit nokit_leaf in *}
+
+test tile-local-5 {used ports reach through a subcircuit instance} -body {
+    set path [file join $cases tile_local.spice]
+    list [atalaia::tile::used_ports $path top [atalaia::tile::subcircuits $path]] \
+         [atalaia::tile::used_ports $path other [atalaia::tile::subcircuits $path]]
+} -result {{VSS IN} {VSS P}}

@@ -68,12 +68,14 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # divider_parasitics are the wiring capacitors of the laid-out seven-element
 # stack, {node node farads} with 0 for VSS, 7 for the rail and 3 for the tap,
 # summed per net with `tool/atalaia wiring` from `signoff extract` of the
-# monitor laid out from the sizing that they themselves gave, the second pass
-# (the first, measured at commit 894f582, moved the compensation from 5.1 fF
-# to 31.2 fF and the solver's pick to one pair unit and B = 15/2). The tap's
-# couplings to comparator nodes are counted to VSS. They hold for the stack
-# they were measured on, so the grid keeps that stack alone. Without them the
-# tap's capacitive ratio fell from 3/7 to 0.394, and the extracted monitor's
+# monitor laid out from the sizing that they themselves gave. They were
+# measured again after the tile generator ended internal rails at their last
+# via, which cut the inner nodes' wiring by up to 8 fF and moved the
+# compensation from 28.3 fF to 29.4 fF; a second extraction with that
+# compensation gave the same values within 0.01 fF. The tap's couplings to
+# comparator nodes are counted to VSS. They hold for the stack they were
+# measured on, so the grid keeps that stack alone. Without them the tap's
+# capacitive ratio fell from 3/7 to 0.394, and the extracted monitor's
 # hysteresis at 1 V/ms grew to 0.49 V at tt.
 # The boost is a hand choice, not solved. Its MOS capacitor from the tail node
 # to the rail draws boost_oxide (F/um^2, from an ngspice transient at tt) times
@@ -108,10 +110,10 @@ solver \
     boost_units        2 \
     boost_oxide        4.4e-15 \
     divider_parasitics {
-        {0 1 26.39e-15} {0 2 15.80e-15} {0 3 23.14e-15} {0 4 12.64e-15} {0 5 12.78e-15}
-        {0 6 12.05e-15} {1 2 7.56e-15}  {1 3 2.21e-15}  {1 4 9.77e-15}  {1 5 0.54e-15}
-        {1 6 2.07e-15}  {1 7 3.97e-15}  {2 3 7.99e-15}  {2 4 4.59e-15}  {2 5 1.80e-15}
-        {2 6 10.64e-15} {2 7 3.26e-15}  {3 4 8.66e-15}  {3 5 2.07e-15}  {3 6 3.23e-15}
-        {3 7 6.65e-15}  {4 5 17.97e-15} {4 6 4.38e-15}  {4 7 3.65e-15}  {5 6 8.79e-15}
+        {0 1 24.50e-15} {0 2 15.69e-15} {0 3 24.02e-15} {0 4 12.61e-15} {0 5 9.64e-15}
+        {0 6 10.19e-15} {1 2 7.91e-15}  {1 3 2.21e-15}  {1 4 5.02e-15}  {1 5 0.40e-15}
+        {1 6 1.61e-15}  {1 7 3.97e-15}  {2 3 8.81e-15}  {2 4 4.20e-15}  {2 5 0.69e-15}
+        {2 6 3.34e-15}  {2 7 3.25e-15}  {3 4 8.69e-15}  {3 5 2.05e-15}  {3 6 1.61e-15}
+        {3 7 6.63e-15}  {4 5 10.27e-15} {4 6 4.03e-15}  {4 7 3.65e-15}  {5 6 8.41e-15}
         {5 7 5.22e-15}  {6 7 11.62e-15}
     }

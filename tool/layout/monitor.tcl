@@ -75,38 +75,6 @@ proc net_weight {net} {
 # Netlist
 # ------------------------------------------------------------------------------
 
-# Ports of a subcircuit that reach a device terminal, through its own
-# subcircuit instances as well.
-proc used_ports {netlist model known {depth 0}} {
-    if {$depth > 16} {
-        error "subcircuit $model nests more than 16 deep"
-    }
-    set subckt [atalaia::spice::read_subckt $netlist $model]
-    set used {}
-    foreach device [dict get $subckt devices] {
-        set nets [dict get $device nets]
-        set child [dict get $device model]
-        if {$child in $known} {
-            set child_ports [dict get [atalaia::spice::read_subckt $netlist $child] ports]
-            set child_used [used_ports $netlist $child $known [expr {$depth + 1}]]
-            foreach net $nets port $child_ports {
-                if {$port in $child_used} {
-                    lappend used $net
-                }
-            }
-        } else {
-            lappend used {*}$nets
-        }
-    }
-    set result {}
-    foreach port [dict get $subckt ports] {
-        if {$port in $used} {
-            lappend result $port
-        }
-    }
-    return $result
-}
-
 # Port labels of a written tile: name -> {x1 y1 x2 y2} in um, from its .mag.
 # Only labels made ports count.
 proc mag_ports {path} {
@@ -169,7 +137,7 @@ proc read_instances {netlist cell tiles} {
             }
         }
         lappend instances [dict create name $name model $model nets $nets ports $ports \
-            used [used_ports $netlist $model $known] path $path pins $pins]
+            used [atalaia::tile::used_ports $netlist $model $known] path $path pins $pins]
     }
     if {[llength $instances] == 0} {
         error "$cell in $netlist places no tile"
@@ -491,6 +459,7 @@ proc build_monitor {netlist cell tiles gds mag} {
             error "port $port of $cell reaches no device of any tile"
         }
     }
+    set edge_ends [concat {*}[dict values $nets]]
 
     # tiles, read after the cell is made new in memory, so that no copy
     # written by an earlier run is read in its place
@@ -513,10 +482,11 @@ proc build_monitor {netlist cell tiles gds mag} {
         set pins [dict create]
         foreach port [dict get $instance ports] {
             lassign [dict get $instance pins $port] px1 py1 px2 py2
-            if {abs($py2 - $by2) > $rule(edge_tolerance)} {
+            if {[list $name $port] in $edge_ends && abs($py2 - $by2) > $rule(edge_tolerance)} {
                 error "$name: port $port of $model ends at y = [um $py2], not at the tile's top edge [um $by2]"
             }
-            dict set pins $port [list [expr {($px1 + $px2) / 2.0 - $bx1}] [expr {$px2 - $px1}]]
+            dict set pins $port [list [expr {($px1 + $px2) / 2.0 - $bx1}] [expr {$px2 - $px1}] \
+                [expr {$py1 - $by1}] [expr {$py2 - $by1}]]
         }
         dict set tile $name [dict create model $model w [expr {$bx2 - $bx1}] h [expr {$by2 - $by1}] \
             ll [list $bx1 $by1] pins $pins]
@@ -617,16 +587,19 @@ proc build_monitor {netlist cell tiles gds mag} {
         }
     }
 
-    # nets on one tile only are labelled on that tile's pin
+    # nets on one tile only are labelled on that tile's pin, wherever the
+    # tile ends its rail
     dict for {net end} $alone {
         lassign [terminal_at $tile $place {*}$end] x w side
+        lassign [dict get $tile [lindex $end 0] pins [lindex $end 1]] px pw py1 py2
+        set h [dict get $tile [lindex $end 0] h]
         set half [expr {$w / 2.0}]
         if {$side eq "bottom"} {
-            set y1 [expr {$channel_bottom - $rule(pin)}]
+            set y1 [expr {$channel_bottom - $h + $py1}]
         } else {
-            set y1 $channel_top
+            set y1 [expr {$channel_top + $h - $py2}]
         }
-        rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y1 + $rule(pin)}]
+        rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y1 + $py2 - $py1}]
         label $net c metal3
     }
 

@@ -40,6 +40,7 @@ array set rule {
     clearance      0.3
     rail_pitch     0.9
     rail_width     0.4
+    rail_least     1.0
     tap_gap        0.8
     tap_diffusion  0.5
     tap_end        0.3
@@ -63,6 +64,12 @@ array set row_space {
     island,island   2.0
     subcell,any     1.5
 }
+
+# Bias nets that must follow the rail on a falling supply, so their wiring
+# may load nets held at VSS by a few femtofarads at most. Their devices are
+# placed after the others, next to the PMOS rows, and their rails are kept a
+# free pitch from any other.
+set quiet {VBP}
 
 array set flavour {
     sg13_hv_pmos {generator sg13g2::sg13_hv_pmos diff hvpdiff contact hvnsc diffusion hvnsd kind pmos}
@@ -296,6 +303,7 @@ proc build_tile {netlist cell gds mag} {
 
     set subckt [atalaia::spice::read_subckt $netlist $cell]
     set ports [dict get $subckt ports]
+    set local [atalaia::tile::local_ports $netlist $cell]
     set known [atalaia::tile::subcircuits $netlist]
     set sorted [atalaia::tile::classify $subckt $known]
     set layout_dir [file dirname $mag]
@@ -565,15 +573,41 @@ proc build_tile {netlist cell gds mag} {
         }
 
         # rows: multi-row arrays start rows of their own, at the left; other
-        # segments go to the first row of their kind with room
-        set rows {}
-        set index 0
+        # segments go to the first row of their kind with room, those on a
+        # quiet net last, so that they end up nearest the PMOS rows
+        set early {}
+        set late {}
         foreach segment $segments {
+            set on_quiet 0
+            if {[dict get $segment grid_rows] == 1} {
+                foreach entry [dict get $segment entries] {
+                    foreach net [lrange [lindex $entry 1] 0 2] {
+                        if {$net in $::quiet} {
+                            set on_quiet 1
+                        }
+                    }
+                }
+            }
+            if {$on_quiet && [dict get $segment kind] eq "nmos"} {
+                lappend late $segment
+            } else {
+                lappend early $segment
+            }
+        }
+        set rows {}
+        set first_late 0
+        set count 0
+        foreach segment [concat $early $late] {
+            set is_late [expr {[incr count] > [llength $early]}]
+            if {$count == [llength $early] + 1} {
+                set first_late [llength $rows]
+            }
             set width [dict get $segment width]
             set kind [dict get $segment kind]
             set placed 0
             if {[dict get $segment grid_rows] == 1} {
-                for {set r 0} {$r < [llength $rows]} {incr r} {
+                set start [expr {$is_late ? $first_late : 0}]
+                for {set r $start} {$r < [llength $rows]} {incr r} {
                     set row [lindex $rows $r]
                     if {[dict get $row kind] ne $kind} continue
                     set x [expr {[dict get $row width] + $rule(segment_gap)}]
@@ -734,9 +768,14 @@ proc build_tile {netlist cell gds mag} {
             lappend wanted [list $x $net $lowest]
         }
         set last -1e9
+        set last_net {}
         foreach entry [lsort -real -index 0 $wanted] {
             lassign $entry x net lowest
-            set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $rule(rail_pitch))}]
+            set pitch $rule(rail_pitch)
+            if {$net in $::quiet || $last_net in $::quiet} {
+                set pitch [expr {2 * $rule(rail_pitch)}]
+            }
+            set x [expr {max($x, $content_x1 + $rule(rail_width), $last + $pitch)}]
             set moved 1
             while {$moved} {
                 set moved 0
@@ -750,6 +789,7 @@ proc build_tile {netlist cell gds mag} {
             }
             set rail_x($net) $x
             set last $x
+            set last_net $net
         }
         set rail_right $content_x2
         foreach net $rail_nets {
@@ -1010,13 +1050,20 @@ proc build_tile {netlist cell gds mag} {
     }
     load $cell -silent
 
-    # rails on metal3, labelled at the top edge; ports numbered in order
+    # rails on metal3, labelled at their top; ports numbered in order
+    # A rail that the level above does not join ends at its last via, so that
+    # it loads its net and its neighbours no more than it must.
     foreach net $rail_nets {
         set x $rail_x($net)
         set y1 [expr {[tcl::mathfunc::min {*}$rail_y($net)] - $rule(via) / 2 - 0.05}]
-        rect metal3 [expr {$x - $half_rail}] $y1 [expr {$x + $half_rail}] $edge_top
-        box values [um [expr {$x - $half_rail}]] [um [expr {$edge_top - 0.4}]] \
-                   [um [expr {$x + $half_rail}]] [um $edge_top]
+        set y2 $edge_top
+        if {($net ni $ports || $net in $local) && $net ni $alone} {
+            set y2 [expr {[tcl::mathfunc::max {*}$rail_y($net)] + $rule(via) / 2 + 0.05}]
+            set y2 [expr {max($y2, $y1 + $rule(rail_least))}]
+        }
+        rect metal3 [expr {$x - $half_rail}] $y1 [expr {$x + $half_rail}] $y2
+        box values [um [expr {$x - $half_rail}]] [um [expr {$y2 - 0.4}]] \
+                   [um [expr {$x + $half_rail}]] [um $y2]
         label $net c metal3
         if {$net in $ports} {
             port make [expr {[lsearch -exact $ports $net] + 1}]

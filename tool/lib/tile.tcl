@@ -114,6 +114,94 @@ proc atalaia::tile::subcircuits {path} {
     return $names
 }
 
+# Ports of a subcircuit that reach a device terminal, through its own
+# subcircuit instances as well.
+proc atalaia::tile::used_ports {netlist model known {depth 0}} {
+    if {$depth > 16} {
+        error "subcircuit $model nests more than 16 deep"
+    }
+    set subckt [atalaia::spice::read_subckt $netlist $model]
+    set used {}
+    foreach device [dict get $subckt devices] {
+        set nets [dict get $device nets]
+        set child [dict get $device model]
+        if {$child in $known} {
+            set child_ports [dict get [atalaia::spice::read_subckt $netlist $child] ports]
+            set child_used [used_ports $netlist $child $known [expr {$depth + 1}]]
+            foreach net $nets port $child_ports {
+                if {$port in $child_used} {
+                    lappend used $net
+                }
+            }
+        } else {
+            lappend used {*}$nets
+        }
+    }
+    set result {}
+    foreach port [dict get $subckt ports] {
+        if {$port in $used} {
+            lappend result $port
+        }
+    }
+    return $result
+}
+
+# Ports of a subcircuit that no level above joins to anything else: in every
+# subcircuit that places it, the port's net is no port there and reaches no
+# other device or used port. A subcircuit that nothing places has none.
+proc atalaia::tile::local_ports {netlist model} {
+    set known [subcircuits $netlist]
+    if {$model ni $known} {
+        error "no subcircuit $model in $netlist"
+    }
+    set ports [dict get [atalaia::spice::read_subckt $netlist $model] ports]
+    set placed 0
+    set joined {}
+    foreach parent $known {
+        set subckt [atalaia::spice::read_subckt $netlist $parent]
+        set others {}
+        set own {}
+        foreach device [dict get $subckt devices] {
+            set nets [dict get $device nets]
+            set child [dict get $device model]
+            if {$child eq $model} {
+                incr placed
+                lappend own $nets
+                continue
+            }
+            if {$child in $known} {
+                set child_ports [dict get [atalaia::spice::read_subckt $netlist $child] ports]
+                set child_used [used_ports $netlist $child $known]
+                foreach net $nets port $child_ports {
+                    if {$port in $child_used} {
+                        lappend others $net
+                    }
+                }
+            } else {
+                lappend others {*}$nets
+            }
+        }
+        foreach nets $own {
+            foreach net $nets port $ports {
+                set elsewhere [expr {[llength [lsearch -all -exact [concat {*}$own] $net]] > 1}]
+                if {$net in [dict get $subckt ports] || $net in $others || $elsewhere} {
+                    lappend joined $port
+                }
+            }
+        }
+    }
+    if {!$placed} {
+        return {}
+    }
+    set result {}
+    foreach port $ports {
+        if {$port ni $joined} {
+            lappend result $port
+        }
+    }
+    return $result
+}
+
 # Groups transistors with the same model, W and L, in the order of their first
 # unit. Returns a list of dicts: model, w, l (SI units) and devices.
 proc atalaia::tile::blocks {devices} {
