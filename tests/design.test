@@ -6,7 +6,9 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tool lib design.tcl]
+foreach library {design divider} {
+    source [file join $root tool lib $library.tcl]
+}
 set scratch [file join $root build tests design]
 file mkdir $scratch
 
@@ -139,3 +141,29 @@ test design-19 {without parasitics several stack sizes pass} -body {
     set command [string map {"stack_sizes        {7}" "stack_sizes        {3 7}"} $command]
     dict get [design_of $command] solver stack_sizes
 } -result {3 7}
+
+test design-20 {a parasitic of two fields fails} -body {
+    solver_edited "{5 7 5.22e-15}" "{5 7}"
+} -returnCodes error -match glob -result {*solver: divider parasitic '5 7' is not {node node farads}}
+
+test design-21 {a negative parasitic fails} -body {
+    solver_edited "{0 1 26.39e-15}" "{0 1 -26.39e-15}"
+} -returnCodes error -match glob -result {*solver: divider parasitic '0 1 -26.39e-15': '-26.39e-15' is not a capacitance}
+
+test design-22 {a parasitic from a node to itself fails} -body {
+    solver_edited "{5 7 5.22e-15}" "{5 5 5.22e-15}"
+} -returnCodes error -match glob -result {*solver: divider parasitic '5 5 5.22e-15' joins a node to itself}
+
+test design-23 {a bad parasitic stops atalaia with exit 1} -setup {
+    set channel [open [file join $root designs onoff_monitor design.tcl]]
+    set text [read $channel]
+    close $channel
+    set path [makeFile [string map {"{5 7 5.22e-15}" "{5 8 5.22e-15}"} $text] bad_parasitic.tcl $scratch]
+} -body {
+    set code [catch {exec tclsh [file join $root tool atalaia] predict $path -out $scratch/bad_parasitic.txt 2>@1} output options]
+    list $code [lindex [dict get $options -errorcode] 2] \
+         [string match "*atalaia: *solver: divider parasitic '5 8 5.22e-15': node '8' is not one of 0 to 7*" $output] \
+         [file exists $scratch/bad_parasitic.txt]
+} -cleanup {
+    removeFile bad_parasitic.tcl $scratch
+} -result {1 1 1 0}

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {design equations extract limits predict} {
+foreach library {design divider equations extract limits predict} {
     source [file join $root tool lib $library.tcl]
 }
 set scratch [file join $root build tests predict]

@@ -100,6 +100,63 @@ test solve-divider-parasitic-5 {a garbled capacitance fails} -body {
     atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 7 1e-15x}}]
 } -returnCodes error -result {divider parasitic '3 7 1e-15x': '1e-15x' is not a capacitance}
 
+test solve-divider-parasitic-6 {a triple short of its capacitance fails} -body {
+    atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 7}}]
+} -returnCodes error -result {divider parasitic '3 7' is not {node node farads}}
+
+# ------------------------------------------------------------------------------
+# Divider parasitics check
+# ------------------------------------------------------------------------------
+
+test solve-divider-check-1 {the monitor's measured parasitics pass} -body {
+    set solver [dict get [atalaia::design::read $design_file] solver]
+    atalaia::divider::check_parasitics [dict get $solver divider_parasitics] [dict get $solver stack_sizes]
+} -result {}
+
+test solve-divider-check-2 {both rails and a capacitor of zero pass} -body {
+    atalaia::divider::check_parasitics {{0 7 0} {7 0 1e-15}} 7
+} -result {}
+
+test solve-divider-check-3 {a node past the rail fails} -body {
+    atalaia::divider::check_parasitics {{0 1 1e-15} {3 8 1e-15}} 7
+} -returnCodes error -result {divider parasitic '3 8 1e-15': node '8' is not one of 0 to 7}
+
+test solve-divider-check-4 {a node below VSS fails} -body {
+    atalaia::divider::check_parasitics {{-1 3 1e-15}} 7
+} -returnCodes error -result {divider parasitic '-1 3 1e-15': node '-1' is not one of 0 to 7}
+
+test solve-divider-check-5 {a node that is not a whole number fails} -body {
+    atalaia::divider::check_parasitics {{2.5 3 1e-15}} 7
+} -returnCodes error -result {divider parasitic '2.5 3 1e-15': node '2.5' is not one of 0 to 7}
+
+test solve-divider-check-6 {a node joined to itself fails} -body {
+    atalaia::divider::check_parasitics {{3 3 1e-15}} 7
+} -returnCodes error -result {divider parasitic '3 3 1e-15' joins a node to itself}
+
+test solve-divider-check-7 {a negative capacitance fails} -body {
+    atalaia::divider::check_parasitics {{0 3 -1e-15}} 7
+} -returnCodes error -result {divider parasitic '0 3 -1e-15': '-1e-15' is not a capacitance}
+
+test solve-divider-check-8 {a garbled capacitance fails} -body {
+    atalaia::divider::check_parasitics {{0 3 1e-15x}} 7
+} -returnCodes error -result {divider parasitic '0 3 1e-15x': '1e-15x' is not a capacitance}
+
+test solve-divider-check-9 {two fields fail} -body {
+    atalaia::divider::check_parasitics {{0 3}} 7
+} -returnCodes error -result {divider parasitic '0 3' is not {node node farads}}
+
+test solve-divider-check-10 {four fields fail} -body {
+    atalaia::divider::check_parasitics {{0 3 1e-15 2e-15}} 7
+} -returnCodes error -result {divider parasitic '0 3 1e-15 2e-15' is not {node node farads}}
+
+test solve-divider-check-11 {a triple with an open quote fails} -body {
+    atalaia::divider::check_parasitics [list {0 "3 1e-15}] 7
+} -returnCodes error -result {divider parasitic '0 "3 1e-15' is not {node node farads}}
+
+test solve-divider-check-12 {a list with an open brace fails} -body {
+    atalaia::divider::check_parasitics "\{0 3 1e-15\} \{0 4 1e-15" 7
+} -returnCodes error -match glob -result {divider parasitics '*0 4 1e-15' are not a list of {node node farads}}
+
 test solve-divider-3 {tap sigma by hand: sigma sqrt(m (n - m) / n)} -body {
     near [atalaia::divider::tap_sigma 0.002 2 5] [expr {0.002 * sqrt(6.0 / 5)}] 1e-15
 } -result 1

@@ -1,6 +1,6 @@
 #!/bin/sh
 # ------------------------------------------------------------------------------
-# mim_proof.sh   MIM test layouts through signoff drc and lvs
+# mim_proof.sh   MIM capacitor sets through signoff drc and lvs
 # ------------------------------------------------------------------------------
 # Run from the project root. Everything it writes is under build/mim, the
 # signoff configuration included, and Magic runs one job at a time.
@@ -25,30 +25,10 @@ magic_run() {
 }
 
 # ------------------------------------------------------------------------------
-# NMOS tile, then the capacitor over it
-# ------------------------------------------------------------------------------
-# The tile comes from the mirror tile script as committed in 0765def, which
-# draws its units with the kit generator.
-
-tile_commit=0765def
-mkdir -p $out/mirror/tool/layout $out/mirror/tool/lib
-for file in tool/layout/mirror_tile.tcl tool/lib/spice.tcl tool/lib/tile.tcl; do
-    git show "$tile_commit:$file" > "$out/mirror/$file"
-done
-
-magic_run $out/tile.log $out/over_nmos/mim_nmos_tile.gds $out/mirror/tool/layout/mirror_tile.tcl \
-    TILE_NETLIST=tests/cases/mim_over_nmos.spice TILE_CELL=mim_nmos_tile \
-    TILE_GDS=$out/over_nmos/mim_nmos_tile.gds TILE_MAG=$out/over_nmos/tile/mim_nmos_tile.mag
-
-# The rectangle is the tile's device area, left of its Metal3 rails.
-magic_run $out/over_nmos.log $out/over_nmos/mim_over_nmos.gds tests/cases/mim_layout.tcl \
-    MIM_NETLIST=tests/cases/mim_over_nmos.spice MIM_CELL=mim_over_nmos \
-    MIM_GDS=$out/over_nmos/mim_over_nmos.gds MIM_MAG=$out/over_nmos \
-    MIM_TILE_PATH=$out/over_nmos/tile "MIM_AREA=-2.5 -1.5 32.4 7.5"
-
-# ------------------------------------------------------------------------------
 # Capacitors alone
 # ------------------------------------------------------------------------------
+# MIM over transistors is left to the monitor's own tiles (ref_ok and divider),
+# which make signoff takes through the same checks.
 
 magic_run $out/series.log $out/series/mim_series.gds tests/cases/mim_layout.tcl \
     MIM_NETLIST=tests/cases/mim_series.spice MIM_CELL=mim_series \
@@ -77,12 +57,6 @@ schematic = "tests/cases/mim_series.spice"
 name   = "mim_series"
 layout = "build/mim/series/mim_series.gds"
 ports  = "A B C"
-
-[[cell]]
-name      = "mim_over_nmos"
-layout    = "build/mim/over_nmos/mim_over_nmos.gds"
-schematic = "tests/cases/mim_over_nmos.spice"
-ports     = "D1 D2 VSS TOP"
 
 [[cell]]
 name      = "mim_divider"

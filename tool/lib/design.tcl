@@ -318,24 +318,13 @@ proc atalaia::design::command_solver {args} {
         }
     }
     set parasitics [dict get $given divider_parasitics]
-    if {[llength $parasitics]} {
+    if {[string trim $parasitics] ne ""} {
         set sizes [lsort -unique [dict get $given stack_sizes]]
         if {[llength $sizes] != 1} {
             error "solver: divider_parasitics are measured on one stack, but stack_sizes is '$sizes'"
         }
-        foreach entry $parasitics {
-            if {[llength $entry] != 3} {
-                error "solver: divider parasitic '$entry' is not {node node farads}"
-            }
-            foreach node [lrange $entry 0 1] {
-                if {![string is integer -strict $node] || $node < 0 || $node > $sizes} {
-                    error "solver: divider parasitic '$entry': node '$node' is not one of 0 to $sizes"
-                }
-            }
-            set value [lindex $entry 2]
-            if {![string is double -strict $value] || $value < 0} {
-                error "solver: divider parasitic '$entry': '$value' is not a capacitance"
-            }
+        if {[catch {atalaia::divider::check_parasitics $parasitics $sizes} message]} {
+            error "solver: $message"
         }
     }
     set limit [dict get $given unit_limit]

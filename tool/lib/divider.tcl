@@ -105,11 +105,14 @@ proc atalaia::divider::capacitive_ratio {stack} {
     return [lindex $voltages [expr {$m - 1}]]
 }
 
-# Adds measured capacitors {a b farads} between the stack's nodes, 0 for VSS,
-# n for the rail and 1 .. n-1 for the inner nodes, to the nodal equations.
-proc atalaia::divider::add_parasitics {matrix rhs n parasitics} {
+# Checks measured capacitors {a b farads} on a stack of n elements, where
+# node 0 is VSS, n the rail and 1 .. n-1 the inner nodes.
+proc atalaia::divider::check_parasitics {parasitics n} {
+    if {![string is list $parasitics]} {
+        error "divider parasitics '$parasitics' are not a list of {node node farads}"
+    }
     foreach entry $parasitics {
-        if {[llength $entry] != 3} {
+        if {![string is list $entry] || [llength $entry] != 3} {
             error "divider parasitic '$entry' is not {node node farads}"
         }
         lassign $entry a b value
@@ -124,6 +127,14 @@ proc atalaia::divider::add_parasitics {matrix rhs n parasitics} {
         if {![string is double -strict $value] || $value < 0} {
             error "divider parasitic '$entry': '$value' is not a capacitance"
         }
+    }
+}
+
+# Adds the measured capacitors to the nodal equations of the ladder.
+proc atalaia::divider::add_parasitics {matrix rhs n parasitics} {
+    check_parasitics $parasitics $n
+    foreach entry $parasitics {
+        lassign $entry a b value
         foreach {here there} [list $a $b $b $a] {
             if {$here == 0 || $here == $n} {
                 continue
