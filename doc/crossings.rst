@@ -10,7 +10,7 @@ Benches at the corner crossings, and the agreement test
 1 Runs
 ======
 
-Before the corners count as closed, the shortest benches were run once outside CI at the crossings that the specification's ranges allow. The command is ``tclsh benches/onoff_monitor/crossings.tcl`` from the project root. It runs the benches on the committed netlist with the tool's own ngspice runner, at the crossings in the table below. ``low_rail.sp`` is a bench of its own for this run: the rail comes up to 1.55 V and holds, then goes to 2.6 V so that VCTR is high, falls at 50 mV/us to 1.55 V and holds.
+Before the corners count as closed, the shortest benches were run once outside CI at the crossings that the specification's ranges allow. The command is ``tclsh benches/onoff_monitor/crossings.tcl`` from the project root. It runs the benches with the tool's own ngspice runner, at the crossings in the table below, on the committed schematic netlist or on the netlist given with ``-netlist PATH``. The script stops with a non-zero exit before any bench if that file is missing or unreadable, or if its ``onoff_monitor`` subcircuit is absent or does not have the ports VDC VSS VCTR in that order, which is how every bench places it. ``low_rail.sp`` is a bench of its own for this run: the rail comes up to 1.55 V and holds, then goes to 2.6 V so that VCTR is high, falls at 50 mV/us to 1.55 V and holds.
 
 .. list-table::
    :header-rows: 1
@@ -43,44 +43,90 @@ Before the corners count as closed, the shortest benches were run once outside C
 
 The locked corners already pair slow transistors with bcs passives and fast ones with wcs. The last two rows take the other pairing.
 
-2 Results
-=========
+The extracted monitor is written afresh from the layout of the same tree, and the run on it is repeated with one command:
 
-The figures below come from the run of the command above on the committed netlist (B = 8, k = 3/7, the static power-on), at reltol = 1e-4. The glitch figures are for 20 fF, the trip and low-rail figures for 500 fF.
+.. code-block:: sh
+
+   make layout && signoff extract signoff/onoff_monitor.toml onoff_monitor && \
+       tclsh benches/onoff_monitor/crossings.tcl -netlist build/extracted/onoff_monitor.spice
+
+The extraction is flat, with wiring capacitance and no wiring resistance, as the rows are judged in signoff. Its top cell keeps the name and port order of the schematic.
+
+2 Results on the schematic
+==========================
+
+The figures below come from the run of ``tclsh benches/onoff_monitor/crossings.tcl`` on the committed schematic netlist at commit 4477934 (B = 15/2, one pair unit, the divider compensation sized for the layout's wiring), at reltol = 1e-4. The glitch figures are for 20 fF, the trip and low-rail figures for 500 fF. The rows are those of ``signoff/onoff_monitor.limits.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - V_on
+     - V_on (1.9 V to 2.5 V)
      - V_off
-     - Hysteresis
-     - Fast glitch peak
-     - Slow glitch peak
+     - Hysteresis (0.25 V to 0.40 V)
+     - Fast glitch peak (0.3 V max)
+     - Slow glitch peak (0.3 V max)
    * - slow and cold
-     - 2.223 V
-     - 1.943 V
-     - 0.280 V
-     - 0.058 V
+     - 2.089 V
+     - 1.829 V
+     - 0.260 V
+     - 0.062 V
      - 0.038 V
    * - passives against slow transistors
-     - 2.220 V
-     - 1.939 V
-     - 0.281 V
-     - 0.058 V
+     - 2.087 V
+     - 1.826 V
+     - 0.262 V
+     - 0.062 V
      - 0.038 V
    * - passives against fast transistors
-     - 2.074 V
-     - 1.704 V
-     - 0.371 V
-     - 0.029 V
+     - 1.977 V
+     - 1.741 V
+     - 0.236 V, missed
+     - 0.031 V
      - 0.006 V
 
-At the fast and hot crossing with the rail held at 1.55 V, below V_off, VCTR peaked at 1.2 mV while the rail came up, and the rail current was 104 nA. After VCTR had been high at 2.6 V, a fall at 50 mV/us to 1.55 V left VCTR at 9 nV.
+At the fast and hot crossing with the rail held at 1.55 V, below V_off, VCTR peaked at 1.2 mV while the rail came up, and the rail current was 117 nA. After VCTR had been high at 2.6 V, a fall at 50 mV/us to 1.55 V left VCTR at 9 nV.
 
-Every row of the specification that these benches measure holds at the crossings, so none was added to the configuration. The passives move V_on by 3 mV at most, because the divider's capacitors and their compensation are of one kind and scale together. The earlier netlist (B = 4, 10 nA tail, the first output stage) met the same rows at the same crossings.
+The hysteresis with fast transistors and bcs passives is 14 mV short of 0.25 V, and every other figure is within its row. The schematic does not carry the divider's wiring capacitance, against which the compensation has been sized since the monitor was assembled (``doc/layout.rst``, section 9), so the rows are judged on the extraction in section 3 and no row was added to the configuration. The figures recorded in commit d58c840, on the netlist before that sizing (B = 8, two pair units), met every row at the same crossings with a hysteresis of 0.280 V to 0.371 V.
 
-3 Agreement of the tool with the benches
+3 Results on the extracted monitor
+==================================
+
+The figures below come from the command of section 1 run on the tree of commit 4477934, with the same loads and options as in section 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - V_on (1.9 V to 2.5 V)
+     - V_off
+     - Hysteresis (0.25 V to 0.40 V)
+     - Fast glitch peak (0.3 V max)
+     - Slow glitch peak (0.3 V max)
+   * - slow and cold
+     - 2.208 V
+     - 1.880 V
+     - 0.328 V
+     - 0.121 V
+     - 0.076 V
+   * - passives against slow transistors
+     - 2.202 V
+     - 1.867 V
+     - 0.335 V
+     - 0.121 V
+     - 0.076 V
+   * - passives against fast transistors
+     - 2.046 V
+     - 1.706 V
+     - 0.341 V
+     - 0.063 V
+     - 0.011 V
+
+At the fast and hot crossing with the rail held at 1.55 V, VCTR peaked at 2.8 mV while the rail came up, and the rail current was 117 nA. After VCTR had been high at 2.6 V, the fall to 1.55 V left VCTR at -0.15 uV.
+
+Every row that these benches measure holds on the extraction at every crossing. The nearest to its limit is the hysteresis with fast transistors and bcs passives, 59 mV below 0.40 V. The extraction sits 69 mV to 119 mV higher in V_on than the schematic and has 68 mV to 104 mV more hysteresis. The glitch peaks are about twice those of the schematic and still well below 0.3 V. The passives now move V_on by 6 mV, against 2 mV on the schematic, which fits the divider's wiring capacitance not following the MIM corners as its elements and compensation do.
+
+4 Agreement of the tool with the benches
 ========================================
 
 ``make agreement`` runs ``tests/agreement.test`` alone, and ``make unit`` runs it with the other suites. The test computes the static and the 1 V/ms V_on and hysteresis of the committed sizing afresh with the tool's equations, the rate term and the divider lag. It runs ``trip_static.sp`` and ``trip.sp`` on the committed netlist at tt, ss_m20 and ff_85 with 500 fF on VCTR, and compares the two. The limit is 20 % on each figure at each corner. The table below is the output of one run of ``make agreement`` on the committed sizing and netlist.

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # crossings.tcl   shortest benches at the corner crossings
 # ------------------------------------------------------------------------------
-# Run from the project root, outside CI: tclsh benches/onoff_monitor/crossings.tcl
+# Run from the project root, outside CI:
+#   tclsh benches/onoff_monitor/crossings.tcl ?-netlist PATH?
 
 set root [pwd]
 foreach library {spice design equations ngspice extract limits agreement} {
@@ -10,6 +11,50 @@ foreach library {spice design equations ngspice extract limits agreement} {
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
+
+proc fail {message} {
+    puts stderr "crossings.tcl: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+set netlist [file join $root designs onoff_monitor onoff_monitor.spice]
+set arguments $argv
+while {[llength $arguments]} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        -netlist {
+            if {[llength $arguments] == 0} {
+                fail "-netlist needs a path"
+            }
+            set arguments [lassign $arguments netlist]
+        }
+        default {
+            fail "unknown argument '$option' (usage: crossings.tcl ?-netlist PATH?)"
+        }
+    }
+}
+if {![file isfile $netlist] || ![file readable $netlist]} {
+    fail "netlist $netlist is missing or not readable"
+}
+
+# Every bench places the monitor as 'XDUT VDC 0 VCTR onoff_monitor', so an
+# extraction must keep that top cell and port order.
+if {[catch {atalaia::spice::read_subckt $netlist onoff_monitor} monitor]} {
+    fail $monitor
+}
+set ports [dict get $monitor ports]
+if {[string toupper $ports] ne {VDC VSS VCTR}} {
+    fail "onoff_monitor in $netlist has ports '$ports', the benches expect 'VDC VSS VCTR'"
+}
+puts "netlist $netlist"
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
 
 # crossing name, process, temperature, res and cap sections
 set crossings {
@@ -23,7 +68,10 @@ foreach {name process celsius res cap} $crossings {
     dict set corners $name [dict create process $process temp $celsius vdd 3.3 res $res cap $cap]
 }
 
-set netlist [file join $root designs onoff_monitor onoff_monitor.spice]
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
 set runs {
     trip     {slow_cold slow_cold_passive fast_hot_passive}  500f {v_on v_off hysteresis}
     glitch   {slow_cold slow_cold_passive fast_hot_passive}  20f  {vctr_peak_fast vctr_peak_slow}
