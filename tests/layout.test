@@ -175,7 +175,7 @@ test layout-14 {the monitor's mirror keeps the names its faults use} -body {
     set uses [mag_uses $scratch/monitor_mirror/hyst_mirror.mag]
     list $code [llength [lsearch -all $uses XM5_*]] [llength [lsearch -all $uses guard_ring]] \
          [mag_labels $scratch/monitor_mirror/hyst_mirror.mag]
-} -result {0 15 1 {D1 D2 VDC}}
+} -result {0 8 1 {D1 D2 VDC}}
 
 test layout-15 {the comparator holds the mirror as a subcell} -body {
     set dir $scratch/monitor_mirror

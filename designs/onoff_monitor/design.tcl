@@ -70,13 +70,25 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # summed per net with `tool/atalaia wiring` from `signoff extract` of the
 # monitor laid out from the sizing that they themselves gave. They were
 # measured again after the tile generator ended internal rails at their last
-# via, which cut the inner nodes' wiring by up to 8 fF and moved the
-# compensation from 28.3 fF to 29.4 fF; a second extraction with that
-# compensation gave the same values within 0.01 fF. The tap's couplings to
+# via, which cut the inner nodes' wiring by up to 8 fF, and again with the
+# B = 8 pick, whose comparator tile put 3.4 fF more from the tap on OFF and
+# ON. The compensation is now 32.2 fF, and a second extraction with it gave
+# the same values within 0.03 fF. The tap's couplings to
 # comparator nodes are counted to VSS. They hold for the stack they were
 # measured on, so the grid keeps that stack alone. Without them the tap's
 # capacitive ratio fell from 3/7 to 0.394, and the extracted monitor's
 # hysteresis at 1 V/ms grew to 0.49 V at tt.
+# layout_offsets are what the extracted monitor adds to the model's trip
+# points, {corner V_on V_off static, V_on V_off at 1 V/ms} in V: trip_static
+# and trip of the signoff run at commit 61d0956 less the predicted table of
+# that commit's pick (B = 15/2, one pair unit, 29.4 fF compensation). The
+# model put the static hysteresis 5 mV to 25 mV above the extraction, and at
+# 85 C the 1 V/ms hysteresis 65 mV to 75 mV above it, so with the offsets the
+# solver sees the layout's own windows. They hold near the pick they were
+# measured on, so the grid keeps that pick's pair and tail and solves B and
+# the mirror alone. tool/atalaia predict and the agreement test leave them
+# out. The full grid with the offsets picked one tail unit and B = 9, whose
+# latch is five times slower than the one measured.
 # The boost is a hand choice, not solved. Its MOS capacitor from the tail node
 # to the rail draws boost_oxide (F/um^2, from an ngspice transient at tt) times
 # its gate area times the slope through the pair while the rail falls, 50 nA
@@ -85,11 +97,11 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # edge then draws 3.24 pC from the storage rail at sf_m20, so two are used.
 
 solver \
-    pair_types         {n p} \
-    pair_units         {{2 1} {4 1} {2 2} {4 2} {4 5}} \
-    pair_counts        {1 2 4} \
+    pair_types         {n} \
+    pair_units         {{2 1}} \
+    pair_counts        {1} \
     tail_unit          {4 5} \
-    tail_units         {1 2 3 4 5 6 7 8} \
+    tail_units         {5} \
     b_values           {2 2.5 3 3.5 4 4.5 5 5.25 5.5 5.75 6 6.25 6.33 6.5 6.67 6.75 7 7.33 7.5 8 9 10 11 12} \
     unit_limit         20 \
     mirror_units       {{1 1} {1 2}} \
@@ -109,11 +121,24 @@ solver \
     boost_unit         {10 11.4} \
     boost_units        2 \
     boost_oxide        4.4e-15 \
+    layout_offsets {
+        {tt      -0.0058 +0.0192 -0.0007 +0.0242}
+        {tt_m20  +0.0202 +0.0265 +0.0393 +0.0027}
+        {tt_85   -0.0144 +0.0003 -0.0584 +0.0123}
+        {ss_m20  +0.0233 +0.0279 +0.0194 +0.0156}
+        {ss_85   -0.0174 -0.0026 -0.0590 +0.0060}
+        {ff_m20  +0.0353 +0.0409 +0.0284 +0.0430}
+        {ff_85   -0.0141 +0.0056 -0.0515 +0.0152}
+        {sf_m20  +0.0155 +0.0226 +0.0339 +0.0019}
+        {sf_85   -0.0172 -0.0009 -0.0579 +0.0075}
+        {fs_m20  +0.0244 +0.0305 +0.0439 +0.0051}
+        {fs_85   -0.0125 +0.0025 -0.0565 +0.0179}
+    } \
     divider_parasitics {
-        {0 1 24.50e-15} {0 2 15.69e-15} {0 3 24.02e-15} {0 4 12.61e-15} {0 5 9.64e-15}
-        {0 6 10.19e-15} {1 2 7.91e-15}  {1 3 2.21e-15}  {1 4 5.02e-15}  {1 5 0.40e-15}
-        {1 6 1.61e-15}  {1 7 3.97e-15}  {2 3 8.81e-15}  {2 4 4.20e-15}  {2 5 0.69e-15}
-        {2 6 3.34e-15}  {2 7 3.25e-15}  {3 4 8.69e-15}  {3 5 2.05e-15}  {3 6 1.61e-15}
-        {3 7 6.63e-15}  {4 5 10.27e-15} {4 6 4.03e-15}  {4 7 3.65e-15}  {5 6 8.41e-15}
-        {5 7 5.22e-15}  {6 7 11.62e-15}
+        {0 1 24.49e-15} {0 2 15.65e-15} {0 3 27.46e-15} {0 4 12.69e-15} {0 5 9.61e-15}
+        {0 6 10.16e-15} {1 2 7.91e-15}  {1 3 2.21e-15}  {1 4 5.02e-15}  {1 5 0.40e-15}
+        {1 6 1.61e-15}  {1 7 4.00e-15}  {2 3 8.81e-15}  {2 4 4.20e-15}  {2 5 0.69e-15}
+        {2 6 3.34e-15}  {2 7 3.30e-15}  {3 4 8.69e-15}  {3 5 2.05e-15}  {3 6 1.61e-15}
+        {3 7 6.41e-15}  {4 5 10.27e-15} {4 6 4.03e-15}  {4 7 3.57e-15}  {5 6 8.41e-15}
+        {5 7 5.25e-15}  {6 7 11.65e-15}
     }

@@ -243,7 +243,7 @@ proc atalaia::design::command_solver {args} {
     set keys {pair_types pair_units pair_counts tail_unit tail_units b_values unit_limit
         mirror_units stack_sizes element element_capacitors well_capacitance tap_wiring
         oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror
-        boost_unit boost_units boost_oxide divider_parasitics}
+        boost_unit boost_units boost_oxide divider_parasitics layout_offsets}
     set given [options solver $args $keys]
     foreach type [dict get $given pair_types] {
         if {$type ni {n p}} {
@@ -325,6 +325,22 @@ proc atalaia::design::command_solver {args} {
         }
         if {[catch {atalaia::divider::check_parasitics $parasitics $sizes} message]} {
             error "solver: $message"
+        }
+    }
+    set seen {}
+    foreach entry [dict get $given layout_offsets] {
+        if {[llength $entry] != 5} {
+            error "solver: layout_offsets entry '$entry' is not {corner on_static off_static on off}"
+        }
+        set corner [lindex $entry 0]
+        if {$corner in $seen} {
+            error "solver: layout_offsets gives corner $corner twice"
+        }
+        lappend seen $corner
+        foreach value [lrange $entry 1 end] {
+            if {![string is double -strict $value] || abs($value) > 0.5} {
+                error "solver: layout_offsets of $corner holds '$value', not a shift in V within 0.5 V"
+            }
         }
     }
     set limit [dict get $given unit_limit]

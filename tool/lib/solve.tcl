@@ -40,9 +40,17 @@ proc atalaia::solve::context {design rows pelgrom limits} {
     }
     set solver [dict get $design solver]
     set sigma_reference [atalaia::reference::sigma $cell $rows $pelgrom [dict get $solver reference_mirror]]
+    set offsets [dict create]
+    foreach entry [dict get $solver layout_offsets] {
+        set name [lindex $entry 0]
+        if {![dict exists $corners $name]} {
+            error "solver: layout_offsets names corner $name, which the limits do not hold"
+        }
+        dict set offsets $name [lrange $entry 1 end]
+    }
     return [dict create corners $corners references $references rows $rows \
         pelgrom $pelgrom specs [dict get $limits specs] solver $solver \
-        sigma_reference $sigma_reference]
+        sigma_reference $sigma_reference offsets $offsets]
 }
 
 proc atalaia::solve::device_row {context model corner length} {
@@ -262,6 +270,13 @@ proc atalaia::solve::check {context candidate {stop 1}} {
         set v_off_static [expr {($vref + $down) / $k}]
         set v_on [expr {$v_on_static + $rate - $rise / $k}]
         set v_off [expr {$v_off_static - $rate - $fall / $k}]
+        if {[dict exists $context offsets $name]} {
+            lassign [dict get $context offsets $name] shift_on_static shift_off_static shift_on shift_off
+            set v_on_static [expr {$v_on_static + $shift_on_static}]
+            set v_off_static [expr {$v_off_static + $shift_off_static}]
+            set v_on [expr {$v_on + $shift_on}]
+            set v_off [expr {$v_off + $shift_off}]
+        }
         set lag [expr {max(abs($rise), abs($fall), abs($fast))}]
         set i_f_pair [expr {$b * $i_t / ($b + 1.0) / $i_s}]
         if {$polarity eq "n"} {
@@ -617,8 +632,11 @@ proc atalaia::solve::collect {name body} {
 
 # Rebuilds the candidate of a sizing dict and checks it at every corner.
 # Returns {pass margins figures}.
+# The model alone, without the layout offsets, so that the agreement with the
+# benches tests the equations and not the offsets measured from them.
 proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
     lassign [rebuild $design $rows $pelgrom $limits $sizing] context candidate
+    dict set context offsets {}
     return [check $context $candidate 0]
 }
 
