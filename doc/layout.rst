@@ -12,11 +12,11 @@ Layout of the on/off monitor
 
 Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok`` and ``divider``. ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. ``tool/layout/monitor.tcl`` places the tiles and routes them into the whole monitor (section 9).
 
-Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks at 0.63 um pitch, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices to the top edge of the tile, where each is labelled and the ports are numbered in subcircuit order. The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
+Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks at 0.63 um pitch, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices. A port that the level above joins to another tile runs to the top edge of the tile, where it is labelled and numbered in subcircuit order. Every other rail, internal nets and ports that no other tile uses (``atalaia::tile::local_ports``), ends at its last via and is labelled there. VBP is a quiet net: the NMOS devices on it are placed after the others, so that they share the top NMOS row next to the PMOS mirror, and its rail keeps a free pitch on either side (section 10). The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
 
 MIM capacitors are placed over the rows by ``tool/layout/mim.tcl``. Each plate is brought down to a Metal3 pad through a Via4 and Via3 stack and strapped on Metal4 to its rail. Plates are 0.6 um apart (M5.f) and TopMetal1 strips at least 1.7 um apart, and the least side drawn is 1.54 um, below which the kit generator's contact holds no Vmim. No rule of the kit's deck keeps MIM off active area, poly or Metal1 to Metal4.
 
-The figures below come from the runs in the following table, made on the netlist of commit 0765def (sha256 186eb1f2) with the generator of commit cc361aa.
+The figures of sections 2 to 8 come from the runs in the following table, made on the netlist of commit 0765def (sha256 186eb1f2) with the generator of commit cc361aa, except the pictures, which are of run L2. Sections 9 and 10 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +46,12 @@ The figures below come from the runs in the following table, made on the netlist
    * - N2
      - ngspice, the load discharge of ``reference_fall.sp`` at ff_m20 with the S2 netlist of ``reference`` in place of the schematic reference
      - VREF as the rail passes V_off
+   * - L2
+     - ``make layout`` at commit 61d0956, rails ended at their last via and VBP placed as a quiet net
+     - ``build/gds/CELL.gds`` of the six tiles and the monitor
+   * - P2
+     - ``make pictures`` on the L2 GDS
+     - ``doc/layout/CELL.png``
 
 ``tool/atalaia wiring`` sums the capacitors of an extracted netlist for each named net, to VSS and to every other net. Nodes joined by a wiring resistor count as one net. ``tests/wiring.test`` holds it against hand sums and against an ngspice AC run of a small case.
 
@@ -95,7 +101,7 @@ The following table gives each tile's area and outline from runs S1 and P1, and 
 
 The five tiles of the monitor (``hyst_mirror`` sits inside ``comparator``) take 17,895 um^2, four times the layout target of 4500 um^2 and three times the 6000 um^2 of the area row, before any wiring between tiles. The first drawing of the same tiles took 40,600 um^2. Shorter dummies, no dummies on MOS capacitors, arrays wrapped to a chosen tile width, rails over the devices and tie strips only where needed brought it down.
 
-The divider sets a floor. Its seven 23.04 um squares and the 1.79 um one hold about 3720 um^2 of MIM, or 4110 um^2 of Metal5 plate, which no transistor of its own tile is large enough to lie under. With plates at their least spacing and a ring, the tile cannot go below about 4700 um^2, more than the layout target for the whole monitor. The reference is limited by its long devices: the PMOS mirror units of L = 40 um and MS set its width, and its 19 rows each carry a channel. In ``ref_ok``, MC (L = 80 um) sets the width, and the 23 um MIM square lies over the rows.
+The divider sets a floor. Its seven 23.04 um squares and the compensation square (4.37 um in the sizing of run L2) hold about 3720 um^2 of MIM, or 4110 um^2 of Metal5 plate, which no transistor of its own tile is large enough to lie under. With plates at their least spacing and a ring, the tile cannot go below about 4700 um^2, more than the layout target for the whole monitor. The reference is limited by its long devices: the PMOS mirror units of L = 40 um and MS set its width, and its 19 rows each carry a channel. In ``ref_ok``, MC (L = 80 um) sets the width, and the 23 um MIM square lies over the rows.
 
 3 hyst_mirror
 =============
@@ -103,7 +109,7 @@ The divider sets a floor. Its seven 23.04 um squares and the 1.79 um one hold ab
 .. figure:: layout/hyst_mirror.png
    :width: 60 %
 
-   ``hyst_mirror`` from run L1, pictured by run P1.
+   ``hyst_mirror`` from run L2, pictured by run P2.
 
 ``hyst_mirror`` is the B-ratio PMOS load of the latch: 18 units of W = 1 um, L = 1 um (1 + 8 + 8 + 1) in three rows of six with a dummy at each row end, in one n-well inside an n-tap ring, which is the tile's only well tie. Its ports D1 and D2 join the comparator's OFF and ON.
 
@@ -134,7 +140,7 @@ The following table gives the wiring capacitance of its latch nodes from run W1.
 .. figure:: layout/comparator.png
    :width: 40 %
 
-   ``comparator`` from run L1, pictured by run P1.
+   ``comparator`` from run L2, pictured by run P2.
 
 The comparator holds the NMOS pair (four units of 2 um by 1 um), the five tail units and MF (4 um by 5 um), the switches, CON, the two boost units (10 um by 11.4 um, MOS capacitors without dummies) and ``hyst_mirror`` as a subcell. The following table gives the wiring capacitance of its nets that matter from run W1, ``hyst_mirror`` included.
 
@@ -174,7 +180,7 @@ The solver takes each latch node as 5 fF per um^2 of mirror and copy gate plus `
 .. figure:: layout/output_stage.png
    :width: 40 %
 
-   ``output_stage`` from run L1, pictured by run P1.
+   ``output_stage`` from run L2, pictured by run P2.
 
 The output stage holds 26 devices, most of them single, with 16 nets, so each row's channel is about as tall as its devices. From run W1, N1 carries 9.7 fF (3.1 fF to VSS), X 28.4 fF, NG 15.9 fF and PG 22.2 fF. These nodes are driven by tens of nanoamperes, so their wiring adds well under a microsecond to an edge.
 
@@ -184,7 +190,7 @@ The output stage holds 26 devices, most of them single, with 16 nets, so each ro
 .. figure:: layout/reference.png
    :width: 40 %
 
-   ``reference`` from run L1, pictured by run P1.
+   ``reference`` from run L2, pictured by run P2.
 
 The reference holds the PMOS mirror (MP1, MP2, MP3 and MPT, 2 um by 40 um), the pair M1, MT and the M2 array (8 um by 10 um), the strings MR and MD (0.5 um by 15 um), the start-up and the diode string S1 to S7 in wells of their own. The following table gives the wiring capacitance of its bias nets from run W1.
 
@@ -217,7 +223,7 @@ The reference holds the PMOS mirror (MP1, MP2, MP3 and MPT, 2 um by 40 um), the 
      - 4.0 fF
      - 7.7 fF
 
-VBP must follow the rail on the load discharge, so the design allows only a few femtofarads on it to nodes held at VSS (``doc/benches.rst``, section 8). The tile puts about 29 fF there (13.4 fF to VSS and 15.9 fF to other such nodes), drawn by Metal3 rails that run past VBP over the whole height of the tile. In run N2, with the extracted reference in place of the schematic one, VREF is 0.747 V as the 50 mV/us fall passes V_off at ff_m20, against 0.800 V on the schematic and a settled 0.807 V, so the reference_on_fall row (1 %) is lost by a wide margin. The first drawing, with 111 fF from VBP to VBN, VBT and VREF, gave 0.641 V. VBP therefore needs a short route shielded by VDC.
+VBP must follow the rail on the load discharge, so the design allows only a few femtofarads on it to nodes held at VSS (``doc/benches.rst``, section 8). The tile puts about 29 fF there (13.4 fF to VSS and 15.9 fF to other such nodes), drawn by Metal3 rails that run past VBP over the whole height of the tile. In run N2, with the extracted reference in place of the schematic one, VREF is 0.747 V as the 50 mV/us fall passes V_off at ff_m20, against 0.800 V on the schematic and a settled 0.807 V, so the reference_on_fall row (1 %) is lost by a wide margin. The first drawing, with 111 fF from VBP to VBN, VBT and VREF, gave 0.641 V. VBP therefore needs a short route away from held nodes. Section 10 gives the drawing that followed and the row's figures on it.
 
 7 ref_ok
 ========
@@ -225,7 +231,7 @@ VBP must follow the rail on the load discharge, so the design allows only a few 
 .. figure:: layout/ref_ok.png
    :width: 80 %
 
-   ``ref_ok`` from run L1, pictured by run P1.
+   ``ref_ok`` from run L2, pictured by run P2.
 
 The ready detector holds the timer leg, the inverters and the 23 um MIM square CT over its rows. From run W1, EN carries 44.4 fF (11.9 fF to VSS, 9.3 fF to EPS, 8.3 fF to REF_OK), against CT's 0.8 pF, and MG 75.9 fF, 51.7 fF of it to VDC, which is harmless on a node that follows the rail.
 
@@ -235,7 +241,7 @@ The ready detector holds the timer leg, the inverters and the 23 um MIM square C
 .. figure:: layout/divider.png
    :width: 40 %
 
-   ``divider`` from run L1, pictured by run P1.
+   ``divider`` from run L2, pictured by run P2.
 
 The divider holds the seven elements, each in a well of its own, under two columns of MIM squares. The solver's divider model has no shunt at the inner nodes (``well_capacitance`` and ``tap_wiring`` are zero until the layout gives them). The following table gives what the tile adds, from run W1.
 
@@ -325,3 +331,73 @@ The rows are judged on the extraction. The divider's wiring capacitance first br
 
 On the same extraction, the rest of the table and what breaks it are given in ``signoff/pending``. The reference's VBP coupling (section 6) takes VREF 6.3 % to 8.2 % low on the load discharge, and the turn-off comes 5.6 us to 8.9 us after the rail passes V_off. The charge at turn-on (up to 3.97 pC) and the autonomy are missed too, and their causes on the extraction were not probed. The static hysteresis of the new pick is 0.2 mV to 1.4 mV short of 0.25 V at sf_m20, tt_m20 and fs_m20.
 
+
+10 Reference bias on the load discharge
+=======================================
+
+VBP is the gate of the reference's PMOS mirror, so it must fall with the rail on the 50 mV/us load discharge. Every femtofarad from VBP to a node held at VSS draws 50 fA from the diode MP2 there, and the mirror copies lose that share of the loop current. VREF also sits on a high-impedance node, the string MD, and couplings from it to nodes that follow the rail pull it the same way. The own row reference_on_fall allows 1 % of VREF as the rail passes V_off. On the schematic it is 0.67 % to 0.83 %. On the first assembled monitor (commit 4477934) it was 6.3 % to 8.2 %.
+
+The following table gives the runs of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Gives
+   * - R1
+     - ``signoff sim signoff/onoff_monitor.toml reference_fall`` at commit 4477934 and at commit 61d0956
+     - ``vref_fall_error_pct`` at the 11 corners on the extraction
+   * - R2
+     - ngspice on copies of R1's ff_m20 deck, with capacitors of the extracted netlist removed as the tables below give
+     - the same figure at ff_m20
+   * - R3
+     - ngspice on copies of R1's ff_m20 deck at 4477934, with MP2, MK, the M2 array and the MR string copied k times in parallel in the extracted netlist
+     - the same figure at ff_m20
+   * - W2
+     - ``signoff extract`` of ``reference`` and ``tool/atalaia wiring`` at commit 61d0956
+     - VBP's wiring capacitance
+
+The following table gives where the error came from at ff_m20 on the extraction of 4477934 (R2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the extracted netlist
+     - VREF error at ff_m20
+   * - as extracted
+     - 8.18 %
+   * - VBP to VSS (13.4 fF) removed
+     - 5.67 %
+   * - VBP to VREF and KICK (8.5 fF) removed
+     - 5.90 %
+   * - every capacitor from VBP to a net other than VDC removed
+     - 1.49 %
+   * - every capacitor on VREF removed
+     - 5.48 %
+   * - every capacitor on a net of the reference removed
+     - 0.34 %
+
+Each femtofarad from VBP to a held node costs about 0.2 % of VREF. The attempts to mend it are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - VBP to nodes held at VSS
+     - reference_on_fall, 11 corners
+   * - first tile drawing (section 6)
+     - 111 fF to VBN, VBT and VREF alone
+     - VREF 0.641 V at ff_m20 in run N2 against 0.800 V
+   * - tile of commit cc361aa, monitor of 4477934
+     - 29 fF (32 fF in the monitor)
+     - 6.3 % to 8.2 % (R1)
+   * - loop leg copied k times in the netlist of 4477934, not drawn (R3)
+     - unchanged
+     - 6.42 % at k = 2, 4.64 % at k = 4 (ff_m20); 10 nA more rail current for each copy
+   * - rails ended at their last via, MK moved beside MS and a free pitch on either side of VBP's rail (commit 61d0956, committed)
+     - 11.8 fF: VSS 3.1 fF, VREF 3.5 fF, KICK 2.6 fF, VBT 1.2 fF, VBN 1.0 fF (W2)
+     - 3.93 % (ss_85) to 5.00 % (ff_m20) (R1)
+
+The copies of the loop leg help less than their current, because the error is not the mirror's alone. On the drawing of 61d0956, R2 at ff_m20 gives 2.21 % with VBP's held couplings removed, 2.40 % with every capacitor on VREF removed, 3.11 % with VREF's couplings to VDC (4.1 fF) and VBP (3.5 fF) removed, and 0.34 % with every capacitor of the reference's nets removed. The row therefore needs both VBP and VREF held to about 1 fF of such coupling, or VREF decoupled to VSS. A decoupling capacitor would have to hold about 0.5 nA of coupled current for the 32 us of the fall, which takes about 5 pF for 0.5 %, and VREF would then take about 400 us to charge from MP3's 10 nA at start-up, longer than the ready detector's timer. The row stays open with the best figure, 3.93 % to 5.00 %.
