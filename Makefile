@@ -55,6 +55,18 @@ build/gds/onoff_monitor.gds build/layout/onoff_monitor.mag: $(BUILT_NETLIST) too
 	MONITOR_NETLIST=$(BUILT_NETLIST) $(MAGIC) tool/layout/monitor.tcl < /dev/null
 
 # ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+
+# Checks that every tile of the built monitor is still inside its closed guard
+# ring. The GDS is read as it is and never rebuilt here, so that a fault
+# planted in it is judged and not built over.
+.PHONY: rings
+
+rings:
+	klayout -b -r tool/layout/rings.py -rd gds=build/gds/onoff_monitor.gds
+
+# ------------------------------------------------------------------------------
 # Device tables
 # ------------------------------------------------------------------------------
 

@@ -1,18 +1,39 @@
 # ------------------------------------------------------------------------------
-# drop_ring.tcl   deliberate test bug: guard ring taken out of hyst_mirror
+# drop_ring.tcl   deliberate test bug: comparator ring out of the monitor
 # ------------------------------------------------------------------------------
-# Deletes the ring instance from the built tile in a copy of the project and
-# writes its GDS again. The ring is the tile's only well tie, so drc must fail.
+# Deletes the guard ring of the comparator as the built monitor holds it
+# (XCMP) in a copy of the project, and writes only build/gds/onoff_monitor.gds
+# again. make rings must then fail. The kit's drc does not, because other
+# substrate ties are within reach of the comparator's devices.
+
+proc give_up {message} {
+    puts stderr "drop_ring: $message"
+    exit 1
+}
 
 cd build/layout
-load hyst_mirror -silent
+if {![file readable onoff_monitor.mag]} {
+    give_up "no build/layout/onoff_monitor.mag; run make layout first"
+}
+load onoff_monitor -silent
+
+# Subcells below the first level are read only when expanded.
+select top cell
+expand
+if {"comparator" ni [cellname list children onoff_monitor]} {
+    give_up "onoff_monitor holds no comparator"
+}
+
+# ring deleted in the cell that the monitor uses
+load comparator -silent
 select top cell
 if {"guard_ring" ni [instance list children]} {
-    puts stderr "drop_ring: no guard_ring in build/layout/hyst_mirror.mag"
-    exit 1
+    give_up "no guard_ring in comparator"
 }
 select cell guard_ring
 delete
-gds write ../gds/hyst_mirror.gds
-puts "drop_ring: deleted guard_ring"
+
+load onoff_monitor -silent
+gds write ../gds/onoff_monitor.gds
+puts "drop_ring: deleted guard_ring of comparator in onoff_monitor"
 exit 0

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------------
+# rings.py   guard ring of every tile in a monitor's GDS
+# ------------------------------------------------------------------------------
+# Usage: klayout -b -r tool/layout/rings.py -rd gds=GDS
+#    or: $PYTHON_EXE tool/layout/rings.py GDS
+#
+# A tile is a cell below the top that holds other cells. tool/layout/tile.tcl
+# draws its guard ring as one instance of the cell TILE_ring, which must be a
+# closed loop of contacted Activ with every other Activ of the tile inside it.
+# The kit's latch-up rules cannot stand in for this check, because a tile that
+# lost its ring is often still within reach of its neighbours' ties.
+
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    print("rings.py: this Python has no klayout module; run it with $PYTHON_EXE or klayout -b -r",
+          file=sys.stderr)
+    sys.exit(1)
+
+ACTIV = (1, 0)
+CONT  = (6, 0)
+
+
+# Under klayout -b -r, sys.exit with a message exits 0, so every stop goes
+# through here with a number.
+def fail(message):
+    print(f"rings.py: {message}", file=sys.stderr)
+    sys.stderr.flush()
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+def argument():
+    names = globals()
+    if "gds" in names:
+        return names["gds"]
+    if len(sys.argv) == 2:
+        return sys.argv[1]
+    fail("usage: rings.py GDS")
+
+
+def read_top(path):
+    if not os.path.isfile(path):
+        fail(f"{path} not found")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        fail(f"{path} cannot be read: {error}")
+    tops = list(layout.top_cells())
+    stem = os.path.splitext(os.path.basename(path))[0]
+    named = [cell for cell in tops if cell.name == stem]
+    if named:
+        return layout, named[0]
+    if len(tops) != 1:
+        fail(f"{path}: {len(tops)} top cells and none named {stem}")
+    return layout, tops[0]
+
+
+# ------------------------------------------------------------------------------
+# Shapes
+# ------------------------------------------------------------------------------
+
+# Shapes of one layer in the tile's coordinates, from the ring cell alone or
+# from everything but the ring cell.
+def shapes(layout, tile, layer, ring, of_ring):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    walk = tile.begin_shapes_rec(index)
+    if of_ring:
+        walk.unselect_all_cells()
+        walk.select_cells([ring])
+    else:
+        walk.unselect_cells([ring])
+    return db.Region(walk).merged()
+
+
+def tiles_below(layout, top):
+    found = []
+    for index in sorted(top.called_cells()):
+        cell = layout.cell(index)
+        if cell.child_cells() > 0 and not cell.name.endswith("_ring"):
+            found.append(cell)
+    return sorted(found, key=lambda cell: cell.name)
+
+
+# ------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------
+
+# What is wrong with the tile's ring ("" for nothing), and the number of
+# Activ polygons inside it.
+def judge(layout, tile):
+    ring_name = f"{tile.name}_ring"
+    ring = layout.cell(ring_name)
+    uses = 0
+    if ring is not None:
+        uses = sum(instance.size() for instance in tile.each_inst()
+                   if instance.cell_index == ring.cell_index())
+    if uses == 0:
+        return f"{tile.name} has no guard ring ({ring_name})", 0
+    if uses > 1:
+        return f"{tile.name} holds {uses} instances of {ring_name}", 0
+
+    loop = shapes(layout, tile, ACTIV, ring.cell_index(), True)
+    if loop.count() != 1 or sum(polygon.holes() for polygon in loop.each()) != 1:
+        return f"the guard ring of {tile.name} is not one closed loop of Activ", 0
+    if (shapes(layout, tile, CONT, ring.cell_index(), True) & loop).is_empty():
+        return f"the guard ring of {tile.name} has no contact on its Activ", 0
+
+    inner = shapes(layout, tile, ACTIV, ring.cell_index(), False)
+    if inner.is_empty():
+        return f"{tile.name} has no Activ inside its guard ring", 0
+    outside = inner - loop.holes()
+    if not outside.is_empty():
+        box = outside.bbox()
+        return (f"{tile.name} has Activ outside its guard ring, within "
+                f"({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f}) to "
+                f"({box.right * layout.dbu:.2f}, {box.top * layout.dbu:.2f})"), 0
+    return "", inner.count()
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    path = argument()
+    layout, top = read_top(path)
+    tiles = tiles_below(layout, top)
+    if not tiles:
+        fail(f"{path}: {top.name} holds no tile")
+
+    faults = 0
+    for tile in tiles:
+        fault, inside = judge(layout, tile)
+        if fault:
+            print(f"rings: FAILED: {fault}")
+            faults += 1
+        else:
+            print(f"rings: {tile.name:<14} ring closed around Activ polygons: {inside}")
+    if faults:
+        print(f"rings: {faults} of {len(tiles)} tiles of {top.name} failed")
+        sys.stdout.flush()
+        sys.exit(1)
+    print(f"rings: {len(tiles)} tiles of {top.name}, each inside its closed guard ring")
+
+
+main()
