@@ -7,8 +7,8 @@
 # A tile is a cell below the top that holds other cells. tool/layout/tile.tcl
 # draws its guard ring as one instance of the cell TILE_ring, which must be a
 # closed loop of contacted Activ with every other Activ of the tile inside it.
-# The kit's latch-up rules cannot stand in for this check, because a tile that
-# lost its ring is often still within reach of its neighbours' ties.
+# The kit's latch-up rules cannot stand in for this check, because a tile
+# without its ring can still be within reach of the ties beside it.
 
 import os
 import sys
@@ -83,12 +83,9 @@ def shapes(layout, tile, layer, ring, of_ring):
 
 
 def tiles_below(layout, top):
-    found = []
-    for index in sorted(top.called_cells()):
-        cell = layout.cell(index)
-        if cell.child_cells() > 0 and not cell.name.endswith("_ring"):
-            found.append(cell)
-    return sorted(found, key=lambda cell: cell.name)
+    cells = [layout.cell(index) for index in top.called_cells()]
+    return sorted((cell for cell in cells if cell.child_cells() > 0 and not cell.name.endswith("_ring")),
+                  key=lambda cell: cell.name)
 
 
 # ------------------------------------------------------------------------------
