@@ -120,16 +120,29 @@ proc solver_edited {from to} {
     design_of [string map [list $from $to] $command]
 }
 
+# The monitor's solver command with the parasitic between two nodes replaced,
+# whatever its measured value.
+proc parasitic_replaced {pair to} {
+    set channel [open [file join $::root designs onoff_monitor design.tcl]]
+    set text [read $channel]
+    close $channel
+    regexp {\nsolver \\\n.*?\n(?=\S|$)} $text command
+    if {![regsub "\\{$pair \[^\}\]*\\}" $command $to command]} {
+        error "no parasitic between nodes $pair in the solver command"
+    }
+    design_of $command
+}
+
 test design-16 {parasitics with two stack sizes fail} -body {
     solver_edited "stack_sizes        {7}" "stack_sizes        {6 7}"
 } -returnCodes error -match glob -result {*solver: divider_parasitics are measured on one stack, but stack_sizes is '6 7'}
 
 test design-17 {a parasitic on a node past the rail fails} -body {
-    solver_edited "{5 7 5.22e-15}" "{5 8 5.22e-15}"
+    parasitic_replaced {5 7} "{5 8 5.22e-15}"
 } -returnCodes error -match glob -result {*solver: divider parasitic '5 8 5.22e-15': node '8' is not one of 0 to 7}
 
 test design-18 {a garbled parasitic fails} -body {
-    solver_edited "{0 1 26.39e-15}" "{0 1 26.39e-15x}"
+    parasitic_replaced {0 1} "{0 1 26.39e-15x}"
 } -returnCodes error -match glob -result {*solver: divider parasitic '0 1 26.39e-15x': '26.39e-15x' is not a capacitance}
 
 test design-19 {without parasitics several stack sizes pass} -body {
@@ -143,22 +156,23 @@ test design-19 {without parasitics several stack sizes pass} -body {
 } -result {3 7}
 
 test design-20 {a parasitic of two fields fails} -body {
-    solver_edited "{5 7 5.22e-15}" "{5 7}"
+    parasitic_replaced {5 7} "{5 7}"
 } -returnCodes error -match glob -result {*solver: divider parasitic '5 7' is not {node node farads}}
 
 test design-21 {a negative parasitic fails} -body {
-    solver_edited "{0 1 26.39e-15}" "{0 1 -26.39e-15}"
+    parasitic_replaced {0 1} "{0 1 -26.39e-15}"
 } -returnCodes error -match glob -result {*solver: divider parasitic '0 1 -26.39e-15': '-26.39e-15' is not a capacitance}
 
 test design-22 {a parasitic from a node to itself fails} -body {
-    solver_edited "{5 7 5.22e-15}" "{5 5 5.22e-15}"
+    parasitic_replaced {5 7} "{5 5 5.22e-15}"
 } -returnCodes error -match glob -result {*solver: divider parasitic '5 5 5.22e-15' joins a node to itself}
 
 test design-23 {a bad parasitic stops atalaia with exit 1} -setup {
     set channel [open [file join $root designs onoff_monitor design.tcl]]
     set text [read $channel]
     close $channel
-    set path [makeFile [string map {"{5 7 5.22e-15}" "{5 8 5.22e-15}"} $text] bad_parasitic.tcl $scratch]
+    regsub {\{5 7 [^\}]*\}} $text "{5 8 5.22e-15}" text
+    set path [makeFile $text bad_parasitic.tcl $scratch]
 } -body {
     set code [catch {exec tclsh [file join $root tool atalaia] predict $path -out $scratch/bad_parasitic.txt 2>@1} output options]
     list $code [lindex [dict get $options -errorcode] 2] \
@@ -167,3 +181,25 @@ test design-23 {a bad parasitic stops atalaia with exit 1} -setup {
 } -cleanup {
     removeFile bad_parasitic.tcl $scratch
 } -result {1 1 1 0}
+
+# ------------------------------------------------------------------------------
+# Layout offsets
+# ------------------------------------------------------------------------------
+
+test design-24 {an offset entry of four fields fails} -body {
+    solver_edited "{tt      -0.0058 +0.0192 -0.0007 +0.0242}" "{tt -0.0058 +0.0192 -0.0007}"
+} -returnCodes error -match glob -result {*solver: layout_offsets entry 'tt -0.0058 +0.0192 -0.0007' is not {corner on_static off_static on off}}
+
+test design-25 {a corner given twice fails} -body {
+    solver_edited "\{tt_m20 " "\{tt "
+} -returnCodes error -match glob -result {*solver: layout_offsets gives corner tt twice}
+
+test design-26 {a shift just past 0.5 V fails, 0.5 V passes} -body {
+    list [catch {solver_edited "\{tt      -0.0058" "\{tt      -0.5001"} message] [string match "*holds '-0.5001'*" $message] \
+         [catch {solver_edited "\{tt      -0.0058" "\{tt      -0.5"}]
+} -result {1 1 0}
+
+test design-27 {a garbled shift fails} -body {
+    solver_edited "\{tt      -0.0058" "\{tt      -0.0058x"
+} -returnCodes error -match glob -result {*solver: layout_offsets of tt holds '-0.0058x', not a shift in V within 0.5 V}
+

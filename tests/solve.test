@@ -372,7 +372,7 @@ test solve-bad-1 {a design file without a solver entry fails} -setup {
 } -returnCodes error -match glob -result {*no_solver.tcl: no reference entry, which the solver needs}
 
 test solve-bad-2 {a garbled pair type fails} -setup {
-    set text [string map {"pair_types         {n p}" "pair_types         {n x}"} [read [set channel [open $design_file]]]]
+    set text [string map {"pair_types         {n}" "pair_types         {x}"} [read [set channel [open $design_file]]]]
     close $channel
     set path [makeFile $text garbled_solver.tcl $scratch]
 } -body {
@@ -418,3 +418,64 @@ test solve-closest-1 {with no candidate passing, the greater least margin is kep
     list [atalaia::solve::closer $near $far] [atalaia::solve::closer $far $near] \
          [atalaia::solve::closer $tie $near] [atalaia::solve::closer $near $tie]
 } -result {1 0 1 0}
+
+# ------------------------------------------------------------------------------
+# Layout offsets
+# ------------------------------------------------------------------------------
+
+# The committed sizing checked with the design's offsets replaced.
+proc checked_with {offsets} {
+    global design rows pelgrom limits root
+    lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing stored
+    set edited $design
+    dict set edited solver layout_offsets $offsets
+    lassign [atalaia::solve::rebuild $edited $rows $pelgrom $limits $sizing] context candidate
+    lindex [atalaia::solve::check $context $candidate 0] 2
+}
+
+test solve-offsets-1 {each offset moves its own trip point at its own corner} -body {
+    set plain [checked_with {}]
+    set moved [checked_with {{tt 0.001 0.002 0.004 0.008} {ff_85 -0.016 0 0 0}}]
+    set shifts {}
+    foreach corner {tt ff_85 ss_m20} {
+        lassign [dict get $plain $corner] on_static off_static - on off
+        lassign [dict get $moved $corner] on_static_moved off_static_moved - on_moved off_moved
+        lappend shifts [lmap value [list [expr {$on_static_moved - $on_static}] [expr {$off_static_moved - $off_static}] \
+            [expr {$on_moved - $on}] [expr {$off_moved - $off}]] {format %.3f $value}]
+    }
+    set shifts
+} -result {{0.001 0.002 0.004 0.008} {-0.016 0.000 0.000 0.000} {0.000 0.000 0.000 0.000}}
+
+test solve-offsets-2 {the committed pick passes with its offsets and fails with V_off 0.2 V lower at tt} -body {
+    lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing stored
+    set results {}
+    foreach shift {0.0 -0.2} {
+        set edited $design
+        set offsets [lmap entry [dict get $design solver layout_offsets] {
+            if {[lindex $entry 0] eq "tt"} {
+                lset entry 2 [expr {[lindex $entry 2] + $shift}]
+            }
+            set entry
+        }]
+        dict set edited solver layout_offsets $offsets
+        lassign [atalaia::solve::rebuild $edited $rows $pelgrom $limits $sizing] context candidate
+        lappend results [lindex [atalaia::solve::check $context $candidate 0] 0]
+    }
+    set results
+} -result {1 0}
+
+test solve-offsets-3 {the agreement's evaluation leaves the offsets out} -body {
+    lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing stored
+    set edited $design
+    dict set edited solver layout_offsets {{tt 0.1 0.1 0.1 0.1}}
+    set with [lindex [atalaia::solve::evaluate $edited $rows $pelgrom $limits $sizing] 2]
+    dict set edited solver layout_offsets {}
+    set without [lindex [atalaia::solve::evaluate $edited $rows $pelgrom $limits $sizing] 2]
+    expr {[dict get $with tt] eq [dict get $without tt]}
+} -result 1
+
+test solve-offsets-4 {an offset at a corner the limits do not hold fails} -body {
+    set edited $design
+    dict set edited solver layout_offsets {{zz_m20 0 0 0 0}}
+    atalaia::solve::run $edited $rows $pelgrom $limits
+} -returnCodes error -result {solver: layout_offsets names corner zz_m20, which the limits do not hold}

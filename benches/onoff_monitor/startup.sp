@@ -78,9 +78,9 @@ if rough_peak > 0
   meas tran t_rough when v(vctr)=vhalf rise=1 from=t_rough_low
   meas tran rail_rough find v(vdc) at=t_rough
   let v1_v = rail_rough - 0.15
-  let v2_v = v1_v + 0.2
+  let v2_v = rail_rough + 0.15
   let t1_v = v1_v / 1e3
-  let t2_v = t1_v + 0.2 / sweep_rate
+  let t2_v = t1_v + 0.3 / sweep_rate
   set v1s = $&v1_v
   set v2s = $&v2_v
   set t1s = $&t1_v

@@ -184,16 +184,16 @@ meas tran rail_off find v(vdc) at=t_off
 * sweep corners
 let rate = 1e3
 let v1_v = rail_on - 0.15
-let v2_v = v1_v + 0.2
+let v2_v = rail_on + 0.15
 let v3_v = rail_on + 0.3
 let v4_v = rail_off + 0.15
-let v5_v = v4_v - 0.2
+let v5_v = rail_off - 0.15
 let t1_v = v1_v / rate
-let t2_v = t1_v + 0.2 / sweep_rate
+let t2_v = t1_v + 0.3 / sweep_rate
 let t3_v = t2_v + (v3_v - v2_v) / rate
 let t4_v = t3_v + 100e-6
 let t5_v = t4_v + (v3_v - v4_v) / rate
-let t6_v = t5_v + 0.2 / sweep_rate
+let t6_v = t5_v + 0.3 / sweep_rate
 set v1s = $&v1_v
 set v2s = $&v2_v
 set v3s = $&v3_v
@@ -257,11 +257,19 @@ else
 end
 if vctr_up_start < low_limit
   if vctr_down_start > high_limit
-    echo "v_on_static = $&rail_on"
-    echo "v_off_static = $&rail_off"
-    echo "hysteresis_static = $&hysteresis"
-    if $pauses > 4
-      echo "autonomy_ratio = $&autonomy_ratio"
+    if t_on < $t2s
+      if t_off < $t6s
+        echo "v_on_static = $&rail_on"
+        echo "v_off_static = $&rail_off"
+        echo "hysteresis_static = $&hysteresis"
+        if $pauses > 4
+          echo "autonomy_ratio = $&autonomy_ratio"
+        end
+      else
+        echo "sweep window: VCTR falls after the slow downward sweep"
+      end
+    else
+      echo "sweep window: VCTR rises after the slow upward sweep"
     end
   else
     echo "sweep window: VCTR is already low where the downward sweep starts"

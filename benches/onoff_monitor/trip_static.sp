@@ -3,13 +3,14 @@
 * trip_static.sp   rail swept across both trip points at 0.01 V/ms
 * ------------------------------------------------------------------------------
 * A 1 V/ms triangle finds the trip points roughly. The rail is then brought
-* at 1 V/ms to 150 mV below that V_on and swept upward at {sweep} V/s for
-* 200 mV, taken to 300 mV above that V_on, brought down to 150 mV above that
-* V_off and swept downward at {sweep} V/s for 200 mV. A ramp trip point lies
-* past the static one, so each slow sweep starts on the near side of it. The
-* run prints no figure when VCTR is already high at the start of the upward
-* sweep, or already low at the start of the downward one, because the fast
-* ramp then crossed the static trip point and the sweep window is wrong.
+* at 1 V/ms to 150 mV below that V_on and swept upward at {sweep} V/s to
+* 150 mV above it, taken to 300 mV above that V_on, brought down to 150 mV
+* above that V_off and swept downward at {sweep} V/s to 150 mV below it. The
+* window spans both sides because on the extracted monitor at 85 C the 1 V/ms
+* V_on lies up to 70 mV below the static one. The run prints no figure when
+* VCTR is already high at the start of the upward sweep, already low at the
+* start of the downward one, or switches only after a slow sweep has ended,
+* because a trip point then lies outside the sweep window.
 
 .param sweep = 10
 .csparam sweep_rate = {sweep}
@@ -40,16 +41,16 @@ meas tran rail_off find v(vdc) at=t_off
 * sweep corners of the rail
 let rate = 1e3
 let v1_v = rail_on - 0.15
-let v2_v = v1_v + 0.2
+let v2_v = rail_on + 0.15
 let v3_v = rail_on + 0.3
 let v4_v = rail_off + 0.15
-let v5_v = v4_v - 0.2
+let v5_v = rail_off - 0.15
 let t1_v = v1_v / rate
-let t2_v = t1_v + 0.2 / sweep_rate
+let t2_v = t1_v + 0.3 / sweep_rate
 let t3_v = t2_v + (v3_v - v2_v) / rate
 let t4_v = t3_v + 100e-6
 let t5_v = t4_v + (v3_v - v4_v) / rate
-let t6_v = t5_v + 0.2 / sweep_rate
+let t6_v = t5_v + 0.3 / sweep_rate
 set v1s = $&v1_v
 set v2s = $&v2_v
 set v3s = $&v3_v
@@ -89,9 +90,17 @@ let low_limit = $v1s * 0.25
 let high_limit = $v4s * 0.75
 if vctr_up_start < low_limit
   if vctr_down_start > high_limit
-    echo "v_on = $&rail_on"
-    echo "v_off = $&rail_off"
-    echo "hysteresis = $&hysteresis"
+    if t_on < $t2s
+      if t_off < $t6s
+        echo "v_on = $&rail_on"
+        echo "v_off = $&rail_off"
+        echo "hysteresis = $&hysteresis"
+      else
+        echo "sweep window: VCTR falls after the slow downward sweep"
+      end
+    else
+      echo "sweep window: VCTR rises after the slow upward sweep"
+    end
   else
     echo "sweep window: VCTR is already low where the downward sweep starts"
   end
