@@ -22,8 +22,8 @@ The benches in ``benches/onoff_monitor/`` are plain ngspice decks. signoff suppl
      - rail 0 V to vdd and back at 1 V/ms, 500 fF on VCTR
      - v_on, v_off, hysteresis (V); none when VCTR is high at a 1.5 V rail on the way up
    * - ``trip_static.sp``
-     - a 1 V/ms triangle finds the trip points roughly; the rail then rises at 0.01 V/ms from 150 mV below that V_on for 200 mV, goes 300 mV above it, and falls at 0.01 V/ms from 150 mV above that V_off for 200 mV
-     - v_on, v_off, hysteresis (V); none when VCTR is already high or low where a sweep starts
+     - a 1 V/ms triangle finds the trip points roughly; the rail then rises at 0.01 V/ms from 150 mV below that V_on to 150 mV above it, goes 300 mV above it, and falls at 0.01 V/ms from 150 mV above that V_off to 150 mV below it
+     - v_on, v_off, hysteresis (V); none when VCTR is already high or low where a sweep starts, or switches only after a sweep has ended
    * - ``supply.sp``
      - rail to 2.0 V from below, to 3.3 V, back to 2.0 V, each held 1 ms
      - i_rail_2v0, the larger of the two 2.0 V figures, and i_rail_3v3 (nA)
@@ -101,6 +101,31 @@ The trip_static bench was checked on the committed netlist at tt by halving its 
      - 0.3074 V
 
 V_off moves by 0.9 mV, inside the 2 mV of the bench's definition, but V_on moves up by 2.1 mV. The move is upward on the slower sweep, so it is not the latch, which decides late on a faster one. The divider's tap follows its capacitive ratio at the faster sweep and its diode ratio at the slower one, and at tt the two differ by about a millivolt at the pair's input. The miss is listed in ``signoff/pending`` (``atalaia:trip_static_rate``).
+
+On the extracted monitor the sweep window was first 200 mV wide, starting 150 mV below the 1 V/ms V_on. At 85 C the extraction's 1 V/ms V_on lies up to 70 mV below its static one, so VCTR rose only on the 1 V/ms ramp after the window and the bench read that crossing as static. The window now spans 150 mV on either side, in ``trip_static.sp``, ``storage.sp`` and ``startup.sp``, and a crossing after a sweep has ended gives no figure. On the B = 8 monitor (commit aef4c84) the static V_on at tt_85 fell from 2.199 V to 2.186 V with the wider window, and the static hysteresis at the 85 C corners went from between 0.383 V and 0.391 V to between 0.371 V and 0.377 V.
+
+The bench approaches each sweep at 1 V/ms, so the divider's tap enters it at its capacitive ratio. A continuous 0.01 V/ms triangle, 0 V to 2.6 V and down to 1.6 V, was run as a second check on the extraction of the same commit, in ngspice on copies of the signoff decks. The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trip_static.sp: V_on, V_off, hysteresis
+     - continuous triangle: V_on, V_off, hysteresis
+   * - tt
+     - 2.0998 V, 1.8269 V, 0.2730 V
+     - 2.1199 V, 1.8607 V, 0.2592 V (20 us steps)
+   * - ff_m20
+     - 1.9542 V, 1.7039 V, 0.2502 V
+     - 1.9568 V, 1.7638 V, 0.1930 V
+   * - ff_85
+     - 2.0777 V, 1.7064 V, 0.3714 V
+     - 2.0775 V, 1.7064 V, 0.3711 V
+   * - sf_85
+     - 2.2360 V, 1.8595 V, 0.3766 V
+     - 2.2362 V, 1.8595 V, 0.3767 V
+
+At 85 C the two agree within 0.3 mV. At -20 C they do not: V_off on the triangle lies 60 mV higher, and at 0.005 V/ms it rises another 14.6 mV (hysteresis 0.1823 V), so no sweep of this length is static there. The divider's elements carry picoamperes at -20 C, and its tap relaxes from the capacitive ratio toward the diode ratio over hundreds of milliseconds. Its couplings to OFF and ON (10.5 fF) add a kick at each latch flip; with them removed from the triangle's netlist the hysteresis at ff_m20 was 0.2334 V. The static row as signoff measures it is met, but the monitor's trip points are not static at 0.01 V/ms on the extraction at the cold corners, and the static hysteresis there on a slow rail is well under 0.25 V (``atalaia:trip_static_rate``). A DC sweep of the rail gave no usable trip points, because the ready detector's timer and the start-up have no DC meaning. The first triangle at ff_m20 with 20 us steps stopped on a too-small time step at ON, and 50 us steps ran (``atalaia:timestep``).
 
 The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default reltol of 1e-3, and two runs stopped on a too-small time step. Every bench therefore runs at reltol = 1e-4, in signoff and in the tool alike. The time-step stops are not cured by it everywhere: on the netlist before the last change of the reference, the slow sweep of the B = 1 fault stopped at tt_m20, and with Gear integration added the trip_static run at sf_m20 and the storage runs at ff_m20 and one more corner stopped. The last signoff run, on the committed netlist at reltol = 1e-4 alone, completed every run (``atalaia:timestep``).
 

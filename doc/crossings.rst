@@ -92,7 +92,7 @@ The hysteresis with fast transistors and bcs passives is 14 mV short of 0.25 V, 
 3 Results on the extracted monitor
 ==================================
 
-The figures below come from the command of section 1 run on the tree of commit 4477934, with the same loads and options as in section 2.
+The figures below come from the command of section 1 run on the tree of commit 0adf478 (B = 8 from eight units against one, the tile generator's rails ended at their last via), with ``ATALAIA_JOBS=2`` and the same loads and options as in section 2. The schematic of section 2 was not run again at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -104,27 +104,27 @@ The figures below come from the command of section 1 run on the tree of commit 4
      - Fast glitch peak (0.3 V max)
      - Slow glitch peak (0.3 V max)
    * - slow and cold
-     - 2.208 V
-     - 1.880 V
-     - 0.328 V
-     - 0.121 V
-     - 0.076 V
+     - 2.181 V
+     - 1.872 V
+     - 0.309 V
+     - 0.157 V
+     - 0.098 V
    * - passives against slow transistors
-     - 2.202 V
-     - 1.867 V
-     - 0.335 V
-     - 0.121 V
-     - 0.076 V
+     - 2.254 V
+     - 1.858 V
+     - 0.396 V
+     - 0.157 V
+     - 0.098 V
    * - passives against fast transistors
-     - 2.046 V
-     - 1.706 V
-     - 0.341 V
-     - 0.063 V
-     - 0.011 V
+     - 2.036 V
+     - 1.713 V
+     - 0.324 V
+     - 0.082 V
+     - 0.014 V
 
-At the fast and hot crossing with the rail held at 1.55 V, VCTR peaked at 2.8 mV while the rail came up, and the rail current was 117 nA. After VCTR had been high at 2.6 V, the fall to 1.55 V left VCTR at -0.15 uV.
+At the fast and hot crossing with the rail held at 1.55 V, VCTR peaked at 2.9 mV while the rail came up, and the rail current was 117 nA. After VCTR had been high at 2.6 V, the fall to 1.55 V left VCTR at 8 nV.
 
-Every row that these benches measure holds on the extraction at every crossing. The nearest to its limit is the hysteresis with fast transistors and bcs passives, 59 mV below 0.40 V. The extraction sits 69 mV to 119 mV higher in V_on than the schematic and has 68 mV to 104 mV more hysteresis. The glitch peaks are about twice those of the schematic and still well below 0.3 V. The passives now move V_on by 6 mV, against 2 mV on the schematic, which fits the divider's wiring capacitance not following the MIM corners as its elements and compensation do.
+Every row that these benches measure holds on the extraction at every crossing. The nearest to its limit is the hysteresis with wcs passives against slow transistors, 0.396 V, 4 mV below 0.40 V. The wcs passives raise V_on by 73 mV and the hysteresis by 87 mV against the bcs ones at slow and cold, where the earlier extraction (commit 4477934) moved them by 6 mV and 7 mV. The 1 V/ms figures at these crossings are rate-dependent, and the divider's tap is slow at -20 C (``doc/benches.rst``, section 2), so the larger move is not yet explained. The run of commit 4477934 gave a hysteresis of 0.328 V to 0.341 V here.
 
 4 Agreement of the tool with the benches
 ========================================

@@ -88,11 +88,13 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # measured on, so the grid keeps that pick's pair and tail and solves B and
 # the mirror alone. tool/atalaia predict and the agreement test leave them
 # out. The full grid with the offsets picked one tail unit and B = 9, whose
-# latch is five times slower than the one measured. Measured again on the
-# B = 8 pick, with trip_static's sweep window opened to 150 mV either side,
-# the offsets move by up to 20 mV; with those the solver keeps B = 8 and
-# takes the 1 um by 2 um mirror unit as the closest candidate, which was not
-# drawn (atalaia:solver_windows).
+# latch is five times slower than the one measured. The static V_on at 85 C
+# of the run they come from was read partly on the 1 V/ms ramp after the
+# sweep window of trip_static, which was then too narrow. Measured again on
+# the B = 8 pick with the window opened to 150 mV either side, the offsets
+# move by up to 20 mV; with those the solver keeps B = 8 and takes the 1 um
+# by 2 um mirror unit as the closest candidate, which was not drawn
+# (atalaia:solver_windows).
 # The boost is a hand choice, not solved. Its MOS capacitor from the tail node
 # to the rail draws boost_oxide (F/um^2, from an ngspice transient at tt) times
 # its gate area times the slope through the pair while the rail falls, 50 nA

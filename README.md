@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. On the extraction, the 1 V/ms trip rows, the static V_on, the rail current, the glitch rows, the charge at turn-off, the slow start-up and V_on with the divider's wells are met. The static hysteresis misses 0.25 V by up to 2 mV at the cold corners, the reference sags on the load discharge because of VBP's wiring in the reference tile, and with it the turn-off, the autonomy and the charge at turn-on are missed. The area is 22,799 um^2 against 6000 um^2, and the monitor has no fill. On the schematic, before the layout, every binding row and the own rows but the autonomy and the wells were met (`doc/benches.rst`, section 3). Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. The table in section 4 gives the rows from the named run. On the extraction the 1 V/ms and static trip rows, the V_on spread over mismatch, the rail current, the glitch rows, the charge at each edge, the slow start-up and V_on with the divider's wells are met. The reference sags 4 % to 5 % on the load discharge through its bias wiring, so the own rows reference_on_fall and autonomy are missed, as are the hysteresis with the divider's wells, the area (20,324 um^2 against 6000 um^2) and the density minima, since the monitor has no fill. The static hysteresis is met by 0.2 mV at ff_m20 as the bench measures it, but on a continuous 0.01 V/ms triangle it is 0.19 V at the cold corners, because the divider is not static at that rate there (`doc/benches.rst`, section 2). Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
@@ -26,9 +26,10 @@ The two set-up commands are these.
 |---------|--------|
 | `make` | writes the netlist from the sizing into `build/netlist/`, reads it back, draws every tile into `build/gds/` in Magic and assembles the monitor from them |
 | `make pictures` | draws each built tile into `doc/layout/CELL.png` with `tool/layout/picture.py` |
+| `make rings` | checks that every tile of the built monitor holds one closed guard ring about its devices (`tool/layout/rings.py`) |
 | `make test` | extracts the device tables afresh into `build/models/`, runs the Tcl unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/onoff_monitor.toml` on what was built |
 
-`tests/run.tcl` ends with the line `N passed, N failed`; `-files GLOB` runs only the matching suites. `make agreement` runs `tests/agreement.test` alone: the tool's predicted V_on and hysteresis against the trip bench at tt, ss_m20 and ff_85, within the limits that `doc/crossings.rst` gives. `tclsh benches/onoff_monitor/crossings.tcl` runs the shortest benches at the corner crossings; it is not part of CI. A failing test named in `tests/misses`, with its reason, is counted there but does not fail the run. `make lock` copies the locked limits into `signoff/` and is not part of CI. `make extract` writes the committed device tables in `models/` and their report again, and `make update` the committed sizing and netlist.
+`tests/run.tcl` ends with the line `N passed, N failed`; `-files GLOB` runs only the matching suites. `make agreement` runs `tests/agreement.test` alone: the tool's predicted V_on and hysteresis against the trip bench at tt, ss_m20 and ff_85, within the limits that `doc/crossings.rst` gives. `tclsh benches/onoff_monitor/crossings.tcl` runs the shortest benches at the corner crossings, on the extracted monitor with `-netlist build/extracted/onoff_monitor.spice`; it is not part of CI. A failing test named in `tests/misses`, with its reason, is counted there but does not fail the run. `make lock` copies the locked limits into `signoff/` and is not part of CI. `make extract` writes the committed device tables in `models/` and their report again, and `make update` the committed sizing and netlist.
 
 The environment must hold `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2`, which the Makefile exports. The command-line entry is `tool/atalaia`.
 
@@ -67,11 +68,33 @@ Every package that the project's files name was served here, so no substitute st
 
 ## 4 Layout
 
-`tool/layout/tile.tcl` lays out any subcircuit of the monitor netlist as a tile in Magic, from the devices and nets of the netlist alone. Transistors of one model, W and L form a block, and a block of two or more units is placed as a common-centroid array with a dummy at each row end. Each row of devices has a routing channel of Metal2 tracks below it and a tie strip above it. Nets that leave their channel run on Metal3 rails at the right edge, where every port is labelled. A guard ring in a cell of its own surrounds the tile. MIM capacitors are placed over the rows by `tool/layout/mim.tcl`, with both plates brought down to the rails. `make layout` builds every tile, and `make pictures` draws each one into `doc/layout/` with `tool/layout/picture.py`.
+`tool/layout/tile.tcl` lays out any subcircuit of the monitor netlist as a tile in Magic, from the devices and nets of the netlist alone. Transistors of one model, W and L form a block, and a block of two or more units is placed as a common-centroid array with a dummy at each row end. Each row of devices has a routing channel of Metal2 tracks below it and a tie strip above it. Nets that leave their channel run on Metal3 rails over the devices. A port that another tile uses runs to the top edge, where it is labelled, and every other rail ends at its last via. A guard ring in a cell of its own surrounds the tile. MIM capacitors are placed over the rows by `tool/layout/mim.tcl`, with both plates brought down to the rails. `make layout` builds every tile, and `make pictures` draws each one into `doc/layout/` with `tool/layout/picture.py`.
 
 `tool/layout/monitor.tcl` assembles the whole monitor from the tiles' `.mag` files. It reads the instances of `onoff_monitor` and their nets from the netlist, places the tiles in two rows that face one routing channel, the upper row mirrored, and routes every net that two tiles use on Metal2 tracks in the channel with Metal3 stubs from the port rails. VDC, VSS and VCTR are pins at the block's edge. A port that its own tile never uses (the comparator's VBP and REF_OK) is left open, so that no wire loads the net.
 
-The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile and the assembled monitor are clean in signoff's DRC and LVS, but the monitor's outline is 20,843 um^2, against the 4500 um^2 layout target and the 6000 um^2 area row, it misses the kit's global density minima, and the extracted divider and reference miss rows that the schematic meets.
+The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile and the assembled monitor are clean in signoff's DRC and LVS but for the density minima of the whole monitor. `make rings` checks that every tile of the assembled monitor keeps its guard ring, which the kit's latch-up rules do not catch.
+
+![The assembled monitor](doc/layout/onoff_monitor.png)
+
+The picture is drawn by `tool/layout/picture.py` from `build/gds/onoff_monitor.gds`. The following table gives the rows on the extraction from the signoff run of commit 0adf478 (`signoff run signoff/onoff_monitor.toml`), worst over the eleven corners.
+
+| Row | Limit | Worst on the extraction | Status |
+|-----|-------|-------------------------|--------|
+| hysteresis at 1 V/ms | 0.25 V to 0.40 V | 0.275 V (tt) to 0.316 V | met |
+| V_on at 1 V/ms | 1.9 V to 2.5 V | 1.973 V (ff_m20) to 2.217 V | met |
+| static hysteresis at 0.01 V/ms | 0.25 V to 0.40 V | 0.2502 V (ff_m20) to 0.377 V | met, see section 1 |
+| static V_on | 1.9 V to 2.5 V | 1.954 V (ff_m20) to 2.288 V | met |
+| rail current at 2.0 V | 300 nA | 156.3 nA (ff_85) | met |
+| sigma of V_on over 40 samples | 60 mV | 29.7 mV | met |
+| glitch, fast and slow ramp | 0.3 V | 0.157 V and 0.098 V (ss_m20) | met |
+| area | 6000 um^2 | 20,324 um^2 | missed |
+| turn-off delay (stretch) | 2 us | 3.2 us to 5.5 us | missed |
+| rail current at 3.3 V (stretch) | 500 nA | 185.6 nA | met |
+| charge at the rising and falling VCTR edge (own) | 3 pC | 2.89 pC and 0.89 pC | met |
+| autonomy (own) | 0.9 to 1.1 | 1.47 to 2.18 | missed |
+| VREF on the load discharge (own) | 1 % | 4.14 % to 5.31 % | missed |
+| slow start-up V_on less static V_on (own) | -0.05 V to 0.10 V | -0.001 V to 0.021 V | met |
+| hysteresis and V_on with the divider's wells (own) | as above | 0.37 V to 0.53 V, 2.19 V to 2.44 V | hysteresis missed |
 
 ## 5 Repository
 
