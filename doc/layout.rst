@@ -47,7 +47,7 @@ The figures of sections 2 to 8 come from the runs in the following table, made o
      - ngspice, the load discharge of ``reference_fall.sp`` at ff_m20 with the S2 netlist of ``reference`` in place of the schematic reference
      - VREF as the rail passes V_off
    * - L2
-     - ``make layout`` at commit 61d0956, rails ended at their last via and VBP placed as a quiet net
+     - ``make layout`` at commit f223c34: rails ended at their last via, VBP placed as a quiet net, and the B = 8 sizing
      - ``build/gds/CELL.gds`` of the six tiles and the monitor
    * - P2
      - ``make pictures`` on the L2 GDS
@@ -325,12 +325,17 @@ The rows are judged on the extraction. The divider's wiring capacitance first br
    * - first pass: the solver now picks one pair unit and B = 15/2
      - 31.2 fF
      - not run, the tap's capacitive ratio on the redrawn layout was 0.4315 against 3/7
-   * - second pass (committed)
+   * - second pass
      - 28.3 fF
      - hysteresis 0.314 V to 0.337 V, V_on 1.997 V to 2.238 V (signoff run with wire resistance)
+   * - measured again after rails were ended at their last via (commit 61d0956)
+     - 29.4 fF
+     - hysteresis 0.296 V to 0.335 V (signoff run of 61d0956, stopped after the glitch bench)
+   * - measured again on the B = 8 pick, eight units against one (commit f223c34, committed)
+     - 32.2 fF
+     - hysteresis 0.275 V to 0.316 V, V_on 1.973 V to 2.217 V (signoff run of 0adf478)
 
-On the same extraction, the rest of the table and what breaks it are given in ``signoff/pending``. The reference's VBP coupling (section 6) takes VREF 6.3 % to 8.2 % low on the load discharge, and the turn-off comes 5.6 us to 8.9 us after the rail passes V_off. The charge at turn-on (up to 3.97 pC) and the autonomy are missed too, and their causes on the extraction were not probed. The static hysteresis of the new pick is 0.2 mV to 1.4 mV short of 0.25 V at sf_m20, tt_m20 and fs_m20.
-
+The B = 8 pick came from the solver once it took the extraction's trip points as ``layout_offsets`` (``designs/onoff_monitor/design.tcl``). Its comparator tile is smaller, and the monitor's outline went from 22,799 um^2 to 20,324 um^2 by signoff's figure. On the same extraction the static rows, the charge at each edge and the V_on spread over mismatch are now met. What still breaks the table is given in ``signoff/pending``: the reference's sag on the load discharge (section 10), which takes the turn-off and the autonomy with it, the divider's wells, the area and the density.
 
 10 Reference bias on the load discharge
 =======================================
