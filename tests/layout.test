@@ -190,11 +190,14 @@ test layout-16 {the reference: VBP's rail ends inside the tile, its NMOS devices
     lassign [run_tile [file join $root designs onoff_monitor onoff_monitor.spice] monitor_reference \
         reference] code output
     set text [read_text $scratch/monitor_reference/reference.mag]
+    array unset label_top
+    array unset unit_y
     foreach net {VBP VDC} {
-        regexp -line "^rlabel metal3 -?\\d+ -?\\d+ -?\\d+ (-?\\d+) \\S+ $net\$" $text -> top($net)
+        regexp -line "^rlabel metal3 -?\\d+ -?\\d+ -?\\d+ (-?\\d+) \\S+ $net\$" $text -> label_top($net)
     }
     foreach name {XMK XMS XM2_1} {
-        regexp -line "^use \\S+\\s+$name\\n\\S+ \\S+\\ntransform -?\\d+ -?\\d+ -?\\d+ -?\\d+ -?\\d+ (-?\\d+)" $text -> row($name)
+        regexp -line "^use \\S+\\s+$name\\n\\S+ \\S+\\ntransform -?\\d+ -?\\d+ -?\\d+ -?\\d+ -?\\d+ (-?\\d+)" $text -> unit_y($name)
     }
-    list $code [expr {$top(VBP) < $top(VDC) - 1000}] [expr {$row(XMK) == $row(XMS)}] [expr {$row(XMK) > $row(XM2_1)}]
+    list $code [expr {$label_top(VBP) < $label_top(VDC) - 1000}] [expr {$unit_y(XMK) == $unit_y(XMS)}] \
+         [expr {$unit_y(XMK) > $unit_y(XM2_1)}]
 } -result {0 1 1 1}
