@@ -48,6 +48,9 @@ The benches in ``benches/onoff_monitor/`` are plain ngspice decks. signoff suppl
    * - ``trip_wells.sp``
      - as ``trip.sp``, with the kit's junction model on every inner node of the divider
      - v_on, v_off, hysteresis (V)
+   * - ``hold.sp``
+     - rail on 200 pF at 1 V/ms to vdd, held 200 ms, down at 1 V/ms to 1.0 V; first the triangle of ``trip.sp``
+     - vctr_held_min, vctr_falls, hysteresis_hold (V), v_off_shift (V); section 9
 
 ``glitch.sp`` also prints two figures of the project's own for the release of the comparator: vctr_peak_fast_long, the peak of VCTR when the fast ramp is held for 1 ms, past the rise of REF_OK, and vctr_after_rise, VCTR after the rail is then raised 350 mV.
 
@@ -334,3 +337,150 @@ On the 50 mV/us fall VREF drops below its settled value because devices whose dr
 
 The drains of MCN (on MG, a diode to the rail) and of the tail (on TAIL, which follows the tap) move with the rail, so they are now biased from VBT, a copy of the VBN leg, and their couplings move VBT alone. The remaining error is the reference's own and the pair's gate on VREF. signoff's reference_fall bench gives 0.67 % (ss_85) to 0.83 % (ff_m20) over the corners, and the own row reference_on_fall is met. The leg adds about 10 nA to the rail current at 2.0 V.
 
+9 VCTR held at the top of the rail
+==================================
+
+The ready detector is a timer, and once the monitor has turned on, the rail can go on rising to vdd, stay there for as long as the shunt limiter holds it, and come back down. VCTR must stay high through all of this and fall once, at V_off. ``hold.sp`` drives the rail as it is used: the 200 pF storage capacitor, fed through 10 kOhm from a source that rises at 1 V/ms to vdd, holds 200 ms and falls at 1 V/ms to a 1.0 V rail. The hold is long because the divider's tap settles from the ratio that it follows on the ramp to its diode ratio of 3/7 while the rail stays at vdd. At ss_m20 the tap's ratio is 0.4310 after 50 ms, 0.4287 after 100 ms and 0.4284 after 150 ms, and at ff_m20, sf_m20 and tt_85 it is settled within 50 ms. A first run on the stiff 1 V/ms triangle of ``trip.sp`` gives v_off_trip at the same corner. The figures and their rows are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row
+     - Limit
+   * - vctr_held_min
+     - least of VCTR over the rail, from 10 us after V_on until the falling rail is 20 mV above V_off
+     - vctr_held
+     - 0.9 or more
+   * - vctr_falls
+     - falls of VCTR through half the rail after V_on, down to the 1.0 V rail
+     - vctr_falls_held
+     - exactly 1
+   * - hysteresis_hold
+     - V_on less V_off, each the rail where VCTR crosses half the rail in the held run
+     - hysteresis_held
+     - 0.25 V to 0.40 V, as the hysteresis row
+   * - v_off_shift
+     - V_off of the held run less v_off_trip
+     - none
+     - none
+
+The figures on the extracted monitor come from ``signoff sim signoff/onoff_monitor.toml hold`` after ``make layout``, and are given in the table below. At every corner vctr_held_min is 0.99999 or more and vctr_falls is 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_on
+     - V_off after the hold
+     - hysteresis_hold
+     - v_off_trip
+     - v_off_shift
+   * - tt
+     - 2.116 V
+     - 1.858 V
+     - 0.258 V
+     - 1.811 V
+     - +47.0 mV
+   * - tt_m20
+     - 2.086 V
+     - 1.868 V
+     - 0.217 V
+     - 1.775 V
+     - +93.2 mV
+   * - tt_85
+     - 2.135 V
+     - 1.810 V
+     - 0.325 V
+     - 1.814 V
+     - -3.7 mV
+   * - ss_m20
+     - 2.198 V
+     - 1.960 V
+     - 0.237 V
+     - 1.880 V
+     - +80.6 mV
+   * - ss_85
+     - 2.228 V
+     - 1.915 V
+     - 0.313 V
+     - 1.915 V
+     - -0.4 mV
+   * - ff_m20
+     - 1.987 V
+     - 1.762 V
+     - 0.225 V
+     - 1.683 V
+     - +79.4 mV
+   * - ff_85
+     - 2.026 V
+     - 1.708 V
+     - 0.318 V
+     - 1.712 V
+     - -3.7 mV
+   * - sf_m20
+     - 2.133 V
+     - 1.916 V
+     - 0.217 V
+     - 1.825 V
+     - +91.2 mV
+   * - sf_85
+     - 2.186 V
+     - 1.855 V
+     - 0.330 V
+     - 1.860 V
+     - -4.4 mV
+   * - fs_m20
+     - 2.036 V
+     - 1.818 V
+     - 0.217 V
+     - 1.725 V
+     - +93.2 mV
+   * - fs_85
+     - 2.083 V
+     - 1.763 V
+     - 0.321 V
+     - 1.765 V
+     - -2.9 mV
+
+VCTR is held from V_on up to vdd and back down, with no dip and no second fall. PD pulls VCTR low whenever REF_OK is low, so REF_OK stays set at the top of the rail, and a probe with a 5 ms hold at ff_m20 found REF_OK at the rail from V_on to V_off. The rows vctr_held and vctr_falls_held are met at every corner.
+
+The fall itself comes early at the five corners at -20 C, where V_off rises by 79 mV to 93 mV over that of the triangle. There hysteresis_held is 0.217 V to 0.237 V against 0.25 V, so the row is missed at tt_m20, ss_m20, ff_m20, sf_m20 and fs_m20. At tt V_off rises by 47 mV, and hysteresis_held is 0.258 V. The cause is the divider. On the 1 V/ms ramp at -20 C its diodes conduct too little for the tap to follow its diode ratio, and at the three cold corners probed the tap reaches vdd at 0.440 to 0.442 of the rail. During the hold it settles to 3/7 (0.4286), 37 mV to 44 mV lower, so the falling rail brings the tap to the comparator's off threshold that much sooner. At tt_85 the tap is within 0.1 % of 3/7 at the end of the ramp, and at every 85 C corner the hold moves V_off by less than 5 mV. The locked hysteresis row is met on the triangle, where both trip points are taken with the tap on the ramp's ratio, and the static row (0.01 V/ms), with both near the diode ratio, gives about 0.249 V at the cold corners. The held run takes V_on with the tap on the ramp's ratio and V_off with it on the diode ratio, which gives less hysteresis than either. The table below gives the tap from the waveforms of the same runs, written out at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap over the rail at the end of the rise
+     - After the hold
+     - Predicted V_off shift
+     - v_off_shift
+   * - ss_m20
+     - 0.4396
+     - 0.4284
+     - +84 mV
+     - +80.6 mV
+   * - ff_m20
+     - 0.4408
+     - 0.4286
+     - +92 mV
+     - +79.4 mV
+   * - sf_m20
+     - 0.4418
+     - 0.4286
+     - +99 mV
+     - +91.2 mV
+   * - tt_85
+     - 0.4290
+     - 0.4286
+     - +3 mV
+     - -3.7 mV
+
+The predicted shift is the drop of the tap during the hold divided by the ratio at the end of the rise, which assumes that the tap falls with the rail at that ratio. The prediction is 4 % to 16 % high at -20 C, as expected if the diodes conduct a little during the fall. Meeting the row needs the ratio that the tap follows on a ramp at -20 C to be 3/7, which the compensation sized for the 1 V/ms rows does not give.
+
+The figures were checked a second way at sf_m20. The held run of the same deck was run again in ngspice with the rail, VCTR and the tap written out, and the crossings of VCTR through half the rail were found by linear interpolation outside ngspice. That gave one rise, one fall after it, V_on 2.13297 V, V_off 1.91582 V, a hysteresis of 0.21715 V and a least VCTR over the rail of 0.999996, the bench's own figures to the last printed digit. The predicted shifts of the table above agree with v_off_shift to 16 % or better at -20 C. Either check would show a swapped edge, which moves each trip point by more than 0.2 V, or a factor of 2 in a count or a shift.
+
+On the schematic the same command with ``--schematic`` gives vctr_held_min 0.99999 or more and one fall at every corner, and hysteresis_hold 0.043 V to 0.047 V at -20 C, 0.095 V at tt and 0.178 V to 0.225 V at 85 C, because the compensation is sized for the layout's wiring (``doc/layout.rst``, section 9).
+
+The held run completed at every corner, on the schematic and on the extraction, with Gear integration and the tolerances of ``storage.sp``, 1 Ohm in series with the storage capacitor and steps of at most 5 us. Against 1 us, these steps moved V_on and V_off by under 0.3 mV with a 5 ms hold at ss_m20. Short of that, ngspice stopped on a too-small time step at VDC on a VCTR edge. The trapezoidal rule stopped at tt on the schematic. With Gear, the run stopped at tt_m20 on the extraction without the series resistor, at fs_m20 on the schematic with 10 Ohm, and at tt_m20 on the schematic with 1 Ohm and 20 us steps (``atalaia:timestep``).
