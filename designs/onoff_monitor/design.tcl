@@ -73,8 +73,14 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # via, which cut the inner nodes' wiring by up to 8 fF, and again with the
 # B = 8 pick, whose comparator tile put 3.4 fF more from the tap on OFF and
 # ON. The compensation is now 32.2 fF, and a second extraction with it gave
-# the same values within 0.03 fF. The tap's couplings to
-# comparator nodes are counted to VSS. They hold for the stack they were
+# the same values within 0.03 fF. The tap's couplings to OFF and ON
+# (10.5 fF) are counted to the rail, because both latch nodes sit a diode
+# below it until V_on, and its coupling to TAIL, which follows the tap, is
+# left out; its other couplings to comparator nodes are counted to VSS.
+# Counted to VSS, as first, OFF and ON left the tap at 0.440 to 0.442 of the
+# rail on a 1 V/ms ramp at -20 C, against its diode ratio of 3/7, and V_off
+# rose 80 mV to 93 mV after 200 ms at the top of the rail (hold bench). They
+# hold for the stack they were
 # measured on, so the grid keeps that stack alone. Without them the tap's
 # capacitive ratio fell from 3/7 to 0.394, and the extracted monitor's
 # hysteresis at 1 V/ms grew to 0.49 V at tt.
@@ -85,8 +91,8 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # model put the static hysteresis 5 mV to 25 mV above the extraction, and at
 # 85 C the 1 V/ms hysteresis 65 mV to 75 mV above it, so with the offsets the
 # solver sees the layout's own windows. They hold near the pick they were
-# measured on, so the grid keeps that pick's pair and tail and solves B and
-# the mirror alone. tool/atalaia predict and the agreement test leave them
+# measured on, so the grid keeps that pick's pair, tail and 800 fF divider
+# elements and solves B and the mirror alone. tool/atalaia predict and the agreement test leave them
 # out. The full grid with the offsets picked one tail unit and B = 9, whose
 # latch is five times slower than the one measured. The static V_on at 85 C
 # of the run they come from was read partly on the 1 V/ms ramp after the
@@ -113,7 +119,7 @@ solver \
     mirror_units       {{1 1} {1 2}} \
     stack_sizes        {7} \
     element            {sg13_hv_pmos 1 10} \
-    element_capacitors {100e-15 200e-15 400e-15 800e-15} \
+    element_capacitors {800e-15} \
     well_capacitance   0 \
     tap_wiring         0 \
     oxide_capacitance  1.7e-15 \
@@ -141,10 +147,10 @@ solver \
         {fs_85   -0.0125 +0.0025 -0.0565 +0.0179}
     } \
     divider_parasitics {
-        {0 1 24.49e-15} {0 2 15.65e-15} {0 3 27.46e-15} {0 4 12.69e-15} {0 5 9.61e-15}
-        {0 6 10.16e-15} {1 2 7.91e-15}  {1 3 2.21e-15}  {1 4 5.02e-15}  {1 5 0.40e-15}
-        {1 6 1.61e-15}  {1 7 4.00e-15}  {2 3 8.81e-15}  {2 4 4.20e-15}  {2 5 0.69e-15}
-        {2 6 3.34e-15}  {2 7 3.30e-15}  {3 4 8.69e-15}  {3 5 2.05e-15}  {3 6 1.61e-15}
-        {3 7 6.41e-15}  {4 5 10.27e-15} {4 6 4.03e-15}  {4 7 3.57e-15}  {5 6 8.41e-15}
-        {5 7 5.25e-15}  {6 7 11.65e-15}
+        {0 1 24.39e-15} {0 2 15.64e-15} {0 3 16.19e-15} {0 4 12.64e-15} {0 5 9.61e-15}
+        {0 6 10.21e-15} {1 2 7.91e-15}  {1 3 2.23e-15}  {1 4 5.02e-15}  {1 5 0.40e-15}
+        {1 6 1.61e-15}  {1 7 4.07e-15}  {2 3 8.60e-15}  {2 4 4.20e-15}  {2 5 0.71e-15}
+        {2 6 3.35e-15}  {2 7 3.37e-15}  {3 4 8.88e-15}  {3 5 2.08e-15}  {3 6 1.39e-15}
+        {3 7 17.10e-15} {4 5 10.27e-15} {4 6 4.03e-15}  {4 7 3.57e-15}  {5 6 8.41e-15}
+        {5 7 5.24e-15}  {6 7 11.68e-15}
     }
