@@ -128,7 +128,27 @@ The bench approaches each sweep at 1 V/ms, so the divider's tap enters it at its
      - 2.2360 V, 1.8595 V, 0.3766 V
      - 2.2362 V, 1.8595 V, 0.3767 V
 
-At 85 C the two agree within 0.3 mV. At -20 C they do not: V_off on the triangle lies 60 mV higher, and at 0.005 V/ms it rises another 14.6 mV (hysteresis 0.1823 V), so no sweep of this length is static there. The divider's elements carry picoamperes at -20 C, and its tap relaxes from the capacitive ratio toward the diode ratio over hundreds of milliseconds. Its couplings to OFF and ON (10.5 fF) add a kick at each latch flip; with them removed from the triangle's netlist the hysteresis at ff_m20 was 0.2334 V. The static row as signoff measures it is met, but the monitor's trip points are not static at 0.01 V/ms on the extraction at the cold corners, and the static hysteresis there on a slow rail is well under 0.25 V (``atalaia:trip_static_rate``). A DC sweep of the rail gave no usable trip points, because the ready detector's timer and the start-up have no DC meaning. The first triangle at ff_m20 with 20 us steps stopped on a too-small time step at ON, and 50 us steps ran (``atalaia:timestep``).
+At 85 C the two agree within 0.3 mV. At -20 C they do not: V_off on the triangle lies 60 mV higher, and at 0.005 V/ms it rises another 14.6 mV (hysteresis 0.1823 V), so no sweep of this length is static there. The divider's elements carry picoamperes at -20 C, and its tap relaxes from the capacitive ratio toward the diode ratio over hundreds of milliseconds. Its couplings to OFF and ON (10.5 fF) add a kick at each latch flip; with them removed from the triangle's netlist the hysteresis at ff_m20 was 0.2334 V. The static row as signoff measured it was met, but the monitor's trip points were not static at 0.01 V/ms on that extraction at the cold corners, and the static hysteresis there on a slow rail was well under 0.25 V. A DC sweep of the rail gave no usable trip points, because the ready detector's timer and the start-up have no DC meaning. The first triangle at ff_m20 with 20 us steps stopped on a too-small time step at ON, and 50 us steps ran (``atalaia:timestep``).
+
+The cause was the divider's compensation, which counted the tap's couplings to OFF and ON to VSS although both nodes follow the rail until V_on, so the tap sat at 0.441 of the rail on a ramp against its diode ratio of 3/7 (``doc/layout.rst``, section 9). With those couplings counted to the rail (commit 8df1f22), the same check gives the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trip_static.sp: V_on, V_off, hysteresis
+     - continuous triangle: V_on, V_off, hysteresis
+   * - tt
+     - 2.1669 V, 1.8463 V, 0.3206 V
+     - 2.1665 V, 1.8480 V, 0.3186 V
+   * - ff_m20
+     - 2.0371 V, 1.7671 V, 0.2700 V
+     - 2.0355 V, 1.7534 V, 0.2820 V
+   * - sf_m20
+     - 2.1892 V, 1.9190 V, 0.2703 V
+     - 2.1928 V, 1.9159 V, 0.2770 V
+
+V_on agrees within 4 mV and V_off within 14 mV, and the triangle's hysteresis is the larger at -20 C.
 
 The 0.01 V/ms sweep read the hysteresis up to 20 mV off at ngspice's default reltol of 1e-3, and two runs stopped on a too-small time step. Every bench therefore runs at reltol = 1e-4, in signoff and in the tool alike. The time-step stops are not cured by it everywhere: on the netlist before the last change of the reference, the slow sweep of the B = 1 fault stopped at tt_m20, and with Gear integration added the trip_static run at sf_m20 and the storage runs at ff_m20 and one more corner stopped. The last signoff run, on the committed netlist at reltol = 1e-4 alone, completed every run (``atalaia:timestep``).
 
@@ -366,7 +386,7 @@ The ready detector is a timer, and once the monitor has turned on, the rail can 
      - none
      - none
 
-The figures on the extracted monitor come from ``signoff sim signoff/onoff_monitor.toml hold`` after ``make layout``, and are given in the table below. At every corner vctr_held_min is 0.99999 or more and vctr_falls is 1.
+The first figures on the extracted monitor came from ``signoff sim signoff/onoff_monitor.toml hold`` after ``make layout`` at commit 4477934 (B = 15/2, compensation 28.3 fF), and are given in the table below, with the analysis that followed. At every corner vctr_held_min is 0.99999 or more and vctr_falls is 1.
 
 .. list-table::
    :header-rows: 1
@@ -484,3 +504,72 @@ The figures were checked a second way at sf_m20. The held run of the same deck w
 On the schematic the same command with ``--schematic`` gives vctr_held_min 0.99999 or more and one fall at every corner, and hysteresis_hold 0.043 V to 0.047 V at -20 C, 0.095 V at tt and 0.178 V to 0.225 V at 85 C, because the compensation is sized for the layout's wiring (``doc/layout.rst``, section 9).
 
 The held run completed at every corner, on the schematic and on the extraction, with Gear integration and the tolerances of ``storage.sp``, 1 Ohm in series with the storage capacitor and steps of at most 5 us. Against 1 us, these steps moved V_on and V_off by under 0.3 mV with a 5 ms hold at ss_m20. Short of that, ngspice stopped on a too-small time step at VDC on a VCTR edge. The trapezoidal rule stopped at tt on the schematic. With Gear, the run stopped at tt_m20 on the extraction without the series resistor, at fs_m20 on the schematic with 10 Ohm, and at tt_m20 on the schematic with 1 Ohm and 20 us steps (``atalaia:timestep``).
+
+
+The cause was mended in commit 8df1f22, where the compensation counts the tap's couplings to OFF and ON to the rail and the tap follows 3/7 on a ramp at -20 C (``doc/layout.rst``, section 9). The signoff run of that commit gives the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_on
+     - V_off after the hold
+     - hysteresis_hold
+     - v_off_shift
+   * - tt
+     - 2.184 V
+     - 1.824 V
+     - 0.360 V
+     - +4.4 mV
+   * - tt_m20
+     - 2.152 V
+     - 1.835 V
+     - 0.317 V
+     - -3.6 mV
+   * - tt_85
+     - 2.198 V
+     - 1.788 V
+     - 0.410 V
+     - -2.8 mV
+   * - ss_m20
+     - 2.266 V
+     - 1.931 V
+     - 0.335 V
+     - -19.1 mV
+   * - ss_85
+     - 2.299 V
+     - 1.888 V
+     - 0.411 V
+     - -2.5 mV
+   * - ff_m20
+     - 2.049 V
+     - 1.727 V
+     - 0.322 V
+     - +2.6 mV
+   * - ff_85
+     - 2.082 V
+     - 1.689 V
+     - 0.393 V
+     - -2.7 mV
+   * - sf_m20
+     - 2.201 V
+     - not measured
+     - not measured
+     - not measured
+   * - sf_85
+     - 2.244 V
+     - 1.838 V
+     - 0.405 V
+     - -3.3 mV
+   * - fs_m20
+     - 2.100 V
+     - 1.783 V
+     - 0.318 V
+     - -6.4 mV
+   * - fs_85
+     - 2.149 V
+     - 1.736 V
+     - 0.413 V
+     - -2.3 mV
+
+The hold now moves V_off by 19 mV at most, and VCTR is held with one fall at ten corners. At sf_m20 ngspice stopped on a too-small time step at VDC as the rail began to fall, 204.7 ms into the run (``atalaia:timestep``). hysteresis_held follows the 1 V/ms row and exceeds 0.40 V at four 85 C corners, for the reason given in ``doc/layout.rst``, section 9.

@@ -92,7 +92,7 @@ The hysteresis with fast transistors and bcs passives is 14 mV short of 0.25 V, 
 3 Results on the extracted monitor
 ==================================
 
-The figures below come from the command of section 1 run on the tree of commit 0adf478 (B = 8 from eight units against one, the tile generator's rails ended at their last via), with ``ATALAIA_JOBS=2`` and the same loads and options as in section 2. The schematic of section 2 was not run again at that commit.
+The figures below come from the command of section 1 run on the tree of commit 8df1f22 (B = 8 from eight units against one, the divider's compensation of 13.0 fF), with ``ATALAIA_JOBS=3`` and the same loads and options as in section 2. The schematic of section 2 was not run again at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -104,27 +104,27 @@ The figures below come from the command of section 1 run on the tree of commit 0
      - Fast glitch peak (0.3 V max)
      - Slow glitch peak (0.3 V max)
    * - slow and cold
-     - 2.181 V
-     - 1.872 V
-     - 0.309 V
+     - 2.276 V
+     - 1.951 V
+     - 0.326 V
      - 0.157 V
      - 0.098 V
    * - passives against slow transistors
-     - 2.254 V
-     - 1.858 V
-     - 0.396 V
+     - 2.265 V
+     - 1.938 V
+     - 0.326 V
      - 0.157 V
      - 0.098 V
    * - passives against fast transistors
-     - 2.036 V
-     - 1.713 V
-     - 0.324 V
+     - 2.098 V
+     - 1.688 V
+     - 0.410 V, missed
      - 0.082 V
      - 0.014 V
 
-At the fast and hot crossing with the rail held at 1.55 V, VCTR peaked at 2.9 mV while the rail came up, and the rail current was 117 nA. After VCTR had been high at 2.6 V, the fall to 1.55 V left VCTR at 8 nV.
+At the fast and hot crossing with the rail held at 1.55 V, VCTR peaked at 2.9 mV while the rail came up, and the rail current was 117 nA. After VCTR had been high at 2.6 V, the fall to 1.55 V left VCTR at -39 nV.
 
-Every row that these benches measure holds on the extraction at every crossing. The nearest to its limit is the hysteresis with wcs passives against slow transistors, 0.396 V, 4 mV below 0.40 V. The wcs passives raise V_on by 73 mV and the hysteresis by 87 mV against the bcs ones at slow and cold, where the earlier extraction (commit 4477934) moved them by 6 mV and 7 mV. The 1 V/ms figures at these crossings are rate-dependent, and the divider's tap is slow at -20 C (``doc/benches.rst``, section 2), so the larger move is not yet explained. The run of commit 4477934 gave a hysteresis of 0.328 V to 0.341 V here.
+The hysteresis with fast transistors and bcs passives at 85 C is 10 mV over 0.40 V, as the 1 V/ms row is at the 85 C corners of the specification (``signoff/pending``). Every other figure holds. The passives move V_on by 11 mV at slow and cold. On the extraction of commit 0adf478, whose compensation counted the tap's couplings to OFF and ON to VSS, the wcs passives had moved V_on by 73 mV there, and that move is gone with the tap on 3/7. The run of commit 4477934 gave a hysteresis of 0.328 V to 0.341 V here.
 
 4 Agreement of the tool with the benches
 ========================================

@@ -331,11 +331,36 @@ The rows are judged on the extraction. The divider's wiring capacitance first br
    * - measured again after rails were ended at their last via (commit 61d0956)
      - 29.4 fF
      - hysteresis 0.296 V to 0.335 V (signoff run of 61d0956, stopped after the glitch bench)
-   * - measured again on the B = 8 pick, eight units against one (commit f223c34, committed)
+   * - measured again on the B = 8 pick, eight units against one (commit f223c34)
      - 32.2 fF
      - hysteresis 0.275 V to 0.316 V, V_on 1.973 V to 2.217 V (signoff run of 0adf478)
+   * - the tap's couplings to OFF and ON (10.5 fF) counted to the rail instead of VSS (commit 8df1f22, committed)
+     - 13.0 fF
+     - hysteresis 0.320 V to 0.419 V, over 0.40 V at four 85 C corners, V_on 2.059 V to 2.308 V (signoff sim of trip at 8df1f22)
 
-The B = 8 pick came from the solver once it took the extraction's trip points as ``layout_offsets`` (``designs/onoff_monitor/design.tcl``). Its comparator tile is smaller, and the monitor's outline went from 22,799 um^2 to 20,324 um^2 by signoff's figure. On the same extraction the static rows, the charge at each edge and the V_on spread over mismatch are now met. What still breaks the table is given in ``signoff/pending``: the reference's sag on the load discharge (section 10), which takes the turn-off and the autonomy with it, the divider's wells, the area and the density.
+Counted to VSS, the couplings of the tap to OFF and ON made the compensation too large. Both latch nodes sit a diode below the rail until V_on, so on a rising rail they pull the tap up, and the tap followed 0.440 to 0.442 of the rail on a 1 V/ms ramp at -20 C against its diode ratio of 3/7. At -20 C the divider relaxes to its diode ratio over hundreds of milliseconds, so the static trip points depended on the rail's history there: 0.193 V of hysteresis at ff_m20 on a continuous 0.01 V/ms triangle against 0.250 V from trip_static, and 0.168 V to 0.214 V after 200 ms at the top of the rail (hold bench). Counted to the rail, the compensation fell to 13.0 fF, the static hysteresis became 0.266 V to 0.383 V, and the triangle agrees with trip_static within 12 mV (``doc/benches.rst``, section 2).
+
+The 1 V/ms hysteresis then exceeds 0.40 V at 85 C. The latch's hysteresis is proportional to absolute temperature, 0.267 V at -20 C and 0.379 V at 85 C in trip_static at tt, and the 1 V/ms ramp adds 35 mV to 55 mV to it, so the span from the cold static figure to the hot 1 V/ms one is 0.153 V against the 0.15 V of the window, and no mirror ratio fits both ends. The attempts are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Static hysteresis, -20 C
+     - 1 V/ms hysteresis, 85 C
+   * - compensation 32.2 fF, OFF and ON counted to VSS (0adf478)
+     - 0.250 V to 0.257 V in trip_static, 0.193 V at ff_m20 on the continuous triangle
+     - 0.289 V to 0.316 V
+   * - compensation 13.0 fF, OFF and ON counted to the rail (8df1f22, committed)
+     - 0.266 V to 0.270 V
+     - 0.399 V to 0.419 V
+   * - as above with ten tail units and B = 15/2, parasitics not measured again (not committed)
+     - not run
+     - 0.428 V to 0.433 V at tt_85, ss_85 and fs_85
+
+A faster latch did not help here, and the mend needs a hysteresis whose temperature coefficient is smaller than that of the latch alone. The row stays open with its best figure (``signoff/pending``).
+
+The B = 8 pick came from the solver once it took the extraction's trip points as ``layout_offsets`` (``designs/onoff_monitor/design.tcl``). Its comparator tile is smaller, and the monitor's outline went from 22,799 um^2 to 20,324 um^2 by signoff's figure. On its extraction the static rows and the V_on spread over mismatch are met. What still breaks the table is given in ``signoff/pending``: the 1 V/ms hysteresis at 85 C (below), the reference's sag on the load discharge (section 10), which takes the turn-off and the autonomy with it, the charge at turn-on at two corners, the divider's wells, the area and the density.
 
 10 Reference bias on the load discharge
 =======================================

@@ -92,8 +92,11 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # 85 C the 1 V/ms hysteresis 65 mV to 75 mV above it, so with the offsets the
 # solver sees the layout's own windows. They hold near the pick they were
 # measured on, so the grid keeps that pick's pair, tail and 800 fF divider
-# elements and solves B and the mirror alone. tool/atalaia predict and the agreement test leave them
-# out. The full grid with the offsets picked one tail unit and B = 9, whose
+# elements and solves B and the mirror alone. They were measured before the
+# tap's couplings to OFF and ON were counted to the rail, which cut the
+# compensation from 32.2 fF to 13.0 fF and moved the 1 V/ms trip points by up
+# to 100 mV, and were not measured again. tool/atalaia predict and the
+# agreement test leave them out. The full grid with the offsets picked one tail unit and B = 9, whose
 # latch is five times slower than the one measured. The static V_on at 85 C
 # of the run they come from was read partly on the 1 V/ms ramp after the
 # sweep window of trip_static, which was then too narrow. Measured again on
