@@ -282,7 +282,7 @@ The 1 V/ms trip points move from the static ones by the latch's rate term and th
 
 The model and the bench disagree on the sign of the move at the hot corners, where the bench's 1 V/ms trip points lie inside the static ones, and by 10 mV to 25 mV at the cold ones.
 
-The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the sizing before the layout (test rate-bench of ``tests/rate.test``, with the tail boost's current counted on the fall) gave K = 17.8. It held the 0.3 V/ms sweep within 10 % but put the 50 mV/us turn-off 83 % too far below V_off, so the design file keeps K = 9.6. The test now runs on the extracted monitor of the sizing with the layout's divider parasitics. On the B = 15/2 pick the fit gave K = 32.8, held 0.3 V/ms within 14 % and the fall within 1 %. That fall was set by the reference's sag on the extraction (``doc/layout.rst``, section 10), which the law does not model, so the agreement there was not taken as evidence for the law. On the B = 8 pick with the compensation of 32.2 fF (CI run of commit e378952) it gave K = 41.2, missed the 0.3 V/ms check by 29 % and the fall by 81 %, and rate-bench-2 was listed as a miss again.
+The model is pessimistic at the hot corners, where it puts the 1 V/ms hysteresis 5 mV to 11 mV above the static one and the bench up to 5 mV below it. The divider model leaves out the tap's lead at low slopes, and the reference model's temperature slope is too steep (``tests/misses``). The same fit repeated on the sizing before the layout (test rate-bench of ``tests/rate.test``, with the tail boost's current counted on the fall) gave K = 17.8. It held the 0.3 V/ms sweep within 10 % but put the 50 mV/us turn-off 83 % too far below V_off, so the design file keeps K = 9.6. The test now runs on the extracted monitor of the sizing with the layout's divider parasitics. On the B = 15/2 pick the fit gave K = 32.8, held 0.3 V/ms within 14 % and the fall within 1 %. That fall was set by the reference's sag on the extraction (``doc/layout.rst``, section 10), which the law does not model, so the agreement there was not taken as evidence for the law. On the B = 8 pick with the compensation of 32.2 fF (CI run of commit e378952) it gave K = 41.2, missed the 0.3 V/ms check by 29 % and the fall by 81 %, and rate-bench-2 was listed as a miss again. With the tap's couplings to OFF and ON counted to the rail (13.0 fF, ``tests/rate.test`` at commit 6541543) the tap follows 3/7 on the ramps, and the fit gives K = 24.9, holds the 0.3 V/ms check within 6.1 % and the 50 mV/us fall within 18.8 %, so rate-bench-2 passes and is off the list.
 
 The solver now sees the extracted monitor through ``layout_offsets``, the difference between the extraction's trip points and the model's at each corner for one pick, measured from a signoff run. With them it keeps the pick's pair and tail and solves B and the mirror alone. ``tool/atalaia predict`` and the agreement test leave the offsets out, so they test the equations alone. On the B = 8 pick with the 32.2 fF compensation the model's 1 V/ms hysteresis was 21 % over the extraction at tt and 29 % over at ff_85. With the tap's couplings to OFF and ON counted to the rail (13.0 fF, commit 8df1f22) the tap follows 3/7 on the ramp, as the model assumes, and ``make agreement`` passes all 12 cases.
 

@@ -61,8 +61,9 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # gate plus node_capacitance. rate_scale is the slow-passage constant K that
 # `tool/atalaia rate` fitted at tt from the trip_static bench at 0.1 V/ms and
 # 1 V/ms on a B = 6.5 candidate, where it held 0.3 V/ms within 15 %. The same
-# fit on the extracted monitor gave 32.8 for the B = 15/2 pick and 41.2 for
-# the B = 8 one, whose 50 mV/us fall it misses by 81 % (tests/misses).
+# fit on the extracted monitor gave 32.8 for the B = 15/2 pick, 41.2 for the
+# B = 8 one with 32.2 fF of compensation and 24.9 with 13.0 fF, where it holds
+# the 50 mV/us fall within 19 %.
 # mirror_efficiency scales B in equations 22 and 23, so that the static
 # hysteresis of that candidate matched trip_static at tt.
 # divider_parasitics are the wiring capacitors of the laid-out seven-element
