@@ -630,10 +630,10 @@ proc atalaia::solve::collect {name body} {
     dict set collected $name $body
 }
 
-# Rebuilds the candidate of a sizing dict and checks it at every corner.
-# Returns {pass margins figures}.
-# The model alone, without the layout offsets, so that the agreement with the
+# Rebuilds the candidate of a sizing dict and checks it at every corner with
+# the model alone, without the layout offsets, so that the agreement with the
 # benches tests the equations and not the offsets measured from them.
+# Returns {pass margins figures}.
 proc atalaia::solve::evaluate {design rows pelgrom limits sizing} {
     lassign [rebuild $design $rows $pelgrom $limits $sizing] context candidate
     dict set context offsets {}

@@ -114,6 +114,25 @@ proc atalaia::tile::subcircuits {path} {
     return $names
 }
 
+# Nets of one device line that reach a device terminal: all of a device's,
+# and of a subcircuit instance those on its used ports.
+proc atalaia::tile::used_nets {netlist device known {depth 0}} {
+    set nets [dict get $device nets]
+    set child [dict get $device model]
+    if {$child ni $known} {
+        return $nets
+    }
+    set child_ports [dict get [atalaia::spice::read_subckt $netlist $child] ports]
+    set child_used [used_ports $netlist $child $known [expr {$depth + 1}]]
+    set used {}
+    foreach net $nets port $child_ports {
+        if {$port in $child_used} {
+            lappend used $net
+        }
+    }
+    return $used
+}
+
 # Ports of a subcircuit that reach a device terminal, through its own
 # subcircuit instances as well.
 proc atalaia::tile::used_ports {netlist model known {depth 0}} {
@@ -123,19 +142,7 @@ proc atalaia::tile::used_ports {netlist model known {depth 0}} {
     set subckt [atalaia::spice::read_subckt $netlist $model]
     set used {}
     foreach device [dict get $subckt devices] {
-        set nets [dict get $device nets]
-        set child [dict get $device model]
-        if {$child in $known} {
-            set child_ports [dict get [atalaia::spice::read_subckt $netlist $child] ports]
-            set child_used [used_ports $netlist $child $known [expr {$depth + 1}]]
-            foreach net $nets port $child_ports {
-                if {$port in $child_used} {
-                    lappend used $net
-                }
-            }
-        } else {
-            lappend used {*}$nets
-        }
+        lappend used {*}[used_nets $netlist $device $known $depth]
     }
     set result {}
     foreach port [dict get $subckt ports] {
@@ -169,17 +176,7 @@ proc atalaia::tile::local_ports {netlist model} {
                 lappend own $nets
                 continue
             }
-            if {$child in $known} {
-                set child_ports [dict get [atalaia::spice::read_subckt $netlist $child] ports]
-                set child_used [used_ports $netlist $child $known]
-                foreach net $nets port $child_ports {
-                    if {$port in $child_used} {
-                        lappend others $net
-                    }
-                }
-            } else {
-                lappend others {*}$nets
-            }
+            lappend others {*}[used_nets $netlist $device $known]
         }
         foreach nets $own {
             foreach net $nets port $ports {
