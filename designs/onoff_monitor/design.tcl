@@ -120,11 +120,12 @@ solver \
     tail_units         {5} \
     b_values           {2 2.5 3 3.5 4 4.5 5 5.25 5.5 5.75 6 6.25 6.33 6.5 6.67 6.75 7 7.33 7.5 8 9 10 11 12} \
     unit_limit         20 \
-    mirror_units       {{1 1} {1 2}} \
+    mirror_units       {{1 1}} \
     stack_sizes        {7} \
-    element            {sg13_hv_pmos 1 10} \
-    element_capacitors {800e-15} \
-    well_capacitance   0 \
+    element            {sg13_hv_pmos 2 1} \
+    tap_capacitances   {0.5e-12 1e-12 1.5e-12 2e-12 3e-12} \
+    inner_shunt        5e-15 \
+    inner_shunt_tolerance 5e-15 \
     tap_wiring         0 \
     oxide_capacitance  1.7e-15 \
     tap_tolerance      0.3 \

@@ -241,7 +241,7 @@ proc atalaia::design::command_reference {args} {
 proc atalaia::design::command_solver {args} {
     variable design
     set keys {pair_types pair_units pair_counts tail_unit tail_units b_values unit_limit
-        mirror_units stack_sizes element element_capacitors well_capacitance tap_wiring
+        mirror_units stack_sizes element tap_capacitances inner_shunt inner_shunt_tolerance tap_wiring
         oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror
         boost_unit boost_units boost_oxide divider_parasitics layout_offsets}
     set given [options solver $args $keys]
@@ -279,8 +279,8 @@ proc atalaia::design::command_solver {args} {
             error "solver: B '$value' must be 1 or more"
         }
     }
-    foreach value [dict get $given element_capacitors] {
-        positive "solver element capacitor" $value
+    foreach value [dict get $given tap_capacitances] {
+        positive "solver tap capacitance" $value
     }
     lassign [dict get $given element] model width length
     device $model
@@ -311,7 +311,7 @@ proc atalaia::design::command_solver {args} {
     if {![string is double -strict $tolerance] || $tolerance < 0 || $tolerance >= 1} {
         error "solver: tap_tolerance must lie from 0 to below 1, not '$tolerance'"
     }
-    foreach key {well_capacitance tap_wiring} {
+    foreach key {inner_shunt inner_shunt_tolerance tap_wiring} {
         set value [dict get $given $key]
         if {![string is double -strict $value] || $value < 0} {
             error "solver: $key must be zero or more, not '$value'"

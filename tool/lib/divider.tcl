@@ -246,3 +246,78 @@ proc atalaia::divider::tap_sigma {sigma_element m n} {
     check_stack $m $n
     return [expr {$sigma_element * sqrt(double($m) * ($n - $m) / $n)}]
 }
+
+# ------------------------------------------------------------------------------
+# Tap capacitors
+# ------------------------------------------------------------------------------
+# The stack without element capacitors, and one capacitor from the tap to
+# each rail. Every other node of the stack carries a shunt to VSS (its well
+# and wiring) whose charge passes partly through the tap: node j below the tap
+# draws the share j/m of its current from the tap, a node above it the share
+# (n - j)/(n - m). Seen from the tap, each shunt s is a load s (j/n) share / k
+# to VSS, which the lower capacitor is made smaller by.
+
+namespace eval atalaia::divider {
+    namespace export inner_load tap_capacitors tap_ramp_error tap_ratio
+}
+
+proc atalaia::divider::inner_weight {m n} {
+    check_stack $m $n
+    set weight 0.0
+    for {set j 1} {$j < $n} {incr j} {
+        if {$j == $m} {
+            continue
+        }
+        set share [expr {$j < $m ? double($j) / $m : double($n - $j) / ($n - $m)}]
+        set weight [expr {$weight + double($j) / $n * $share}]
+    }
+    return $weight
+}
+
+# Tap load (F) of a shunt s on every inner node other than the tap.
+proc atalaia::divider::inner_load {m n shunt} {
+    if {![string is double -strict $shunt] || $shunt < 0} {
+        error "inner shunt '$shunt' is not a capacitance"
+    }
+    expr {$shunt * [inner_weight $m $n] * $n / $m}
+}
+
+# The two tap capacitors for a total c_total (F): C_VDC / (C_VDC + C_VSS +
+# c_load + inner load) = k, with c_load the tap's own load to VSS (pair gate,
+# well, wiring). Returns a dict c_vdc, c_vss, c_inner.
+proc atalaia::divider::tap_capacitors {m n c_total c_load shunt} {
+    check_stack $m $n
+    foreach {name value} [list total $c_total "tap load" $c_load] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "$name '$value' is not a capacitance"
+        }
+    }
+    set k [expr {double($m) / $n}]
+    set c_inner [inner_load $m $n $shunt]
+    set c_vss [expr {(1.0 - $k) * $c_total - $c_load - $c_inner}]
+    if {$c_vss <= 0} {
+        error "a total of $c_total F cannot carry the tap load of [expr {$c_load + $c_inner}] F"
+    }
+    dict create c_vdc [expr {$k * $c_total}] c_vss $c_vss c_inner $c_inner
+}
+
+# Capacitive ratio C_VDC / (C_VDC + C_VSS + c_load + c_inner) of drawn tap
+# capacitors.
+proc atalaia::divider::tap_ratio {c_vdc c_vss c_load c_inner} {
+    set total [expr {$c_vdc + $c_vss + $c_load + $c_inner}]
+    if {$total <= 0} {
+        error "the tap carries no capacitance"
+    }
+    expr {$c_vdc / $total}
+}
+
+# Tap error (V) at v_end on a ramp of slope (V/s) from v_start, for inner
+# shunts off their design value by shunt_error (F) at every node. Their
+# extra charge is drawn through the tap, C_total de/dt = -I - g e, with the
+# tap's conductance from the elements above and below it.
+proc atalaia::divider::tap_ramp_error {device m n c_total shunt_error v_start v_end slope celsius} {
+    check_stack $m $n
+    set drive [expr {-$shunt_error * [inner_weight $m $n] * $slope / $c_total}]
+    lag $device $n $celsius $v_start $v_end $slope 1e-3 $c_total \
+        [expr {1.0 / ($n - $m) + 1.0 / $m}] $drive
+}

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval atalaia::netlist {
-    namespace export write mim_side
+    namespace export write mim_side mim_capacitance
 
     # shapes of the fixed devices around the sized ones, W L in um
     variable switch_shape  {2 1}
@@ -77,8 +77,6 @@ proc atalaia::netlist::divider {sizing} {
     lassign [dict get $sizing stack] m n
     atalaia::divider::check_stack $m $n
     lassign [dict get $sizing element] model width length
-    set side [mim_side [dict get $sizing element_c]]
-    set compensation [mim_side [dict get $sizing compensation_c]]
     set lines [list ".subckt divider VDC VSS VCRESC"]
     set nodes [list VSS]
     for {set i 1} {$i < $n} {incr i} {
@@ -90,14 +88,31 @@ proc atalaia::netlist::divider {sizing} {
         set high [lindex $nodes [expr {$i + 1}]]
         lappend lines [device_line XE[expr {$i + 1}] $low $low $high $high $model [list $width $length]]
     }
-    for {set i 0} {$i < $n} {incr i} {
-        set low [lindex $nodes $i]
-        set high [lindex $nodes [expr {$i + 1}]]
-        lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XC[expr {$i + 1}] $high $low $side $side]
-    }
-    lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XCX VDC VCRESC $compensation $compensation]
     lappend lines ".ends divider"
-    return [list $lines $m $n $side $compensation]
+    return [list $lines $m $n]
+}
+
+# The tap capacitors in a cell of their own, so that the layout can place
+# them over other parts.
+proc atalaia::netlist::divider_cap {sizing} {
+    set high [mim_side [dict get $sizing tap_c_vdc]]
+    set low [mim_side [dict get $sizing tap_c_vss]]
+    set lines [list ".subckt divider_cap VDC VSS VCRESC"]
+    lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XCH VDC VCRESC $high $high]
+    lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XCL VCRESC VSS $low $low]
+    lappend lines ".ends divider_cap"
+    return [list $lines $high $low]
+}
+
+# Capacitance (F) of a square MIM capacitor of side w (um) at the typical
+# corner, the inverse of mim_side.
+proc atalaia::netlist::mim_capacitance {side} {
+    variable mim_area
+    variable mim_perimeter
+    if {![string is double -strict $side] || $side <= 0} {
+        error "MIM side must be positive, not '$side'"
+    }
+    expr {$mim_area * $side * $side + 4.0 * $mim_perimeter * $side}
 }
 
 proc atalaia::netlist::mirror {sizing} {
@@ -222,7 +237,7 @@ proc atalaia::netlist::output_stage {sizing} {
 # Returns the netlist text for a sizing dict and the hand-drawn cells file.
 proc atalaia::netlist::text {sizing cells_path command} {
     foreach key {pair_type pair_unit pair_count tail_unit tail_units b_strings mirror_unit
-            stack element element_c compensation_c boost_unit boost_units} {
+            stack element tap_c_vdc tap_c_vss boost_unit boost_units} {
         if {![dict exists $sizing $key]} {
             error "the sizing has no $key"
         }
@@ -239,7 +254,8 @@ proc atalaia::netlist::text {sizing cells_path command} {
     # the cells file's own banner is replaced by this file's
     set cells [string trim [regsub {^(\*[^\n]*\n)+\n} $cells {}]]
 
-    lassign [divider $sizing] divider_lines m n side compensation
+    lassign [divider $sizing] divider_lines m n
+    lassign [divider_cap $sizing] cap_lines high low
     lassign [mirror $sizing] mirror_lines rail
     lassign [dict get $sizing b_strings] p s
     lassign [dict get $sizing element] element_model element_width element_length
@@ -252,9 +268,12 @@ proc atalaia::netlist::text {sizing cells_path command} {
     lappend parts $cells
     lappend parts [section "Rising-voltage divider" [concat [list \
         "* $n diode-connected $element_model elements (W = $element_width um, L = $element_length um)," \
-        "* each in its own well, tapped $m up: k = $m/$n. A [trim $side] um MIM square sits" \
-        "* across each element and a [trim $compensation] um one from the tap to the rail, which" \
-        "* makes the capacitive ratio k with the pair's gate counted." ""] $divider_lines]]
+        "* each in its own well tied to its source, tapped $m up: k = $m/$n. The" \
+        "* diodes set the tap at DC. On a ramp the tap follows the two capacitors of" \
+        "* divider_cap, a [trim $high] um MIM square to the rail and a [trim $low] um one" \
+        "* to VSS, whose ratio is k with the pair's gate and the inner nodes' shunts" \
+        "* counted. The capacitors are a cell of their own, to lie over other parts." ""] \
+        $divider_lines [list ""] $cap_lines]]
     lappend parts [section "Hysteresis mirrors M4 to M7" [concat [list \
         "* B = $p/$s from units of W = [lindex [dict get $sizing mirror_unit] 0] um, L = [lindex [dict get $sizing mirror_unit] 1] um: M4 and M7 are" \
         "* the diode loads on D1 and D2 ([plural $s unit]), M5 and M6 the cross-coupled" \
@@ -282,6 +301,7 @@ proc atalaia::netlist::text {sizing cells_path command} {
         "XREF     VDC    VSS    VREF   VBN    VBP    KICK   VBT    reference" \
         "XOK      VDC    VSS    VBT    KICK   REF_OK EN     OKB    ref_ok" \
         "XDIV     VDC    VSS    VCRESC divider" \
+        "XDIVC    VDC    VSS    VCRESC divider_cap" \
         "XCMP     VDC    VSS    VREF   VCRESC VBT    VBP    EN     OKB    REF_OK OFF    ON     comparator" \
         "XOUT     VDC    VSS    OFF    ON     OKB    VCTR   output_stage" \
         ".ends onoff_monitor"]]

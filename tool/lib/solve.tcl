@@ -2,8 +2,8 @@
 # solve.tcl   least-area sizing of the comparator and divider
 # ------------------------------------------------------------------------------
 # The grid is coarse and stated in the design file. The divider is sized
-# first for each stack: the smallest element capacitor whose tap error stays
-# within the lag limit at every corner. Comparator candidates are then checked
+# first for each stack: the smallest pair of tap capacitors whose tap error
+# stays within the lag limit at every corner. Comparator candidates are then checked
 # corner by corner, and a candidate is dropped at its first failing corner.
 
 namespace eval atalaia::solve {
@@ -62,77 +62,45 @@ proc atalaia::solve::device_row {context model corner length} {
 # Divider
 # ------------------------------------------------------------------------------
 
-# Tap errors per corner for unit k_C - k on three ramps: 1 V/ms from 0 V to
-# V_on, 1 V/ms from 3.3 V to V_off, and 50 mV/us from V_on to V_off.
-proc atalaia::solve::unit_errors {context n c} {
-    variable v_on_target
-    variable v_off_target
-    lassign [dict get $context solver element] model width length
-    set result [dict create]
-    dict for {name corner} [dict get $context corners] {
-        set row [device_row $context $model $corner $length]
-        set device [dict create i_s [expr {[dict get $row i_sq] * $width / $length}] \
-            n [dict get $row n] vt0 [dict get $row vt0]]
-        set errors {}
-        foreach {start end slope} [list 0.0 $v_on_target 1e3 3.3 $v_off_target -1e3 \
-                $v_on_target $v_off_target -5e4] {
-            lappend errors [atalaia::divider::unit_ramp_error $device $n $c $start $end $slope \
-                [dict get $corner temp]]
-        }
-        dict set result $name $errors
-    }
-    return $result
-}
-
-# The smallest element capacitor for stack m of n with the tap load c_tap
-# that keeps every tap error within the lag limit. Returns a dict (c, c_x,
-# errors per corner) or {} when no capacitor in the list does.
+# The smallest total of tap capacitors for stack m of n with the tap load
+# c_tap that keeps every tap error within the lag limit, with every inner
+# shunt off its design value by the tolerance either way. The errors are
+# taken on three ramps: 1 V/ms from 0 V to V_on, 1 V/ms from 3.3 V to V_off,
+# and 50 mV/us from V_on to V_off. Returns a dict (c_total, c_vdc, c_vss,
+# c_inner, errors per corner) or {} when no total in the list does.
 proc atalaia::solve::size_divider {context m n c_tap} {
     variable lag_limit
-    variable cache
+    variable v_on_target
+    variable v_off_target
     set solver [dict get $context solver]
-    set c_well [dict get $solver well_capacitance]
-    foreach c [dict get $solver element_capacitors] {
-        if {![info exists cache(unit,$n,$c)]} {
-            set cache(unit,$n,$c) [unit_errors $context $n $c]
-        }
-        set stack [dict create m $m n $n c $c c_tap $c_tap c_well $c_well]
-        if {[llength [dict get $solver divider_parasitics]]} {
-            dict set stack parasitics [dict get $solver divider_parasitics]
-        }
-        if {[catch {atalaia::divider::compensation $stack} c_x]} {
+    set shunt [dict get $solver inner_shunt]
+    set tolerance [dict get $solver inner_shunt_tolerance]
+    lassign [dict get $solver element] model width length
+    set c_load [expr {$c_tap + $shunt}]
+    foreach c_total [dict get $solver tap_capacitances] {
+        if {[catch {atalaia::divider::tap_capacitors $m $n $c_total $c_load $shunt} drawn]} {
             continue
         }
-        dict set stack c_x $c_x
-        set k [expr {double($m) / $n}]
-        set tolerance [dict get $solver tap_tolerance]
         set errors [dict create]
         set worst 0.0
         dict for {name corner} [dict get $context corners] {
-            # MIM capacitors move with the corner, the MOS tap load does not,
-            # and the tap load itself is known only within its tolerance
+            set row [device_row $context $model $corner $length]
+            set device [dict create i_s [expr {[dict get $row i_sq] * $width / $length}] \
+                n [dict get $row n] vt0 [dict get $row vt0]]
+            # MIM capacitors move with the corner
             set factor [dict get {typ 1.0 bcs 0.9 wcs 1.1} [dict get $corner cap]]
-            set corner_errors {0.0 0.0 0.0}
-            foreach load [list [expr {$c_tap * (1.0 - $tolerance)}] $c_tap [expr {$c_tap * (1.0 + $tolerance)}]] {
-                set scaled [dict merge $stack [dict create c [expr {$c * $factor}] \
-                    c_x [expr {$c_x * $factor}] c_tap $load]]
-                set drive [expr {[atalaia::divider::capacitive_ratio $scaled] - $k}]
-                set index 0
-                foreach unit [dict get $cache(unit,$n,$c) $name] {
-                    set error [expr {$unit * $drive}]
-                    if {abs($error) > abs([lindex $corner_errors $index])} {
-                        lset corner_errors $index $error
-                    }
-                    incr index
-                }
-            }
-            dict set errors $name $corner_errors
-            foreach error $corner_errors {
+            set corner_errors {}
+            foreach {start end slope} [list 0.0 $v_on_target 1e3 3.3 $v_off_target -1e3 \
+                    $v_on_target $v_off_target -5e4] {
+                set error [atalaia::divider::tap_ramp_error $device $m $n [expr {$c_total * $factor}] \
+                    $tolerance $start $end $slope [dict get $corner temp]]
+                lappend corner_errors $error
                 set worst [expr {max($worst, abs($error))}]
             }
+            dict set errors $name $corner_errors
         }
         if {$worst <= $lag_limit} {
-            return [dict create c $c c_x $c_x errors $errors worst $worst]
+            return [dict merge $drawn [dict create c_total $c_total errors $errors worst $worst]]
         }
     }
     return {}
@@ -539,8 +507,8 @@ proc atalaia::solve::sizing_of {candidate solver} {
         mirror_unit    [dict get $candidate mirror] \
         stack          [list [dict get $candidate m] [dict get $candidate n]] \
         element        [dict get $solver element] \
-        element_c      [format %.4g [dict get $candidate divider c]] \
-        compensation_c [format %.4g [dict get $candidate divider c_x]] \
+        tap_c_vdc      [format %.4g [dict get $candidate divider c_vdc]] \
+        tap_c_vss      [format %.4g [dict get $candidate divider c_vss]] \
         boost_unit     [dict get $solver boost_unit] \
         boost_units    [dict get $solver boost_units] \
         area_um2       [format %.1f [dict get $candidate area]] \
@@ -601,7 +569,7 @@ proc atalaia::solve::read_sizing {path} {
     if {[llength $sizing] % 2} {
         error "$path: the sizing block is not key and value pairs"
     }
-    foreach key {pair_type pair_unit pair_count tail_units b b_strings mirror_unit stack element element_c compensation_c} {
+    foreach key {pair_type pair_unit pair_count tail_units b b_strings mirror_unit stack element tap_c_vdc tap_c_vss} {
         if {![dict exists $sizing $key]} {
             error "$path: the sizing block has no $key"
         }
@@ -705,7 +673,7 @@ proc atalaia::solve::rebuild {design rows pelgrom limits sizing} {
     set c_tap [expr {[dict get $solver oxide_capacitance] * $width * $length * $count + [dict get $solver tap_wiring]}]
     set divider [size_divider $context $m $n $c_tap]
     if {$divider eq ""} {
-        error "no element capacitor of the grid keeps the divider of the sizing within the lag limit"
+        error "no tap capacitance of the grid keeps the divider of the sizing within the lag limit"
     }
     lassign [input_sigma $context $pair [dict get $sizing mirror_unit] $strings $m $n] sigma_input sigma_mirror
     set candidate [dict create polarity $polarity pair $pair i_t $i_t \
