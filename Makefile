@@ -37,7 +37,7 @@ update: size
 # Every tile is a subcircuit of the netlist laid out by tool/layout/tile.tcl,
 # which writes build/gds/CELL.gds and build/layout/CELL.mag. A tile that
 # instantiates another is built after it, from its .mag.
-TILES       := hyst_mirror comparator output_stage reference ref_ok divider
+TILES       := hyst_mirror comparator output_stage reference ref_ok divider divider_cap
 TILE_SOURCE := $(BUILT_NETLIST) tool/layout/tile.tcl tool/layout/draw.tcl tool/lib/spice.tcl tool/lib/tile.tcl \
                $(wildcard tool/layout/mim.tcl)
 

@@ -455,3 +455,56 @@ The findings are listed in the table below.
      - minor
      - The bench averages each current over the last 100 us of its level.
      - supply bench
+
+-------------------------------------------------
+5 Review of the redesign for area and temperature
+-------------------------------------------------
+
+The plan's revision after the first layout (20,324 um^2 against 6000 um^2,
+and a 1 V/ms hysteresis of 0.399 V to 0.419 V at four 85 C corners) was
+reviewed from the requirements, the plan and the first layout's reports. Its
+findings carry the plan's names, U1 to U5, which section 4 used for an
+earlier review. The divider's two findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 34 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Seven 1/10 HV PMOS elements with 0.964 pF from the tap to VDC and
+       1.286 pF to VSS and 15 fF of well at each inner node, rail at
+       1 V/ms: the tap lags 8.4 mV to 10.1 mV rising and leads 6.8 mV to
+       7.9 mV falling at the 85 C corners, which adds 36 mV to 41 mV of
+       hysteresis. One 321 fF capacitor across each element does no
+       better.
+     - serious
+     - The inner shunts' charge drawn through the tap is counted as a load
+       on the tap (2.89 times the shunt for a tap 3 of 7), and the lower
+       capacitor is made smaller by it. Short elements (W = 2 um,
+       L = 1 um) carry 23 to 30 times the current of the 1/10 elements at
+       85 C and 3.3 V. The solver holds the lag within 10 mV with the shunts 5 fF off
+       either way and counts it in the predicted 1 V/ms trip points. A
+       bare stack and the current-biased generator were run first and
+       rejected (``doc/divider.rst``, section 3).
+     - divider deck at the five 85 C corners and ss_m20 with 0 fF to
+       12.5 fF at every node (at most 9.2 mV), ``divider_deck-model-1``,
+       and trip, trip_static and trip_wells on the schematic at every
+       corner (rows hysteresis, hysteresis_static, hysteresis_wells,
+       met on the schematic)
+   * - U2
+     - The plan gave the tap capacitors to VDC and VSS in the ratio
+       1 - k to k, so the tap follows 4/7 of a ramp. At a 2.2 V rail it
+       sits 0.30 V above 3/7 of the rail at ss_m20, and V_on falls to
+       about 1.63 V.
+     - serious
+     - C_VDC / (C_VDC + C_VSS + C_load + C_inner) = k, written so by the
+       netlist writer from the sizing.
+     - ``netlist-tap-1`` (the committed capacitors within 0.5 %),
+       ``netlist-tap-2`` (the swapped pair fails), ``netlist-tap-3``
+       (0.4 % passes, 0.6 % fails), and rows v_on and v_on_static at
+       ss_m20, met on the schematic

@@ -16,7 +16,7 @@ VREF and the loop current at each corner come from the tool's model of the small
 
 The static trip differences are those of equations 22 and 23, with the mirror ratio B taken at 0.86 of its unit count. That factor was set so that the static hysteresis of a B = 6.5 candidate matched the trip_static bench at tt (0.3073 V against 0.3074 V), and it stands for the cross-coupled mirror's drain voltage at the trip, which equations 22 and 23 do not carry. On a ramp the latch decides late by the slow-passage law of a latch, K (n phi_t)^(1/3) (k S tau)^(2/3) referred to the input, with tau = C n phi_t / I, C the latch node's capacitance (5 fF per um^2 of mirror and copy gate plus 70 fF) and I the branch current B I_T / (B + 1). The 1 V/ms trip points are the static ones moved out by that rate term and by the divider's tap error. K = 9.6 was fitted by ``tool/atalaia rate`` on the same B = 6.5 candidate from the trip_static bench at 0.1 V/ms and 1 V/ms, and held the 0.3 V/ms sweep within 15 %.
 
-The divider is a stack of n diode-connected ``sg13_hv_pmos`` elements, each in its own well, tapped m elements up, with a MIM capacitor across each element and a compensating MIM capacitor from the tap to the rail that makes the capacitive ratio equal to m / n with the pair's gate counted. The pair's effective gate capacitance, 1.7 fF/um^2, was measured by an AC run, and the compensation must hold for a tap load 30 % either way. The MIM capacitors move by 10 % at the bcs and wcs corners while the gate does not, and the tap error that follows is integrated over three ramps: 1 V/ms from 0 V to V_on, 1 V/ms from 3.3 V to V_off, and 50 mV/us from V_on to V_off. For each stack the smallest element capacitor of the grid that keeps the error within 10 mV is taken. Against an ngspice transient of a divider alone at ss_m20 the model is within 15 % (``solve-divider-5``).
+The divider is a stack of n diode-connected ``sg13_hv_pmos`` elements, each in its own well, tapped m elements up, with one MIM capacitor from the tap to each rail (``doc/divider.rst``). The two capacitors divide by m / n with the pair's gate, the design's shunt at every node of the stack and the measured wiring counted. The pair's effective gate capacitance, 1.7 fF/um^2, was measured by an AC run. The tap error is that of the inner shunts off their design value by the stated tolerance, whose charge is drawn through the tap while the elements pull it back, integrated over three ramps: 1 V/ms from 0 V to V_on, 1 V/ms from 3.3 V to V_off, and 50 mV/us from V_on to V_off, with the MIM capacitors 10 % off at the bcs and wcs corners. For each stack the smallest total of the grid that keeps the error within 10 mV is taken. Against the divider deck at tt_85 the model is within 35 % (``divider_deck-model-1``).
 
 A candidate must meet, at every corner, these constraints:
 
@@ -31,65 +31,52 @@ The windows are narrowed by a quarter sigma only, because the specification hold
 2 Grid
 ======
 
-The grid below is stated in the design file.
+The grid below is the one stated in the design file. It holds the pair, the tail and the B mirror unit of the drawn comparator, because the layout offsets that the solver adds (``doc/layout.rst``, section 9) were measured on that comparator, and solves B and the divider.
 
 .. list-table::
    :header-rows: 1
 
    * - Choice
      - Values
-   * - Pair type
-     - NMOS, PMOS in its own well
-   * - Pair unit W, L (um)
-     - 2, 1; 4, 1; 2, 2; 4, 2; 4, 5
-   * - Pair units in parallel
-     - 1, 2, 4
+   * - Pair
+     - NMOS, one unit of W = 2 um, L = 1 um
    * - Tail units (W = 4 um, L = 5 um)
-     - 1 to 8, at most 80 nA at the worst corner
+     - 5
    * - B
      - 2 to 5 in steps of 0.5, then 5.25 to 7.5 in finer steps, 8 to 12, each as p units against s units of at most 20
    * - B mirror unit W, L (um)
-     - 1, 1 and 1, 2 (longer units load the latch nodes and slow the switching)
+     - 1, 1
    * - Divider stacks
-     - every tap of 3 to 8 elements of W = 1 um, L = 10 um
-   * - Element capacitors
-     - 100 fF, 200 fF, 400 fF, 800 fF
+     - every tap of 7 elements of W = 2 um, L = 1 um
+   * - Tap capacitors, in total
+     - 0.5 pF, 1 pF, 1.5 pF, 2 pF, 3 pF
 
 3 Result
 ========
 
-The run of ``make update`` whose output is committed evaluated 246240 candidates in 26 s, and none met every constraint in the tool's model. The closest is kept: it is 0.18 mV short of the 1 V/ms hysteresis window less a quarter sigma at sf_85, where it predicts 0.3965 V. The table below gives it and the runner-up, which differs only in its pair.
+The run of ``make update`` whose output is committed evaluated 114 candidates in 18 s, and one met every constraint in the tool's model, so there is no runner-up. The table below gives it.
 
 .. list-table::
    :header-rows: 1
 
    * - Choice
      - Chosen
-     - Runner-up
    * - Pair
-     - NMOS, two units of W = 2 um, L = 1 um
-     - NMOS, one unit of W = 4 um, L = 1 um
+     - NMOS, one unit of W = 2 um, L = 1 um
    * - Tail current
-     - 50.5 nA at tt (five units)
      - 50.5 nA at tt (five units)
    * - B
      - 8 (8 units against 1)
-     - 8 (8 units against 1)
    * - B mirror unit
      - W = 1 um, L = 1 um
-     - W = 1 um, L = 1 um
    * - Divider
-     - tap 3 of 7 (k = 0.429), 800 fF per element, 5.1 fF to the rail
-     - tap 3 of 7 (k = 0.429), 800 fF per element, 5.1 fF to the rail
+     - tap 3 of 7 (k = 0.429), 0.857 pF from the tap to the rail and 1.12 pF to VSS
    * - Gate area
-     - 126 um^2
-     - 126 um^2
+     - 122 um^2
    * - Binding constraint
-     - 1 V/ms hysteresis
-     - 1 V/ms hysteresis
+     - rate term
    * - Rate term at 1 V/ms
      - 9.4 mV to 10.4 mV (above the 10 mV target at four corners)
-     - the same
 
 The table below compares the chosen design's predicted figures with signoff's schematic run of the netlist of commit 0765def (B = 8, two pair units, with the tail boost and VBT; ``signoff run signoff/onoff_monitor.toml``, spec items ROW/schematic). The sizing has since been solved again with the layout's divider parasitics (``doc/layout.rst``, section 9), and the agreement test now holds the prediction against the extracted monitor. The figures of every corner are in ``designs/onoff_monitor/sizing.tcl``.
 

@@ -120,21 +120,26 @@ proc solver_edited {from to} {
     design_of [string map [list $from $to] $command]
 }
 
-# The monitor's solver command with the parasitic between two nodes replaced,
-# whatever its measured value.
+# The monitor's solver command with its divider parasitics set to a list of
+# one measured capacitor.
 proc parasitic_replaced {pair to} {
     set channel [open [file join $::root designs onoff_monitor design.tcl]]
     set text [read $channel]
     close $channel
     regexp {\nsolver \\\n.*?\n(?=\S|$)} $text command
-    if {![regsub "\\{$pair \[^\}\]*\\}" $command $to command]} {
-        error "no parasitic between nodes $pair in the solver command"
+    if {![regsub {divider_parasitics (\{\}|\{.*?\n    \})} $command "divider_parasitics [list $to]" command]} {
+        error "no divider_parasitics in the solver command"
     }
     design_of $command
 }
 
 test design-16 {parasitics with two stack sizes fail} -body {
-    solver_edited "stack_sizes        {7}" "stack_sizes        {6 7}"
+    set channel [open [file join $root designs onoff_monitor design.tcl]]
+    set text [read $channel]
+    close $channel
+    regexp {\nsolver \\\n.*?\n(?=\S|$)} $text command
+    regsub {divider_parasitics (\{\}|\{.*?\n    \})} $command {divider_parasitics {{0 1 5e-15}}} command
+    design_of [string map {"stack_sizes        {7}" "stack_sizes        {6 7}"} $command]
 } -returnCodes error -match glob -result {*solver: divider_parasitics are measured on one stack, but stack_sizes is '6 7'}
 
 test design-17 {a parasitic on a node past the rail fails} -body {
@@ -171,8 +176,9 @@ test design-23 {a bad parasitic stops atalaia with exit 1} -setup {
     set channel [open [file join $root designs onoff_monitor design.tcl]]
     set text [read $channel]
     close $channel
-    regsub {\{5 7 [^\}]*\}} $text "{5 8 5.22e-15}" text
+    regsub {divider_parasitics (\{\}|\{.*?\n    \})} $text "divider_parasitics {{5 8 5.22e-15}}" text
     set path [makeFile $text bad_parasitic.tcl $scratch]
+    file delete $scratch/bad_parasitic.txt
 } -body {
     set code [catch {exec tclsh [file join $root tool atalaia] predict $path -out $scratch/bad_parasitic.txt 2>@1} output options]
     list $code [lindex [dict get $options -errorcode] 2] \

@@ -66,6 +66,20 @@ proc mag_uses {path} {
     lmap {- cell name} [regexp -all -inline -line {^use (\S+)\s+(\S+)$} [read_text $path]] {set name}
 }
 
+# Rectangles of one layer in a written cell.
+proc mag_rects {path layer} {
+    set count 0
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc mag_labels {path} {
     lsort -unique [lmap {- name} [regexp -all -inline -line {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \S+ (\S+)$} [read_text $path]] {set name}]
 }
@@ -201,3 +215,20 @@ test layout-16 {the reference: VBP's rail ends inside the tile, its NMOS devices
     list $code [expr {$label_top(VBP) < $label_top(VDC) - 1000}] [expr {$unit_y(XMK) == $unit_y(XMS)}] \
          [expr {$unit_y(XMK) > $unit_y(XM2_1)}]
 } -result {0 1 1 1}
+
+test layout-17 {the divider: seven elements and two dummies, each in a well of its own with its tie, in one ring} -body {
+    lassign [run_tile [file join $root designs onoff_monitor onoff_monitor.spice] monitor_divider divider] code output
+    set path $scratch/monitor_divider/divider.mag
+    set uses [mag_uses $path]
+    list $code [lsort [lsearch -all -inline $uses XE*]] [llength [lsearch -all $uses XDUMMY*]] \
+         [llength [lsearch -all $uses guard_ring]] [mag_rects $path nwell] [mag_rects $path hvnsubdiffcont]
+} -result {0 {XE1 XE2 XE3 XE4 XE5 XE6 XE7} 2 1 9 9}
+
+test layout-18 {the divider's capacitors alone: no ring, every port a pin in subcircuit order} -body {
+    lassign [run_tile [file join $root designs onoff_monitor onoff_monitor.spice] monitor_divider_cap divider_cap] code output
+    set path $scratch/monitor_divider_cap/divider_cap.mag
+    set ports [lmap {- name index} [regexp -all -inline -line \
+        {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \S+ (\S+)\nport (\d+)} [read_text $path]] {list $index $name}]
+    list $code [lsort [mag_uses $path]] [lsort -integer -index 0 $ports] \
+         [string match "*no device terminal*" $output] [file exists $scratch/monitor_divider_cap/divider_cap_ring.mag]
+} -result {0 {XCH XCL} {{1 VDC} {2 VSS} {3 VCRESC}} 0 0}

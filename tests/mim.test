@@ -26,12 +26,23 @@ proc cap {name w l} {
     dict create name $name w $w l $l
 }
 
+# The divider's capacitors as divider_cap holds them.
 proc divider_caps {} {
-    set caps {}
+    list [cap XCH 23.85 23.85] [cap XCL 27.39 27.39]
+}
+
+# Sets and the rectangles they are planned over: the divider's capacitors in
+# one row and in two, and eight squares in three rows.
+proc plan_cases {} {
+    set eight {}
     foreach name {XC1 XC2 XC3 XC4 XC5 XC6 XC7} {
-        lappend caps [cap $name 23.04 23.04]
+        lappend eight [cap $name 23.04 23.04]
     }
-    lappend caps [cap XCX 1.79 1.79]
+    lappend eight [cap XCX 1.79 1.79]
+    dict create \
+        one_row    [list [divider_caps] {0 0 60 40}] \
+        two_rows   [list [divider_caps] {0 0 40 70}] \
+        three_rows [list $eight {0 0 80 90}]
 }
 
 # Distance between two rectangles, 0 where they touch or overlap.
@@ -168,45 +179,60 @@ test mim-device-4 {m above 1 is refused} -body {
 # Sets over a rectangle
 # ------------------------------------------------------------------------------
 
-test mim-plan-1 {the divider's capacitors in three rows of 80 um} -body {
-    set placed [atalaia::mim::plan [divider_caps] 0 0 80 90]
-    lmap name [dict keys $placed] {dict get $placed $name row}
-} -result {0 0 0 1 1 1 2 2}
+test mim-plan-1 {the divider's capacitors side by side in 60 um, one above the other in 40 um; eight in three rows of 80 um} -body {
+    lmap {layout case} [plan_cases] {
+        lassign $case caps area
+        set placed [atalaia::mim::plan $caps {*}$area]
+        lmap name [dict keys $placed] {dict get $placed $name row}
+    }
+} -result {{0 0} {0 1} {0 0 0 1 1 1 2 2}}
 
 test mim-plan-2 {a set too high for the rectangle fails before anything is placed} -body {
-    atalaia::mim::plan [divider_caps] 0 0 80 60
-} -returnCodes error -result {8 capacitors need 86.570 um of height in 3 rows, the rectangle is 60.000 um high}
+    atalaia::mim::plan [divider_caps] 0 0 40 50
+} -returnCodes error -result {2 capacitors need 57.840 um of height in 2 rows, the rectangle is 50.000 um high}
 
 test mim-plan-3 {a capacitor wider than the rectangle fails} -body {
     atalaia::mim::plan [list [cap XC1 23.04 23.04]] 0 0 20 40
 } -returnCodes error -result {XC1: its plate is 24.240 um wide, the rectangle 20.000 um}
 
-test mim-plan-4 {no two capacitors of the divider's set come within a spacing} -body {
-    set placed [atalaia::mim::plan [divider_caps] 0 0 80 90]
-    list [crowded $placed] [llength [dict keys $placed]]
-} -result {{} 8}
+test mim-plan-4 {no two capacitors of a set come within a spacing} -body {
+    lmap {layout case} [plan_cases] {
+        lassign $case caps area
+        set placed [atalaia::mim::plan $caps {*}$area]
+        list [crowded $placed] [llength [dict keys $placed]]
+    }
+} -result {{{} 2} {{} 2} {{} 8}}
 
 test mim-plan-5 {every footprint lies inside the rectangle} -body {
-    set placed [atalaia::mim::plan [divider_caps] 5 10 85 100]
     set outside {}
-    dict for {name cap} $placed {
-        lassign [dict get $cap footprint] x1 y1 x2 y2
-        if {$x1 < 5 || $y1 < 10 || $x2 > 85 || $y2 > 100} {
-            lappend outside $name
+    dict for {layout case} [plan_cases] {
+        lassign $case caps area
+        lassign $area x1 y1 x2 y2
+        set area [list [expr {$x1 + 5}] [expr {$y1 + 10}] [expr {$x2 + 5}] [expr {$y2 + 10}]]
+        set placed [atalaia::mim::plan $caps {*}$area]
+        dict for {name cap} $placed {
+            lassign [dict get $cap footprint] fx1 fy1 fx2 fy2
+            if {$fx1 < [lindex $area 0] || $fy1 < [lindex $area 1] ||
+                $fx2 > [lindex $area 2] || $fy2 > [lindex $area 3]} {
+                lappend outside $layout.$name
+            }
         }
     }
     set outside
 } -result {}
 
 test mim-plan-6 {each pad of a row has a track of its own} -body {
-    set placed [atalaia::mim::plan [divider_caps] 0 0 80 90]
     set result {}
-    dict for {name cap} $placed {
-        set tracks [dict get $cap row_tracks]
-        set mine [list [lindex [dict get $cap top] 1] [lindex [dict get $cap bottom] 1]]
-        lappend result [expr {[llength $tracks] == [llength [lsort -unique $tracks]]
-                              && [lindex $mine 0] in $tracks && [lindex $mine 1] in $tracks
-                              && [lindex $mine 0] > [lindex $mine 1]}]
+    dict for {layout case} [plan_cases] {
+        lassign $case caps area
+        set placed [atalaia::mim::plan $caps {*}$area]
+        dict for {name cap} $placed {
+            set tracks [dict get $cap row_tracks]
+            set mine [list [lindex [dict get $cap top] 1] [lindex [dict get $cap bottom] 1]]
+            lappend result [expr {[llength $tracks] == [llength [lsort -unique $tracks]]
+                                  && [lindex $mine 0] in $tracks && [lindex $mine 1] in $tracks
+                                  && [lindex $mine 0] > [lindex $mine 1]}]
+        }
     }
     lsort -unique $result
 } -result 1

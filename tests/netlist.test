@@ -154,3 +154,87 @@ test netlist-bad-6 {a zero unit count fails} -body {
 test netlist-bad-7 {a sizing without boost_units fails} -body {
     atalaia::netlist::text [dict remove $sizing boost_units] $cells x
 } -returnCodes error -result {the sizing has no boost_units}
+
+# ------------------------------------------------------------------------------
+# Tap capacitors
+# ------------------------------------------------------------------------------
+# The tap's load to VSS is the pair's gate with its wiring and the design's
+# inner shunt, and the other inner nodes' shunts seen through the tap.
+
+set design [atalaia::design::read [file join $root designs onoff_monitor design.tcl]]
+set solver [dict get $design solver]
+lassign [dict get $sizing stack] tap_m tap_n
+set tap_k [expr {double($tap_m) / $tap_n}]
+lassign [dict get $sizing pair_unit] pair_width pair_length
+set tap_load [expr {[dict get $solver oxide_capacitance] * $pair_width * $pair_length * [dict get $sizing pair_count]
+    + [dict get $solver tap_wiring] + [dict get $solver inner_shunt]}]
+set tap_inner [atalaia::divider::inner_load $tap_m $tap_n [dict get $solver inner_shunt]]
+
+proc tap_case {name high low} {
+    set path [file join $::scratch $name.spice]
+    set channel [open $path w]
+    puts $channel "* $name\n.subckt divider_cap VDC VSS VCRESC"
+    puts $channel "XCH VDC VCRESC cap_cmim w=${high}u l=${high}u"
+    puts $channel "XCL VCRESC VSS cap_cmim w=${low}u l=${low}u"
+    puts $channel ".ends divider_cap\n.end"
+    close $channel
+    return $path
+}
+
+proc side_of {name} {
+    lindex [dict get [lindex [lsearch -index 1 -inline -all [lmap device \
+        [dict get [atalaia::spice::read_subckt $::committed_path divider_cap] devices] \
+        {list $device [dict get $device name]}] $name] 0 0] params] 1
+}
+
+set committed_path [file join $root designs onoff_monitor onoff_monitor.spice]
+
+test netlist-tap-1 {the committed tap capacitors divide by k within 0.5 % with the loads counted} -body {
+    set ratio [atalaia::netlist::check_tap_ratio $committed_path $tap_k $tap_load $tap_inner]
+    expr {abs($ratio / $tap_k - 1.0) <= 0.005}
+} -result 1
+
+test netlist-tap-2 {the capacitors swapped, as first written in the plan, fail} -body {
+    set high [expr {[side_of XCH] * 1e6}]
+    set low [expr {[side_of XCL] * 1e6}]
+    atalaia::netlist::check_tap_ratio [tap_case swapped $low $high] $tap_k $tap_load $tap_inner
+} -returnCodes error -match glob -result {divider_cap divides by 0.5*, not k = 0.42857 within 0.5 %}
+
+test netlist-tap-3 {a ratio 0.4 % off passes and one 0.6 % off fails} -body {
+    set low [expr {[side_of XCL] * 1e6}]
+    set results {}
+    foreach error {0.004 0.006} {
+        # C_VDC for a ratio k (1 + error): C_VDC = k (1 + e) (C_VSS + load) / (1 - k (1 + e))
+        set c_low [atalaia::netlist::mim_capacitance $low]
+        set target [expr {$tap_k * (1.0 + $error)}]
+        set c_high [expr {$target * ($c_low + $tap_load + $tap_inner) / (1.0 - $target)}]
+        set side [atalaia::netlist::mim_side $c_high]
+        lappend results [catch {atalaia::netlist::check_tap_ratio [tap_case off_$error $side $low] \
+            $tap_k $tap_load $tap_inner}]
+    }
+    set results
+} -result {0 1}
+
+test netlist-tap-4 {a divider_cap with one capacitor fails} -body {
+    set path [file join $scratch single.spice]
+    set channel [open $path w]
+    puts $channel "* single\n.subckt divider_cap VDC VSS VCRESC\nXCH VDC VCRESC cap_cmim w=20u l=20u\n.ends divider_cap\n.end"
+    close $channel
+    atalaia::netlist::check_tap_ratio $path $tap_k $tap_load $tap_inner
+} -returnCodes error -result {divider_cap needs one capacitor from the tap to each rail}
+
+test netlist-tap-5 {a capacitor between the rails fails} -body {
+    set path [file join $scratch rails.spice]
+    set channel [open $path w]
+    puts $channel "* rails\n.subckt divider_cap VDC VSS VCRESC\nXCH VDC VSS cap_cmim w=20u l=20u\nXCL VCRESC VSS cap_cmim w=20u l=20u\n.ends divider_cap\n.end"
+    close $channel
+    atalaia::netlist::check_tap_ratio $path $tap_k $tap_load $tap_inner
+} -returnCodes error -result {divider_cap: XCH joins VDC and VSS, not the tap and a rail}
+
+test netlist-tap-6 {a garbled capacitor size fails} -body {
+    atalaia::netlist::check_tap_ratio [tap_case garbled 20x 20] $tap_k $tap_load $tap_inner
+} -returnCodes error -match glob -result {*garbled*}
+
+test netlist-tap-7 {the MIM capacitance of a side inverts mim_side} -body {
+    expr {abs([atalaia::netlist::mim_capacitance [atalaia::netlist::mim_side 1e-12]] - 1e-12) < 2e-15}
+} -result 1

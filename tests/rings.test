@@ -9,7 +9,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
 # The cases are GDS2 text: a top cell monitor holding the tiles alpha and
-# beta, each with one device and its ring cell TILE_ring.
+# beta, each with one device and its ring cell TILE_ring. In the capacitor
+# case a third tile gamma holds a Metal5 plate alone.
 proc run_rings {path} {
     global root
     set rc [catch {
@@ -37,6 +38,12 @@ test rings-1 {every tile inside its closed ring passes} -body {
     lassign [run_rings [case whole]] code output
     list $code [string match "*rings: 2 tiles of monitor, each inside its closed guard ring*" $output]
 } -result {0 1}
+
+test rings-8 {a tile of capacitors alone holds no Activ and passes without a ring} -body {
+    lassign [run_rings [case capacitor]] code output
+    list $code [regexp -line {^rings: gamma +holds no Activ and needs no ring$} $output] \
+         [string match "*rings: 2 tiles of monitor, each inside its closed guard ring*" $output]
+} -result {0 1 1}
 
 # ------------------------------------------------------------------------------
 # Rings lost or broken

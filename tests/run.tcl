@@ -2,7 +2,7 @@
 # run.tcl   tcltest driver over tests/*.test
 # ------------------------------------------------------------------------------
 # A failure named in tests/misses is printed and counted but does not set the
-# exit status. Usage: tclsh tests/run.tcl ?-files GLOB? ?pattern ...?
+# exit status. Usage: tclsh tests/run.tcl ?-files 'GLOB ...'? ?pattern ...?
 
 package require tcltest 2
 
@@ -70,7 +70,7 @@ if {[llength $argv]} {
     tcltest::configure -match $argv
 }
 
-set files [lsort [glob -nocomplain -directory tests $file_glob]]
+set files [lsort -unique [glob -nocomplain -directory tests {*}$file_glob]]
 if {[llength $files] == 0} {
     puts stderr "run.tcl: no tests/*.test"
     puts "0 passed, 1 failed"

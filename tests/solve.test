@@ -61,48 +61,65 @@ test solve-strings-7 {a garbled ratio fails} -body {
 # Divider
 # ------------------------------------------------------------------------------
 
-test solve-divider-1 {compensation by hand: C_tap k / (1 - k) with no wells} -body {
-    set stack [dict create m 2 n 5 c 100e-15 c_tap 40e-15 c_well 0]
-    near [atalaia::divider::compensation $stack] [expr {40e-15 * 0.4 / 0.6}] 1e-20
+# ------------------------------------------------------------------------------
+# Tap capacitors
+# ------------------------------------------------------------------------------
+# Shares of the inner shunts drawn through the tap of 3 of 7, by hand:
+#   (1/7)(1/3) + (2/7)(2/3) + (4/7)(3/4) + (5/7)(2/4) + (6/7)(1/4) = 26/21
+
+test solve-tap-1 {inner weight of a tap 3 of 7 by hand, 26/21} -body {
+    near [atalaia::divider::inner_weight 3 7] [expr {26.0 / 21}] 1e-12
 } -result 1
 
-test solve-divider-2 {the compensated ladder with wells divides by exactly k} -body {
-    set stack [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_well 5e-15]
-    dict set stack c_x [atalaia::divider::compensation $stack]
-    near [atalaia::divider::capacitive_ratio $stack] [expr {3.0 / 7}] 1e-12
+test solve-tap-2 {a stack of two has no inner node but the tap} -body {
+    atalaia::divider::inner_weight 1 2
+} -result 0.0
+
+test solve-tap-3 {the drawn pair divides by exactly k with the loads counted} -body {
+    set drawn [atalaia::divider::tap_capacitors 3 7 2e-12 6e-15 2.5e-15]
+    near [atalaia::divider::tap_ratio [dict get $drawn c_vdc] [dict get $drawn c_vss] 6e-15 \
+        [dict get $drawn c_inner]] [expr {3.0 / 7}] 1e-12
 } -result 1
 
-test solve-divider-parasitic-1 {a measured capacitor to VSS at every inner node equals c_well} -body {
-    set stack [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_well 0 c_x 10e-15]
-    set wells [dict replace $stack c_well 5e-15]
-    set measured [dict replace $stack parasitics {{0 1 5e-15} {2 0 5e-15} {0 3 5e-15} {4 0 5e-15} {0 5 5e-15} {6 0 5e-15}}]
-    near [atalaia::divider::capacitive_ratio $measured] [atalaia::divider::capacitive_ratio $wells] 1e-12
+test solve-tap-4 {the inner load of 2.5 fF at 3 of 7 by hand: 2.5 fF 26/21 7/3} -body {
+    near [atalaia::divider::inner_load 3 7 2.5e-15] [expr {2.5e-15 * 26.0 / 21 * 7 / 3}] 1e-24
 } -result 1
 
-test solve-divider-parasitic-2 {a measured capacitor from the tap to the rail adds to c_x, in either order} -body {
-    set stack [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_well 0 c_x 10e-15]
-    set ratio [atalaia::divider::capacitive_ratio [dict replace $stack c_x 14e-15]]
-    list [near [atalaia::divider::capacitive_ratio [dict replace $stack parasitics {{3 7 4e-15}}]] $ratio 1e-12] \
-         [near [atalaia::divider::capacitive_ratio [dict replace $stack parasitics {{7 3 4e-15}}]] $ratio 1e-12]
+test solve-tap-5 {a total too small for the tap load fails} -body {
+    atalaia::divider::tap_capacitors 3 7 10e-15 6e-15 2.5e-15
+} -returnCodes error -match glob -result {a total of 10e-15 F cannot carry the tap load of 1.32*e-14 F}
+
+test solve-tap-6 {a negative and a garbled shunt fail} -body {
+    list [catch {atalaia::divider::inner_load 3 7 -1e-15} first] $first \
+         [catch {atalaia::divider::inner_load 3 7 2e-15x} second] $second
+} -result {1 {inner shunt '-1e-15' is not a capacitance} 1 {inner shunt '2e-15x' is not a capacitance}}
+
+test solve-tap-8 {a measured shunt at each inner node equals the design's shunt, in either order} -body {
+    set uniform [atalaia::divider::inner_load 3 7 4e-15]
+    list [near [atalaia::divider::inner_load 3 7 0 {{0 1 4e-15} {0 2 4e-15} {0 4 4e-15} {0 5 4e-15} {0 6 4e-15}}] $uniform 1e-24] \
+         [near [atalaia::divider::inner_load 3 7 0 {{1 0 4e-15} {2 0 4e-15} {4 0 4e-15} {5 0 4e-15} {6 0 4e-15}}] $uniform 1e-24]
 } -result {1 1}
 
-test solve-divider-parasitic-3 {a coupling across the tap by hand: two nodes, one capacitor each way} -body {
-    # one inner node between C1 to VSS and C2 to the rail: ratio C2 / (C1 + C2)
-    set stack [dict create m 1 n 2 c 100e-15 c_tap 0 c_well 0 c_x 0 parasitics {{1 2 50e-15}}]
-    near [atalaia::divider::capacitive_ratio $stack] [expr {150.0 / 250.0}] 1e-12
+test solve-tap-9 {a capacitor from the tap to the rail by hand: a load of -c (1 - k) / k} -body {
+    near [atalaia::divider::inner_load 3 7 0 {{3 7 3e-15}}] [expr {-3e-15 * 4.0 / 3}] 1e-24
 } -result 1
 
-test solve-divider-parasitic-4 {a node past the rail fails} -body {
-    atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 8 1e-15}}]
+test solve-tap-10 {a coupling from E4 to E5 by hand: (3/4 - 2/4)(-c/7) / k = -c/12} -body {
+    list [near [atalaia::divider::inner_load 3 7 0 {{4 5 12e-15}}] -1e-15 1e-24] \
+         [near [atalaia::divider::inner_load 3 7 0 {{5 4 12e-15}}] -1e-15 1e-24]
+} -result {1 1}
+
+test solve-tap-11 {a measured capacitor past the rail fails} -body {
+    atalaia::divider::inner_load 3 7 0 {{3 8 1e-15}}
 } -returnCodes error -result {divider parasitic '3 8 1e-15': node '8' is not one of 0 to 7}
 
-test solve-divider-parasitic-5 {a garbled capacitance fails} -body {
-    atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 7 1e-15x}}]
-} -returnCodes error -result {divider parasitic '3 7 1e-15x': '1e-15x' is not a capacitance}
-
-test solve-divider-parasitic-6 {a triple short of its capacitance fails} -body {
-    atalaia::divider::capacitive_ratio [dict create m 3 n 7 c 200e-15 c_tap 30e-15 c_x 0 parasitics {{3 7}}]
-} -returnCodes error -result {divider parasitic '3 7' is not {node node farads}}
+test solve-tap-7 {a larger shunt error lags a rising tap more, and leads a falling one} -body {
+    set device [dict create i_s 1e-9 n 1.3 vt0 0.6]
+    set small [atalaia::divider::tap_ramp_error $device 3 7 2e-12 5e-15 0 2.2 1e3 85]
+    set large [atalaia::divider::tap_ramp_error $device 3 7 2e-12 10e-15 0 2.2 1e3 85]
+    set fall [atalaia::divider::tap_ramp_error $device 3 7 2e-12 10e-15 3.3 1.9 -1e3 85]
+    list [expr {$large < $small && $small < 0}] [expr {$fall > 0}]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Divider parasitics check
@@ -165,30 +182,9 @@ test solve-divider-4 {a tap outside the stack fails} -body {
     atalaia::divider::tap_sigma 0.002 5 5
 } -returnCodes error -result {tap 5 of 5 elements is not a stack tap}
 
-test solve-divider-5 {the lag model against an ngspice transient at ss_m20, within 20 %} -body {
-    set channel [open [file join $root tests cases divider_lag.sp]]
-    set deck [read $channel]
-    close $channel
-    set run [atalaia::ngspice::run_all ihp-sg13g2 [list [dict create folder $scratch/divider_lag \
-        deck $deck expected {rise_error_mv fall_error_mv}]]]
-    set figures [dict get [lindex $run 0] figures]
-
-    # the deck's stack at cap_bcs: MIM 10 % low, the 40 fF tap load fixed
-    set row [atalaia::predict::lookup $rows sg13_hv_pmos ss -20 10]
-    set device [dict create i_s [expr {[dict get $row i_sq] / 10.0}] n [dict get $row n] vt0 [dict get $row vt0]]
-    proc mim {side factor} {
-        expr {$factor * (1.5e-15 * $side * $side + 40e-18 * 4 * $side)}
-    }
-    set stack [dict create m 2 n 5 c [mim 8 0.9] c_x [mim 4.15 0.9] c_tap 40e-15]
-    set rise [expr {1e3 * [atalaia::divider::ramp_error $device $stack 0.0 2.2 1e3 -20]}]
-    set fall [expr {1e3 * [atalaia::divider::ramp_error $device $stack 3.3 1.9 -1e3 -20]}]
-    list [atalaia::extract::agrees $rise [dict get $figures rise_error_mv] 0.20] \
-         [atalaia::extract::agrees $fall [dict get $figures fall_error_mv] 0.20]
-} -result {1 1}
-
 test solve-divider-6 {a ramp of the wrong sense fails} -body {
     set device [dict create i_s 1e-9 n 1.5 vt0 0.7]
-    atalaia::divider::unit_ramp_error $device 5 100e-15 0.0 2.0 -1e3 27
+    atalaia::divider::tap_ramp_error $device 2 5 1e-12 5e-15 0.0 2.0 -1e3 27
 } -returnCodes error -result {a ramp from 0.0 V to 2.0 V cannot have slope -1e3 V/s}
 
 # ------------------------------------------------------------------------------

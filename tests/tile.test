@@ -235,7 +235,7 @@ test tile-classify-3 {a capacitor with three terminals fails} -body {
 
 test tile-classify-4 {the subcircuits of the monitor netlist are found} -body {
     atalaia::tile::subcircuits [file join [file dirname [info script]] .. designs onoff_monitor onoff_monitor.spice]
-} -result {reference ref_ok divider hyst_mirror comparator output_stage onoff_monitor}
+} -result {reference ref_ok divider divider_cap hyst_mirror comparator output_stage onoff_monitor}
 
 test tile-blocks-1 {units of one model, W and L form a block, in order of first use} -body {
     set devices [list [unit XA {A B VDC VDC}] [unit XN {A B VSS VSS} 1e-6 5e-6 sg13_hv_nmos] \

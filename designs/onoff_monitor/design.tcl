@@ -48,15 +48,24 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # Solver grid
 # ------------------------------------------------------------------------------
 # Units are W L in um, capacitances in F (oxide per um^2). The divider
-# element is a diode-connected sg13_hv_pmos in its own well. The tail is
-# built of units of the reference's M1 shape (W/L = 0.8), so I_T is a whole
-# multiple of the loop current. Well capacitance and tap wiring are zero until
-# the layout gives them, because the schematic has none. oxide_capacitance is
-# the pair's effective gate capacitance per um^2 at its operating point, 3.3 fF
-# for the 2 um^2 pair in an ngspice AC run at tt and a 2.1 V rail, well below
-# the oxide's 4.65 fF/um^2 because the tail node follows the gate. It moves
-# with the latch state, by about 1 fF in the same run, so the divider must hold
-# its lag for a tap load 30 % either way (tap_tolerance).
+# element is a diode-connected sg13_hv_pmos in its own well, as wide as the
+# 150 nA at a 3.3 V rail allows with margin (58 nA at ff_85 for W = 2 um). Its
+# tap follows a ramp on two MIM capacitors to the rails, whose total the
+# solver picks from tap_capacitances. Every node of the stack but the rails
+# carries inner_shunt to VSS, its share of the n-well junction (about 11 fF at
+# 0 V to 1 V of reverse bias for this element, from the kit's ddnwpsub model)
+# and wiring that no simulated netlist holds. The design value is a quarter of
+# the well, because at -20 C the diodes carry too little to pull the inner
+# nodes, and there the lower capacitor is balanced at twice the design value
+# (divider deck). Between 0 fF, the schematic, and 10 fF, the trip_wells bench,
+# the tap then stays within 7 mV of k VDC at every corner. The solver holds
+# the lag with the shunts off their design value by inner_shunt_tolerance
+# either way. The pair's gate is counted on the tap with oxide_capacitance,
+# the pair's effective gate capacitance per um^2 at its operating point,
+# 3.3 fF for the 2 um^2 pair in an ngspice AC run at tt and a 2.1 V rail,
+# well below the oxide's 4.65 fF/um^2 because the tail node follows the gate.
+# The tail is built of units of the reference's M1 shape (W/L = 0.8), so I_T
+# is a whole multiple of the loop current.
 # The latch node's capacitance is load_capacitance per um^2 of mirror and copy
 # gate plus node_capacitance. rate_scale is the slow-passage constant K that
 # `tool/atalaia rate` fitted at tt from the trip_static bench at 0.1 V/ms and
@@ -66,25 +75,16 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # the 50 mV/us fall within 19 %.
 # mirror_efficiency scales B in equations 22 and 23, so that the static
 # hysteresis of that candidate matched trip_static at tt.
-# divider_parasitics are the wiring capacitors of the laid-out seven-element
-# stack, {node node farads} with 0 for VSS, 7 for the rail and 3 for the tap,
-# summed per net with `tool/atalaia wiring` from `signoff extract` of the
-# monitor laid out from the sizing that they themselves gave. They were
-# measured again after the tile generator ended internal rails at their last
-# via, which cut the inner nodes' wiring by up to 8 fF, and again with the
-# B = 8 pick, whose comparator tile put 3.4 fF more from the tap on OFF and
-# ON. The compensation is now 32.2 fF, and a second extraction with it gave
-# the same values within 0.03 fF. The tap's couplings to OFF and ON
-# (10.5 fF) are counted to the rail, because both latch nodes sit a diode
-# below it until V_on, and its coupling to TAIL, which follows the tap, is
-# left out; its other couplings to comparator nodes are counted to VSS.
-# Counted to VSS, as first, OFF and ON left the tap at 0.440 to 0.442 of the
-# rail on a 1 V/ms ramp at -20 C, against its diode ratio of 3/7, and V_off
-# rose 80 mV to 93 mV after 200 ms at the top of the rail (hold bench). They
-# hold for the stack they were
-# measured on, so the grid keeps that stack alone. Without them the tap's
-# capacitive ratio fell from 3/7 to 0.394, and the extracted monitor's
-# hysteresis at 1 V/ms grew to 0.49 V at tt.
+# divider_parasitics are the wiring capacitors of the laid-out stack, {node
+# node farads} with 0 for VSS, 7 for the rail and 3 for the tap, summed per
+# net with `tool/atalaia wiring` from `signoff extract` of the monitor with
+# the divider and divider_cap tiles of this sizing. The tap's couplings to OFF
+# and ON are counted to the rail, because both latch nodes sit a diode below
+# it until V_on, its coupling to TAIL, which follows the tap, is left out, and
+# every other coupling to a node outside the divider is counted to VSS, VCTR's
+# too, which is low while the rail rises to V_on. Most of the tap's 28.6 fF to
+# VSS is the top plates' wiring down the side of divider_cap, and it is nearly
+# balanced by its 15.9 fF to the rail.
 # layout_offsets are what the extracted monitor adds to the model's trip
 # points, {corner V_on V_off static, V_on V_off at 1 V/ms} in V: trip_static
 # and trip of the signoff run at commit 61d0956 less the predicted table of
@@ -96,15 +96,18 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # elements and solves B and the mirror alone. They were measured before the
 # tap's couplings to OFF and ON were counted to the rail, which cut the
 # compensation from 32.2 fF to 13.0 fF and moved the 1 V/ms trip points by up
-# to 100 mV, and were not measured again. tool/atalaia predict and the
-# agreement test leave them out. The full grid with the offsets picked one tail unit and B = 9, whose
+# to 100 mV, and were not measured again, nor with the tap capacitors that
+# replaced the ladder. tool/atalaia predict and the agreement test leave them
+# out. The full grid with the offsets picked one tail unit and B = 9, whose
 # latch is five times slower than the one measured. The static V_on at 85 C
 # of the run they come from was read partly on the 1 V/ms ramp after the
 # sweep window of trip_static, which was then too narrow. Measured again on
 # the B = 8 pick with the window opened to 150 mV either side, the offsets
 # move by up to 20 mV; with those the solver keeps B = 8 and takes the 1 um
 # by 2 um mirror unit as the closest candidate, which was not drawn
-# (atalaia:solver_windows).
+# (atalaia:solver_windows). With the tap capacitors it took the 1 um by 2 um
+# unit again, so the grid holds the drawn 1 um by 1 um unit while the divider
+# is judged against the first comparator.
 # The boost is a hand choice, not solved. Its MOS capacitor from the tail node
 # to the rail draws boost_oxide (F/um^2, from an ngspice transient at tt) times
 # its gate area times the slope through the pair while the rail falls, 50 nA
@@ -124,11 +127,10 @@ solver \
     stack_sizes        {7} \
     element            {sg13_hv_pmos 2 1} \
     tap_capacitances   {0.5e-12 1e-12 1.5e-12 2e-12 3e-12} \
-    inner_shunt        5e-15 \
+    inner_shunt        2.5e-15 \
     inner_shunt_tolerance 5e-15 \
     tap_wiring         0 \
     oxide_capacitance  1.7e-15 \
-    tap_tolerance      0.3 \
     load_capacitance   5e-15 \
     node_capacitance   70e-15 \
     rate_scale         9.6 \
@@ -152,10 +154,10 @@ solver \
         {fs_85   -0.0125 +0.0025 -0.0565 +0.0179}
     } \
     divider_parasitics {
-        {0 1 24.39e-15} {0 2 15.64e-15} {0 3 16.19e-15} {0 4 12.64e-15} {0 5 9.61e-15}
-        {0 6 10.21e-15} {1 2 7.91e-15}  {1 3 2.23e-15}  {1 4 5.02e-15}  {1 5 0.40e-15}
-        {1 6 1.61e-15}  {1 7 4.07e-15}  {2 3 8.60e-15}  {2 4 4.20e-15}  {2 5 0.71e-15}
-        {2 6 3.35e-15}  {2 7 3.37e-15}  {3 4 8.88e-15}  {3 5 2.08e-15}  {3 6 1.39e-15}
-        {3 7 17.10e-15} {4 5 10.27e-15} {4 6 4.03e-15}  {4 7 3.57e-15}  {5 6 8.41e-15}
-        {5 7 5.24e-15}  {6 7 11.68e-15}
+        {0 1  2.13e-15} {1 7  3.51e-15} {1 2  0.71e-15} {1 3  0.07e-15} {1 4  1.26e-15}
+        {1 5  0.09e-15} {1 6  0.17e-15} {0 2  0.47e-15} {2 7  0.01e-15} {2 3  0.72e-15}
+        {2 4  0.04e-15} {2 5  0.03e-15} {2 6  1.38e-15} {0 3 28.64e-15} {3 7 15.90e-15}
+        {3 4  2.91e-15} {3 5  0.06e-15} {3 6  0.13e-15} {0 4  0.90e-15} {4 7  0.19e-15}
+        {4 5  3.93e-15} {4 6  0.11e-15} {0 5  0.71e-15} {5 7  0.06e-15} {5 6  3.75e-15}
+        {0 6  0.89e-15} {6 7  0.73e-15}
     }

@@ -1,6 +1,6 @@
-* MIM capacitors of the divider, and the least one
+* MIM capacitors of the earlier divider, and the least one
 * ------------------------------------------------------------------------------
-* mim_divider.spice   the divider's eight cap_cmim alone, and a 1.54 um square
+* mim_divider.spice   the earlier divider's eight cap_cmim, and a 1.54 um square
 * ------------------------------------------------------------------------------
 
 .subckt mim_divider VDC VSS VCRESC

@@ -27,8 +27,8 @@ magic_run() {
 # ------------------------------------------------------------------------------
 # Capacitors alone
 # ------------------------------------------------------------------------------
-# MIM over transistors is left to the monitor's own tiles (ref_ok and divider),
-# which make signoff takes through the same checks.
+# MIM over transistors is left to the monitor's own tile ref_ok, which make
+# signoff takes through the same checks.
 
 magic_run $out/series.log $out/series/mim_series.gds tests/cases/mim_layout.tcl \
     MIM_NETLIST=tests/cases/mim_series.spice MIM_CELL=mim_series \

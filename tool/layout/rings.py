@@ -7,6 +7,8 @@
 # A tile is a cell below the top that holds other cells. tool/layout/tile.tcl
 # draws its guard ring as one instance of the cell TILE_ring, which must be a
 # closed loop of contacted Activ with every other Activ of the tile inside it.
+# A tile without any Activ, such as one of MIM capacitors alone, has no device
+# to guard and needs no ring.
 # The kit's latch-up rules cannot stand in for this check, because a tile
 # without its ring can still be within reach of the ties beside it.
 
@@ -82,6 +84,13 @@ def shapes(layout, tile, layer, ring, of_ring):
     return db.Region(walk).merged()
 
 
+def holds_activ(layout, tile):
+    index = layout.find_layer(*ACTIV)
+    if index is None:
+        return False
+    return not db.Region(tile.begin_shapes_rec(index)).is_empty()
+
+
 def tiles_below(layout, top):
     cells = [layout.cell(index) for index in top.called_cells()]
     return sorted((cell for cell in cells if cell.child_cells() > 0 and not cell.name.endswith("_ring")),
@@ -131,10 +140,14 @@ def judge(layout, tile):
 def main():
     path = argument()
     layout, top = read_top(path)
-    tiles = tiles_below(layout, top)
+    below = tiles_below(layout, top)
+    tiles = [tile for tile in below if holds_activ(layout, tile)]
+    bare = [tile for tile in below if not holds_activ(layout, tile)]
     if not tiles:
         fail(f"{path}: {top.name} holds no tile")
 
+    for tile in bare:
+        print(f"rings: {tile.name:<14} holds no Activ and needs no ring")
     faults = 0
     for tile in tiles:
         fault, inside = judge(layout, tile)

@@ -47,10 +47,17 @@ array set rule {
     ring_gap       1.2
     ring_diffusion 0.5
     well_surround  0.95
-    well_space     2.0
     reach          15.0
     dummy_length   1.0
     aspect         3.0
+}
+
+# A well of its own, around one unit and its tie, is drawn at the deck's
+# least NWell enclosure of thick-oxide P+ and N+ Activ (NW.c1, NW.e1) and the
+# least space between wells on different nets (NW.b1).
+array set rule {
+    island_surround 0.62
+    island_space    1.8
 }
 
 # Least distance between the top of one row and the bottom of the next, by
@@ -114,6 +121,19 @@ proc layer_box {layer x1 y1 x2 y2} {
     return $found
 }
 
+# NWell beyond the devices of a row: a well of its own for each unit, the
+# common well unless it covers the whole tile, or none.
+proc well_grow {kind all_common} {
+    global rule
+    if {$kind eq "island"} {
+        return $rule(island_surround)
+    }
+    if {$kind eq "pmos" && !$all_common} {
+        return $rule(well_surround)
+    }
+    return 0.0
+}
+
 proc row_space {a b} {
     global row_space
     if {$a eq "subcell" || $b eq "subcell"} {
@@ -175,7 +195,7 @@ proc measured_unit {model w l kind} {
     lassign [dict get $unit diff] dx1 dy1 dx2 dy2
     set span [expr {$dx2 - $dx1}]
     if {$kind eq "island"} {
-        set gap [expr {2 * $rule(well_surround) + $rule(well_space)}]
+        set gap [expr {2 * $rule(island_surround) + $rule(island_space)}]
     } else {
         set gap $rule(unit_gap)
     }
@@ -237,7 +257,8 @@ proc segment_span {segment} {
 
 # Tile widths worth planning: those at which an array gains a column or the
 # capacitors' rows change, and steps about the side of a square of the
-# estimated area, none under the longest device with its dummies.
+# estimated area, none under the longest device with its dummies or the
+# widest capacitor plate.
 proc tile_widths {blocks units caps longest estimate} {
     global rule
     set widths {}
@@ -410,9 +431,16 @@ proc build_tile {netlist cell gds mag} {
         dict set blocks_island $b $island
         incr b
     }
+    # A tile of capacitors alone gets no ring, so that it can later be laid
+    # over the transistors of another tile.
+    set ringed [expr {[llength $mos] > 0 || [llength $subcells] > 0}]
+
     # the ring: an n-tap in the tile's well where every device is in it, else
     # a substrate tap on the substrate net
-    if {$all_common} {
+    if {!$ringed} {
+        set ring_net {}
+        set ring_kind {}
+    } elseif {$all_common} {
         set ring_net $well_net
         set ring_kind pmos
     } else {
@@ -434,7 +462,11 @@ proc build_tile {netlist cell gds mag} {
     # The tile and its ring are made new in memory, so that no copy written
     # by an earlier run beside a subcell's layout is read in their place.
     units microns
-    foreach name [list $cell ${cell}_ring] {
+    set fresh [list $cell]
+    if {$ringed} {
+        lappend fresh ${cell}_ring
+    }
+    foreach name $fresh {
         if {![cellname list exists $name]} {
             cellname create $name
         }
@@ -506,6 +538,10 @@ proc build_tile {netlist cell gds mag} {
         lassign [dict get $subcell bbox] x1 y1 x2 y2
         set estimate [expr {$estimate + ($x2 - $x1) * ($y2 - $y1)}]
         set longest [expr {max($longest, $x2 - $x1)}]
+    }
+    foreach cap $caps {
+        set plate [expr {[dict get $cap w] + 2 * $atalaia::mim::rule(plate_surround)}]
+        set longest [expr {max($longest, $plate)}]
     }
     set widths [tile_widths $blocks $units $caps $longest $estimate]
     if {[llength $blocks] == 1 && [llength $subcells] == 0 && [llength $caps] == 0} {
@@ -671,8 +707,8 @@ proc build_tile {netlist cell gds mag} {
 
         # nets: ports, the ring's net and nets of more than one channel go to
         # rails; a net of one channel stays on its track
-        set all_nets [list $ring_net]
-        set rail_nets [list $ring_net]
+        set all_nets [expr {$ringed ? [list $ring_net] : {}}]
+        set rail_nets $all_nets
         array set seen {}
         foreach nets $channels {
             foreach net $nets {
@@ -683,6 +719,10 @@ proc build_tile {netlist cell gds mag} {
             }
             lappend all_nets {*}$nets
         }
+        foreach net $cap_nets {
+            lappend all_nets $net
+            lappend rail_nets $net
+        }
         set all_nets [lsort -unique $all_nets]
         # a port that no device uses still gets its pin, on a rail of its own
         set alone {}
@@ -691,12 +731,6 @@ proc build_tile {netlist cell gds mag} {
                 lappend alone $port
                 lappend all_nets $port
             }
-        }
-        foreach net $cap_nets {
-            if {$net ni $all_nets} {
-                lappend all_nets $net
-            }
-            lappend rail_nets $net
         }
         set internal [lsort -dictionary [lmap net [lsort -unique $rail_nets] {
             if {$net in $ports} continue
@@ -713,7 +747,7 @@ proc build_tile {netlist cell gds mag} {
                 set content_x2 [expr {max($content_x2, [dict get $row width])}]
                 continue
             }
-            set grow [expr {[dict get $row kind] in {pmos island} && !$all_common ? $rule(well_surround) : 0.0}]
+            set grow [well_grow [dict get $row kind] $all_common]
             foreach segment [dict get $row segments] {
                 lassign [segment_span $segment] x1 x2
                 set content_x1 [expr {min($content_x1, $x1 - $grow)}]
@@ -866,11 +900,12 @@ proc build_tile {netlist cell gds mag} {
             }
         }
 
-        set ring_left   [expr {$content_x1 - $rule(ring_gap)}]
-        set ring_right  [expr {$rail_right + $rule(ring_gap)}]
-        set ring_bottom [expr {$content_y1 - $rule(ring_gap)}]
-        set ring_top    [expr {$content_y2 + $rule(ring_gap)}]
-        set edge_top    [expr {$ring_top + $rule(well_surround)}]
+        set gap [expr {$ringed ? $rule(ring_gap) : 0.0}]
+        set ring_left   [expr {$content_x1 - $gap}]
+        set ring_right  [expr {$rail_right + $gap}]
+        set ring_bottom [expr {$content_y1 - $gap}]
+        set ring_top    [expr {$content_y2 + $gap}]
+        set edge_top    [expr {$ring_top + ($ringed ? $rule(well_surround) : 0.0)}]
 
         if {$final} {
             break
@@ -894,7 +929,9 @@ proc build_tile {netlist cell gds mag} {
     set half_track [expr {$rule(track_width) / 2.0}]
     set half_rail [expr {$rule(rail_width) / 2.0}]
     array set span_x {}
-    set rail_y($ring_net) [list $ring_top]
+    if {$ringed} {
+        set rail_y($ring_net) [list $ring_top]
+    }
     foreach port $alone {
         set rail_y($port) [list [expr {$edge_top - 2.0}]]
     }
@@ -964,7 +1001,7 @@ proc build_tile {netlist cell gds mag} {
                     set tx2 [expr {$x + $dx2}]
                     tie_strip $flavour(sg13_hv_pmos) $tx1 $tx2 $tap_y
                     rect metal1 [expr {$x + $rx1}] [expr {$y + $ry2 - 0.1}] [expr {$x + $rx2}] [expr {$tap_y + 0.08}]
-                    set grow $rule(well_surround)
+                    set grow $rule(island_surround)
                     rect nwell [expr {$tx1 - $grow}] [expr {$y + $dy1 - $grow}] \
                                [expr {$tx2 + $grow}] [expr {$tap_y + $half + $grow}]
                 }
@@ -1026,7 +1063,9 @@ proc build_tile {netlist cell gds mag} {
     }
 
     # the ring's net meets its rail where the rail crosses the ring's top
-    via_stack $rail_x($ring_net) $ring_top
+    if {$ringed} {
+        via_stack $rail_x($ring_net) $ring_top
+    }
 
     # capacitors and their straps to the rails
     set cap_cells {}
@@ -1072,30 +1111,33 @@ proc build_tile {netlist cell gds mag} {
     }
 
     # guard ring in a cell of its own
-    set ring_cell ${cell}_ring
-    set ring_model [expr {$ring_kind eq "nmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
-    array set ring $flavour($ring_model)
-    load $ring_cell -silent
-    tech unlock *
-    box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
-    sg13g2::guard_ring_draw $ring(contact) $ring(diffusion)
+    set ring_cell {}
+    if {$ringed} {
+        set ring_cell ${cell}_ring
+        set ring_model [expr {$ring_kind eq "nmos" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+        array set ring $flavour($ring_model)
+        load $ring_cell -silent
+        tech unlock *
+        box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
+        sg13g2::guard_ring_draw $ring(contact) $ring(diffusion)
 
-    # The kit's ring diffusion is 0.3 um wide, which leaves its thick-oxide
-    # cover under TGO.f (0.86 um), so widen it.
-    set half [expr {$rule(ring_diffusion) / 2}]
-    foreach {x1 y1 x2 y2} [list \
-            $ring_left $ring_bottom $ring_right $ring_bottom \
-            $ring_left $ring_top $ring_right $ring_top \
-            $ring_left $ring_bottom $ring_left $ring_top \
-            $ring_right $ring_bottom $ring_right $ring_top] {
-        rect $ring(diffusion) [expr {$x1 - $half}] [expr {$y1 - $half}] \
-                              [expr {$x2 + $half}] [expr {$y2 + $half}]
+        # The kit's ring diffusion is 0.3 um wide, which leaves its thick-oxide
+        # cover under TGO.f (0.86 um), so widen it.
+        set half [expr {$rule(ring_diffusion) / 2}]
+        foreach {x1 y1 x2 y2} [list \
+                $ring_left $ring_bottom $ring_right $ring_bottom \
+                $ring_left $ring_top $ring_right $ring_top \
+                $ring_left $ring_bottom $ring_left $ring_top \
+                $ring_right $ring_bottom $ring_right $ring_top] {
+            rect $ring(diffusion) [expr {$x1 - $half}] [expr {$y1 - $half}] \
+                                  [expr {$x2 + $half}] [expr {$y2 + $half}]
+        }
+        tech revert
+        load $cell -silent
+        box values 0 0 0 0
+        getcell $ring_cell child 0 0 parent 0 0
+        identify guard_ring
     }
-    tech revert
-    load $cell -silent
-    box values 0 0 0 0
-    getcell $ring_cell child 0 0 parent 0 0
-    identify guard_ring
 
     if {$all_common} {
         set grow $rule(well_surround)
@@ -1107,7 +1149,7 @@ proc build_tile {netlist cell gds mag} {
     file mkdir [file dirname $gds] $layout_dir
     load $cell -silent
     gds write $gds
-    foreach written [concat [list $cell $ring_cell] [lsort -unique $unit_cells] $cap_cells] {
+    foreach written [concat [list $cell] $ring_cell [lsort -unique $unit_cells] $cap_cells] {
         load $written -silent
         save [file join $layout_dir $written.mag]
     }
@@ -1191,8 +1233,7 @@ proc vertical {rows lanes strips} {
         }
 
         # devices: bottoms (gate contacts) aligned above the channel
-        set well [expr {$kind in {pmos island} && !$all_common}]
-        set grow [expr {$well ? $rule(well_surround) : 0.0}]
+        set grow [well_grow $kind $all_common]
         set base [expr {$top_edge + $rule(clearance)}]
         set lift 1e9
         set top_diff -1e9

@@ -242,7 +242,7 @@ proc atalaia::design::command_solver {args} {
     variable design
     set keys {pair_types pair_units pair_counts tail_unit tail_units b_values unit_limit
         mirror_units stack_sizes element tap_capacitances inner_shunt inner_shunt_tolerance tap_wiring
-        oxide_capacitance tap_tolerance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror
+        oxide_capacitance load_capacitance node_capacitance rate_scale mirror_efficiency mismatch_sigmas reference_mirror
         boost_unit boost_units boost_oxide divider_parasitics layout_offsets}
     set given [options solver $args $keys]
     foreach type [dict get $given pair_types] {
@@ -306,10 +306,6 @@ proc atalaia::design::command_solver {args} {
     set efficiency [dict get $given mirror_efficiency]
     if {![string is double -strict $efficiency] || $efficiency <= 0 || $efficiency > 1} {
         error "solver: mirror_efficiency must lie above 0 and at most 1, not '$efficiency'"
-    }
-    set tolerance [dict get $given tap_tolerance]
-    if {![string is double -strict $tolerance] || $tolerance < 0 || $tolerance >= 1} {
-        error "solver: tap_tolerance must lie from 0 to below 1, not '$tolerance'"
     }
     foreach key {inner_shunt inner_shunt_tolerance tap_wiring} {
         set value [dict get $given $key]

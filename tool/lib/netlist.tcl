@@ -93,12 +93,13 @@ proc atalaia::netlist::divider {sizing} {
 }
 
 # The tap capacitors in a cell of their own, so that the layout can place
-# them over other parts.
+# them over other parts. The tap is the top plate of both, because a bottom
+# plate on Metal5 adds tens of femtofarads to the substrate.
 proc atalaia::netlist::divider_cap {sizing} {
     set high [mim_side [dict get $sizing tap_c_vdc]]
     set low [mim_side [dict get $sizing tap_c_vss]]
     set lines [list ".subckt divider_cap VDC VSS VCRESC"]
-    lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XCH VDC VCRESC $high $high]
+    lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XCH VCRESC VDC $high $high]
     lappend lines [format "%-8s %-6s %-6s cap_cmim w=%su l=%su" XCL VCRESC VSS $low $low]
     lappend lines ".ends divider_cap"
     return [list $lines $high $low]
@@ -316,4 +317,48 @@ proc atalaia::netlist::write {sizing cells_path out_path command} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $out_path.new $out_path
+}
+
+# ------------------------------------------------------------------------------
+# Tap ratio
+# ------------------------------------------------------------------------------
+
+# Reads the two MIM capacitors of divider_cap in a netlist and checks that
+# C_VDC / (C_VDC + C_VSS + c_load + c_inner) is k within limit (relative).
+# Returns the ratio.
+proc atalaia::netlist::check_tap_ratio {path k c_load c_inner {limit 0.005}} {
+    set cell [atalaia::spice::read_subckt $path divider_cap]
+    set high {}
+    set low {}
+    foreach device [dict get $cell devices] {
+        if {[dict get $device model] ne "cap_cmim"} {
+            error "divider_cap holds [dict get $device name], which is not a MIM capacitor"
+        }
+        set nets [lsort [string toupper [lrange [dict get $device nets] 0 1]]]
+        set params [dict get $device params]
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                error "divider_cap: [dict get $device name] has no $key"
+            }
+        }
+        set width [expr {[dict get $params w] * 1e6}]
+        set length [expr {[dict get $params l] * 1e6}]
+        if {abs($width - $length) > 1e-6} {
+            error "divider_cap: [dict get $device name] is not square"
+        }
+        set value [mim_capacitance $width]
+        switch -- $nets {
+            {VCRESC VDC} { lappend high $value }
+            {VCRESC VSS} { lappend low $value }
+            default { error "divider_cap: [dict get $device name] joins [join $nets { and }], not the tap and a rail" }
+        }
+    }
+    if {[llength $high] != 1 || [llength $low] != 1} {
+        error "divider_cap needs one capacitor from the tap to each rail"
+    }
+    set ratio [atalaia::divider::tap_ratio [lindex $high 0] [lindex $low 0] $c_load $c_inner]
+    if {abs($ratio / $k - 1.0) > $limit} {
+        error [format "divider_cap divides by %.5f, not k = %.5f within %.1f %%" $ratio $k [expr {$limit * 100}]]
+    }
+    return $ratio
 }

@@ -78,7 +78,8 @@ proc atalaia::solve::size_divider {context m n c_tap} {
     lassign [dict get $solver element] model width length
     set c_load [expr {$c_tap + $shunt}]
     foreach c_total [dict get $solver tap_capacitances] {
-        if {[catch {atalaia::divider::tap_capacitors $m $n $c_total $c_load $shunt} drawn]} {
+        if {[catch {atalaia::divider::tap_capacitors $m $n $c_total $c_load $shunt \
+                [dict get $solver divider_parasitics]} drawn]} {
             continue
         }
         set errors [dict create]
