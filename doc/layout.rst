@@ -10,7 +10,7 @@ Layout of the on/off monitor
 1 Tiles
 =======
 
-Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok`` and ``divider``. ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. ``tool/layout/monitor.tcl`` places the tiles and routes them into the whole monitor (section 9).
+Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok``, ``divider`` and ``divider_cap`` (section 11). ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. ``tool/layout/monitor.tcl`` places the tiles and routes them into the whole monitor (section 9).
 
 Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks at 0.63 um pitch, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices. A port that the level above joins to another tile runs to the top edge of the tile, where it is labelled and numbered in subcircuit order. Every other rail, internal nets and ports that no other tile uses (``atalaia::tile::local_ports``), ends at its last via and is labelled there. VBP is a quiet net: the NMOS devices on it are placed after the others, so that they share the top NMOS row next to the PMOS mirror, and its rail keeps a free pitch on either side (section 10). The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
 
@@ -431,3 +431,36 @@ Each femtofarad from VBP to a held node costs about 0.2 % of VREF. The attempts 
      - 3.93 % (ss_85) to 5.00 % (ff_m20) (R1)
 
 The copies of the loop leg help less than their current, because the error is not the mirror's alone. On the drawing of 61d0956, R2 at ff_m20 gives 2.21 % with VBP's held couplings removed, 2.40 % with every capacitor on VREF removed, 3.11 % with VREF's couplings to VDC (4.1 fF) and VBP (3.5 fF) removed, and 0.34 % with every capacitor of the reference's nets removed. The row therefore needs both VBP and VREF held to about 1 fF of such coupling, or VREF decoupled to VSS. A decoupling capacitor would have to hold about 0.5 nA of coupled current for the 32 us of the fall, which takes about 5 pF for 0.5 %, and VREF would then take about 400 us to charge from MP3's 10 nA at start-up, longer than the ready detector's timer. The row stays open with the best figure, 3.93 % to 5.00 %.
+
+11 Divider tiles
+================
+
+The divider was designed again as a stack with two tap capacitors (``doc/divider.rst``), and it is laid out as two tiles. ``divider`` holds the seven elements with a dummy at each end, each in a well of its own drawn at the kit's least NWell border and spacing (NW.c1, NW.e1, NW.b1), and one guard ring. ``divider_cap`` holds the two MIM capacitors alone, with no guard ring, because it is meant to lie over the transistors of other parts once the monitor is drawn for area. Its ports run on Metal3 rails to pins at its top edge. The tap is the top plate of both capacitors. The same well margins shrank the reference tile, whose string S1 to S7 is drawn the same way, from 19 rows to 18. The monitor places ``divider_cap`` as one more tile for now.
+
+The tiles were checked with ``signoff run signoff/onoff_monitor.toml --only drc,lvs`` on the netlist of this sizing. The table below gives signoff's area figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Outline
+     - DRC and LVS
+   * - divider (elements and wells)
+     - 552 um^2
+     - 45.02 um x 12.26 um
+     - clean, 7 devices
+   * - divider_cap (MIM, 1315 um^2 of capacitor)
+     - 1648 um^2
+     - 28.52 um x 57.77 um
+     - clean, 2 devices
+   * - reference
+     - 5566 um^2
+     - 53.68 um x 103.69 um
+     - clean
+   * - onoff_monitor
+     - 19,689 um^2
+     - 137.76 um x 142.92 um
+     - clean but for the density minima, 115 devices
+
+The divider's wiring was measured on the monitor's extraction (``signoff extract`` and ``tool/atalaia wiring``) and is part of the sizing (``divider_parasitics``). The inner nodes carry 3.4 fF to 9.3 fF each, mostly to their neighbours, and the tap 24.9 fF to VSS, most of it along the top plates' wiring down the side of ``divider_cap``. A second extraction with the capacitors that this wiring gave moved no figure by more than 0.04 fF. The reference tile's couplings were not measured again after it was redrawn.

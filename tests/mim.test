@@ -28,7 +28,7 @@ proc cap {name w l} {
 
 # The divider's capacitors as divider_cap holds them.
 proc divider_caps {} {
-    list [cap XCH 23.85 23.85] [cap XCL 27.39 27.39]
+    list [cap XCH 23.85 23.85] [cap XCL 27.32 27.32]
 }
 
 # Sets and the rectangles they are planned over: the divider's capacitors in
@@ -189,7 +189,7 @@ test mim-plan-1 {the divider's capacitors side by side in 60 um, one above the o
 
 test mim-plan-2 {a set too high for the rectangle fails before anything is placed} -body {
     atalaia::mim::plan [divider_caps] 0 0 40 50
-} -returnCodes error -result {2 capacitors need 57.840 um of height in 2 rows, the rectangle is 50.000 um high}
+} -returnCodes error -result {2 capacitors need 57.770 um of height in 2 rows, the rectangle is 50.000 um high}
 
 test mim-plan-3 {a capacitor wider than the rectangle fails} -body {
     atalaia::mim::plan [list [cap XC1 23.04 23.04]] 0 0 20 40

@@ -9,12 +9,11 @@
 *
 * The kit has no plain NWell to substrate diode. ddnwpsub, the outer junction
 * of its isolbox, stands in for it with the area and perimeter of one
-* element's well, and its fixed corner term (14.4 um of sidewall) is kept. One
-* well then holds 12 fF at 0 V of reverse bias at 27 C.
+* element's well, and its fixed corner term (14.4 um of sidewall) is kept.
 *
-* One element (w=2u l=1u ng=1) has 1.68 um by 2 um of Activ, 0.30 um more for
-* an abutted NWell tie at its source end (pSD.f) and 0.62 um of NWell around
-* both (NW.c1, NW.e1), so its well is 3.22 um by 3.24 um.
+* One element (w=2u l=1u ng=1) is drawn by tool/layout/tile.tcl in a well of
+* 2.92 um by 4.54 um, with its NWell tie as a strip above the device and the
+* kit's least NWell border about both (NW.c1, NW.e1).
 
 VDD   VDC 0 PWL(0 0 {vdd*1m} {vdd} {2*vdd*1m} 0)
 XDUT  VDC 0 VCTR onoff_monitor
@@ -29,8 +28,8 @@ CL    VCTR 0 500f
 * own, so the run prints no figure unless the node under each XWk holds k/7
 * of the rail at DC, within 0.01.
 
-.param well_length = 3.22u
-.param well_width  = 3.24u
+.param well_length = 4.54u
+.param well_width  = 2.92u
 
 .subckt well_junction nwell
 VSENSE  nwell     node      0

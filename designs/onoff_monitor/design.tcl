@@ -52,15 +52,20 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # 150 nA at a 3.3 V rail allows with margin (58 nA at ff_85 for W = 2 um). Its
 # tap follows a ramp on two MIM capacitors to the rails, whose total the
 # solver picks from tap_capacitances. Every node of the stack but the rails
-# carries inner_shunt to VSS, its share of the n-well junction (about 11 fF at
-# 0 V to 1 V of reverse bias for this element, from the kit's ddnwpsub model)
-# and wiring that no simulated netlist holds. The design value is a quarter of
-# the well, because at -20 C the diodes carry too little to pull the inner
-# nodes, and there the lower capacitor is balanced at twice the design value
-# (divider deck). Between 0 fF, the schematic, and 10 fF, the trip_wells bench,
-# the tap then stays within 7 mV of k VDC at every corner. The solver holds
-# the lag with the shunts off their design value by inner_shunt_tolerance
-# either way. The pair's gate is counted on the tap with oxide_capacitance,
+# also carries an n-well junction to VSS (12 fF to 13 fF at 0 V to 2 V of
+# reverse bias for the drawn 2.92 um by 4.54 um well, from the kit's ddnwpsub
+# model), which no simulated netlist holds. inner_shunt, the design value of
+# that shunt, is zero, because at -20 C the elements carry too little to pull
+# the inner nodes and the tap does not see their wells. Sized for a quarter of
+# the well (2.5 fF), the tap led by up to 9 mV on the schematic at -20 C, and
+# V_off moved by 21 mV after 200 ms at the top of the rail (hold bench). At
+# 85 C the wells make the tap lag by up to 5 mV (divider deck, trip_wells).
+# The solver holds the lag with the shunts off their design value by
+# inner_shunt_tolerance, 5 fF, which is not the whole well. Its lag model
+# draws a shunt's charge through the tap at every corner, which holds hot but
+# is pessimistic cold, where it rejects every total up to 3 pF for 12.5 fF
+# (divider_deck-model-2). The pair's gate is counted on the tap with
+# oxide_capacitance,
 # the pair's effective gate capacitance per um^2 at its operating point,
 # 3.3 fF for the 2 um^2 pair in an ngspice AC run at tt and a 2.1 V rail,
 # well below the oxide's 4.65 fF/um^2 because the tail node follows the gate.
@@ -84,7 +89,9 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # every other coupling to a node outside the divider is counted to VSS, VCTR's
 # too, which is low while the rail rises to V_on. Most of the tap's 28.6 fF to
 # VSS is the top plates' wiring down the side of divider_cap, and it is nearly
-# balanced by its 15.9 fF to the rail.
+# balanced by its 15.9 fF to the rail. The monitor's channel routes the tap on
+# another lane for some heights of divider_cap (19.9 fF to the rail and 0.1 fF
+# to OFF with a 27.43 um XCL), so these hold for the drawn size alone.
 # layout_offsets are what the extracted monitor adds to the model's trip
 # points, {corner V_on V_off static, V_on V_off at 1 V/ms} in V: trip_static
 # and trip of the signoff run at commit 61d0956 less the predicted table of
@@ -127,7 +134,7 @@ solver \
     stack_sizes        {7} \
     element            {sg13_hv_pmos 2 1} \
     tap_capacitances   {0.5e-12 1e-12 1.5e-12 2e-12 3e-12} \
-    inner_shunt        2.5e-15 \
+    inner_shunt        0 \
     inner_shunt_tolerance 5e-15 \
     tap_wiring         0 \
     oxide_capacitance  1.7e-15 \

@@ -16,7 +16,7 @@ sizing {
     stack           {3 7}
     element         {sg13_hv_pmos 2 1}
     tap_c_vdc       8.571e-13
-    tap_c_vss       1.124e-12
+    tap_c_vss       1.133e-12
     boost_unit      {10 11.4}
     boost_units     2
     area_um2        122.0

@@ -14,6 +14,7 @@ The parts and their reports:
 | Design equations (F, equations 22 to 27) and the autonomy argument | `doc/autonomy.rst` |
 | Small reference and ready detector, hand-drawn in `designs/onoff_monitor/cells.spice` | `doc/reference.rst` |
 | Solver for the comparator and divider, and unit strings | `doc/sizing.rst` |
+| Rising-voltage divider, its divider-only deck and the structures tried | `doc/divider.rst` |
 | Benches and their second measurements | `doc/benches.rst` |
 | Agreement of the tool's predictions with the trip bench, and the benches at the corner crossings | `doc/crossings.rst` |
 | Design review | `doc/design_review.rst` |
@@ -47,6 +48,7 @@ The environment must hold `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2`, which the Ma
 | `rate DESIGN ?-corner NAME?` | the latch's slow-passage constant K from trip_static at four sweeps and the turnoff bench, with its checks at 0.3 V/ms and 50 mV/us |
 | `netlist` | the monitor netlist from `designs/onoff_monitor/sizing.tcl` and the hand-drawn cells |
 | `wiring EXTRACTED_SPICE NET ...` | wiring capacitance of each net of an extracted tile, to VSS and to every other net |
+| `divider NETLIST` | the divider alone on a rail at 1 V/ms up and down and at 50 mV/us down, with the tap's error against k VDC at V_on and V_off; `-shunt F` adds F at every node of the stack and `-design FILE` the measured wiring |
 
 ngspice runs go in parallel, one process and one thread each, on as many cores as `nproc` reports (`ATALAIA_JOBS` sets another count).
 
