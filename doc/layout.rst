@@ -437,7 +437,7 @@ The copies of the loop leg help less than their current, because the error is no
 
 The divider was designed again as a stack with two tap capacitors (``doc/divider.rst``), and it is laid out as two tiles. ``divider`` holds the seven elements with a dummy at each end, each in a well of its own drawn at the kit's least NWell border and spacing (NW.c1, NW.e1, NW.b1), and one guard ring. ``divider_cap`` holds the two MIM capacitors alone, with no guard ring, because it is meant to lie over the transistors of other parts once the monitor is drawn for area. Its ports run on Metal3 rails to pins at its top edge. The tap is the top plate of both capacitors. The same well margins shrank the reference tile, whose string S1 to S7 is drawn the same way, from 19 rows to 18. The monitor places ``divider_cap`` as one more tile for now.
 
-The tiles were checked with ``signoff run signoff/onoff_monitor.toml --only drc,lvs`` on the netlist of this sizing. The table below gives signoff's area figures.
+The tiles were checked in the signoff run of commit 51f021e (``signoff run signoff/onoff_monitor.toml``). The table below gives signoff's area figures.
 
 .. list-table::
    :header-rows: 1
@@ -450,17 +450,17 @@ The tiles were checked with ``signoff run signoff/onoff_monitor.toml --only drc,
      - 552 um^2
      - 45.02 um x 12.26 um
      - clean, 7 devices
-   * - divider_cap (MIM, 1315 um^2 of capacitor)
-     - 1648 um^2
-     - 28.52 um x 57.77 um
+   * - divider_cap (MIM, 1321 um^2 of capacitor)
+     - 1657 um^2
+     - 28.63 um x 57.88 um
      - clean, 2 devices
    * - reference
      - 5566 um^2
      - 53.68 um x 103.69 um
      - clean
    * - onoff_monitor
-     - 19,689 um^2
-     - 137.76 um x 142.92 um
+     - 19,791 um^2
+     - 137.87 um x 143.55 um
      - clean but for the density minima, 115 devices
 
-The divider's wiring was measured on the monitor's extraction (``signoff extract`` and ``tool/atalaia wiring``) and is part of the sizing (``divider_parasitics``). The inner nodes carry 3.4 fF to 9.3 fF each, mostly to their neighbours, and the tap 24.9 fF to VSS, most of it along the top plates' wiring down the side of ``divider_cap``. A second extraction with the capacitors that this wiring gave moved no figure by more than 0.04 fF. The reference tile's couplings were not measured again after it was redrawn.
+The divider's wiring was measured on the monitor's extraction (``signoff extract`` and ``tool/atalaia wiring``) and is part of the sizing (``divider_parasitics``). The inner nodes carry 3.4 fF to 9.3 fF each, mostly to their neighbours, and the tap 24.9 fF to VSS, most of it along the top plates' wiring down the side of ``divider_cap``. The monitor's channel routes the tap on one of two lanes, depending on the height of ``divider_cap``. With a 27.32 um or 27.53 um XCL it runs beside OFF and VCTR (28.6 fF to VSS and 15.9 fF to the rail and the latch nodes, the figures of the sizing), and with the drawn 27.43 um XCL beside VDC (26.2 fF and 19.9 fF). Each set of figures sizes the capacitor that draws the other lane, so the sizing keeps the first set, and the drawn lower capacitor is 8 fF (0.7 %) larger than the second set asks for. The reference tile's couplings were not measured again after it was redrawn.

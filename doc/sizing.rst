@@ -70,7 +70,7 @@ The run of ``make update`` whose output is committed evaluated 114 candidates in
    * - B mirror unit
      - W = 1 um, L = 1 um
    * - Divider
-     - tap 3 of 7 (k = 0.429), 0.857 pF from the tap to the rail and 1.12 pF to VSS
+     - tap 3 of 7 (k = 0.429), 0.857 pF from the tap to the rail and 1.13 pF to VSS
    * - Gate area
      - 122 um^2
    * - Binding constraint

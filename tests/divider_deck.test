@@ -267,18 +267,19 @@ foreach library {design equations extract predict divider} {
     source [file join $root tool lib $library.tcl]
 }
 
-test divider_deck-model-1 {the model's lag for 7.5 fF more at each node is within 35 % of the deck's, same sign} -body {
+proc model_against_deck {corner process celsius raise} {
+    global root monitor corners scratch
     set solver [dict get [atalaia::design::read [file join $root designs onoff_monitor design.tcl]] solver]
     set shunt [dict get $solver inner_shunt]
     set probe [atalaia::divider_deck::probe $monitor]
     set base [atalaia::divider_deck::run ihp-sg13g2 $probe [settings k [expr {3.0 / 7}] shunt $shunt] \
-        $corners tt_85 [file join $scratch model_base]]
+        $corners $corner [file join $scratch model_base_$corner]]
     set raised [atalaia::divider_deck::run ihp-sg13g2 $probe [settings k [expr {3.0 / 7}] \
-        shunt [expr {$shunt + 7.5e-15}]] $corners tt_85 [file join $scratch model_raised]]
+        shunt [expr {$shunt + $raise}]] $corners $corner [file join $scratch model_raised_$corner]]
 
     set rows [dict get [atalaia::extract::read_table [file join $root models sg13g2_hv.tcl] {extraction 8}] extraction]
     lassign [dict get $solver element] model width length
-    set row [atalaia::predict::lookup $rows $model tt 85 $length]
+    set row [atalaia::predict::lookup $rows $model $process $celsius $length]
     set device [dict create i_s [expr {[dict get $row i_sq] * $width / $length}] n [dict get $row n] vt0 [dict get $row vt0]]
     set channel [open [file join $root designs onoff_monitor sizing.tcl]]
     regexp {tap_c_vdc\s+(\S+)} [read $channel] -> c_vdc
@@ -288,9 +289,19 @@ test divider_deck-model-1 {the model's lag for 7.5 fF more at each node is withi
     set results {}
     foreach figure {e_rise e_fall e_fast} ramp {{0 2.2 1e3} {3.3 1.9 -1e3} {2.5 1.9 -5e4}} {
         lassign $ramp start end slope
-        set deck [expr {[dict get $raised tt_85 $figure] - [dict get $base tt_85 $figure]}]
-        set model [atalaia::divider::tap_ramp_error $device 3 7 $c_total 7.5e-15 $start $end $slope 85]
+        set deck [expr {[dict get $raised $corner $figure] - [dict get $base $corner $figure]}]
+        set model [atalaia::divider::tap_ramp_error $device 3 7 $c_total $raise $start $end $slope $celsius]
         lappend results [expr {$deck * $model > 0 && abs($model / $deck - 1.0) <= 0.35}]
     }
-    set results
+    return $results
+}
+
+test divider_deck-model-1 {the model's lag for 7.5 fF more at each node is within 35 % of the deck's at tt_85, same sign} -body {
+    model_against_deck tt_85 tt 85 7.5e-15
+} -result {1 1 1}
+
+# At -20 C the elements carry too little to pull the inner nodes, so a
+# shunt's charge no longer passes through the tap as the model draws it.
+test divider_deck-model-2 {the model's lag for 10 fF more at each node is within 35 % of the deck's at ss_m20, same sign} -body {
+    model_against_deck ss_m20 ss -20 10e-15
 } -result {1 1 1}

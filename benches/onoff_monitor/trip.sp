@@ -8,6 +8,12 @@
 * way round, and the run then prints no figure. vctr_high_margin, the least
 * of VCTR less half the rail from 10 us after V_on up to vdd and back to
 * 10 us before V_off, is the project's own figure that VCTR stays high.
+* trtol = 1 keeps the time step up through the VCTR edge. Without it ngspice
+* stopped on a too-small time step at the reference's string (node D6) in
+* Monte Carlo sample 5 at tt on the extraction, and at tt, tt_sample_1,
+* ss_85 and ff_m20 it moved no trip point by more than 0.3 mV.
+
+.options trtol=1
 
 VDD   VDC 0 PWL(0 0 {vdd*1m} {vdd} {2*vdd*1m} 0)
 XDUT  VDC 0 VCTR onoff_monitor
