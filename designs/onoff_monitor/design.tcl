@@ -77,7 +77,9 @@ reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
 # 1 V/ms on a B = 6.5 candidate, where it held 0.3 V/ms within 15 %. The same
 # fit on the extracted monitor gave 32.8 for the B = 15/2 pick, 41.2 for the
 # B = 8 one with 32.2 fF of compensation and 24.9 with 13.0 fF, where it holds
-# the 50 mV/us fall within 19 %.
+# the 50 mV/us fall within 19 %. With the tap-capacitor divider it gave 9.35,
+# and the fall, which the reference's sag on the discharge now dominates, is
+# 69 % over the law (rate-bench-2, a listed miss).
 # mirror_efficiency scales B in equations 22 and 23, so that the static
 # hysteresis of that candidate matched trip_static at tt.
 # divider_parasitics are the wiring capacitors of the laid-out stack, {node
