@@ -11,6 +11,13 @@
 * VCTR is already high at the start of the upward sweep, already low at the
 * start of the downward one, or switches only after a slow sweep has ended,
 * because a trip point then lies outside the sweep window.
+* trtol = 1 keeps the time step up through the VCTR edges. Without it ngspice
+* stopped on a too-small time step at the timer's node MG at sf_m20 on the
+* extraction with the B mirror at one unit (the B fault), so the fault gave no
+* figure instead of a failing one. On the clean extraction at tt, ss_85,
+* sf_m20 and ff_m20 it moved no trip point by more than 0.3 mV.
+
+.options trtol=1
 
 .param sweep = 10
 .csparam sweep_rate = {sweep}
