@@ -87,7 +87,7 @@ The picture is drawn by `tool/layout/picture.py` from `build/gds/onoff_monitor.g
 | static hysteresis at 0.01 V/ms | 0.25 V to 0.40 V | 0.260 V (ff_m20) to 0.383 V | met |
 | static V_on | 1.9 V to 2.5 V | 2.011 V (ff_m20) to 2.288 V | met |
 | rail current at 2.0 V | 300 nA | 158.5 nA (ff_85) | met |
-| sigma of V_on over 40 samples | 60 mV | not measured: sample 5 stopped on a too-small time step, since mended in the trip bench | see CI |
+| sigma of V_on over 40 samples | 60 mV | 27.4 mV in the CI run of commit 8a329d6; in the run of 51f021e sample 5 stopped on a too-small time step, since mended in the trip bench | met |
 | glitch, fast and slow ramp | 0.3 V | met at every corner and load | met |
 | area | 6000 um^2 | 19,791 um^2 | missed |
 | turn-off delay (stretch) | 2 us | 4.2 us to 5.6 us (ss_m20) | missed |
