@@ -159,7 +159,8 @@ test netlist-bad-7 {a sizing without boost_units fails} -body {
 # Tap capacitors
 # ------------------------------------------------------------------------------
 # The tap's load to VSS is the pair's gate with its wiring and the design's
-# inner shunt, and the other inner nodes' shunts seen through the tap.
+# inner shunt, and the other inner nodes' shunts and the measured wiring seen
+# through the tap, as the solver counts them.
 
 set design [atalaia::design::read [file join $root designs onoff_monitor design.tcl]]
 set solver [dict get $design solver]
@@ -168,7 +169,8 @@ set tap_k [expr {double($tap_m) / $tap_n}]
 lassign [dict get $sizing pair_unit] pair_width pair_length
 set tap_load [expr {[dict get $solver oxide_capacitance] * $pair_width * $pair_length * [dict get $sizing pair_count]
     + [dict get $solver tap_wiring] + [dict get $solver inner_shunt]}]
-set tap_inner [atalaia::divider::inner_load $tap_m $tap_n [dict get $solver inner_shunt]]
+set tap_inner [atalaia::divider::inner_load $tap_m $tap_n [dict get $solver inner_shunt] \
+    [dict get $solver divider_parasitics]]
 
 proc tap_case {name high low} {
     set path [file join $::scratch $name.spice]
