@@ -50,7 +50,7 @@ The deck was checked against a hand calculation of a capacitive ladder (``tests/
 3 Attempts
 ==========
 
-Three structures were sized and run in the deck at the five 85 C corners and ss_m20. The figures below are from ``tool/atalaia divider`` on the netlists named, at the shunts named.
+Three structures were sized and run in the deck at the five 85 C corners and ss_m20. The figures below are from ``tool/atalaia divider`` on the netlists named, at the shunts named, and for the committed divider on the netlist of commit 51f021e.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ The ladder of the first layout, seven elements of W = 1 um, L = 10 um with 800 f
 4 Rows on the schematic
 =======================
 
-The committed monitor with this divider was run with ``signoff sim signoff/onoff_monitor.toml BENCH --schematic`` at the eleven locked corners. The rows are given in the table below.
+The netlist of commit 51f021e, which later commits left as it is, was run with ``signoff sim signoff/onoff_monitor.toml BENCH --schematic`` at the eleven locked corners. The rows are given in the table below.
 
 .. list-table::
    :header-rows: 1

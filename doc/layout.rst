@@ -463,4 +463,4 @@ The tiles were checked in the signoff run of commit 51f021e (``signoff run signo
      - 137.87 um x 143.55 um
      - clean but for the density minima, 115 devices
 
-The divider's wiring was measured on the monitor's extraction (``signoff extract`` and ``tool/atalaia wiring``) and is part of the sizing (``divider_parasitics``). The inner nodes carry 3.4 fF to 9.3 fF each, mostly to their neighbours, and the tap 24.9 fF to VSS, most of it along the top plates' wiring down the side of ``divider_cap``. The monitor's channel routes the tap on one of two lanes, depending on the height of ``divider_cap``. With a 27.32 um or 27.53 um XCL it runs beside OFF and VCTR (28.6 fF to VSS and 15.9 fF to the rail and the latch nodes, the figures of the sizing), and with the drawn 27.43 um XCL beside VDC (26.2 fF and 19.9 fF). Each set of figures sizes the capacitor that draws the other lane, so the sizing keeps the first set, and the drawn lower capacitor is 8 fF (0.7 %) larger than the second set asks for. The reference tile's couplings were not measured again after it was redrawn.
+The divider's wiring was measured on the monitor's extraction at commit 51f021e and the two commits before it (``signoff extract`` and ``tool/atalaia wiring``) and is part of the sizing (``divider_parasitics``). The inner nodes carry 3.4 fF to 9.3 fF each, mostly to their neighbours, and the tap 24.9 fF to VSS, most of it along the top plates' wiring down the side of ``divider_cap``. The monitor's channel routes the tap on one of two lanes, depending on the height of ``divider_cap``. With a 27.32 um or 27.53 um XCL it runs beside OFF and VCTR (28.6 fF to VSS and 15.9 fF to the rail and the latch nodes, the figures of the sizing), and with the drawn 27.43 um XCL beside VDC (26.2 fF and 19.9 fF). Each set of figures sizes the capacitor that draws the other lane, so the sizing keeps the first set, and the drawn lower capacitor is 8 fF (0.7 %) larger than the second set asks for. The reference tile's couplings were not measured again after it was redrawn.
