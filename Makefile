@@ -28,16 +28,18 @@ BUILT_NETLIST := build/netlist/onoff_monitor.spice
 netlist: $(BUILT_NETLIST)
 	$(ATALAIA) units $(BUILT_NETLIST) hyst_mirror
 
-$(BUILT_NETLIST): designs/onoff_monitor/sizing.tcl designs/onoff_monitor/cells.spice $(TOOL)
+$(BUILT_NETLIST): designs/onoff_monitor/sizing.tcl designs/onoff_monitor/reference_sizing.tcl \
+                  designs/onoff_monitor/cells.spice $(TOOL)
 	$(ATALAIA) netlist -out $@
 
 update: size
+	$(ATALAIA) refsize $(DESIGN)
 	$(ATALAIA) netlist
 
 # Every tile is a subcircuit of the netlist laid out by tool/layout/tile.tcl,
 # which writes build/gds/CELL.gds and build/layout/CELL.mag. A tile that
 # instantiates another is built after it, from its .mag.
-TILES       := hyst_mirror comparator output_stage reference ref_ok divider divider_cap
+TILES       := hyst_mirror comparator output_stage reference ref_ok timer_cap divider divider_cap
 TILE_SOURCE := $(BUILT_NETLIST) tool/layout/tile.tcl tool/layout/draw.tcl tool/lib/spice.tcl tool/lib/tile.tcl \
                $(wildcard tool/layout/mim.tcl)
 

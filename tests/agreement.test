@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice design equations ngspice extract limits predict reference strings divider rate solve agreement} {
+foreach library {spice design equations ngspice extract limits predict reference strings divider rate solve agreement refsigma} {
     source [file join $root tool lib $library.tcl]
 }
 if {![info exists ::env(PDK_ROOT)]} {

@@ -46,7 +46,7 @@ proc tiles {} {
     if {[file exists $dir/done]} {
         return $dir
     }
-    foreach cell {hyst_mirror comparator output_stage reference ref_ok divider divider_cap} {
+    foreach cell {hyst_mirror comparator output_stage reference ref_ok timer_cap divider divider_cap} {
         lassign [run_magic tile.tcl [list TILE_NETLIST=$netlist TILE_CELL=$cell \
             TILE_GDS=$dir/$cell.gds TILE_MAG=$dir/$cell.mag]] code output
         if {$code != 0} {
@@ -136,7 +136,7 @@ test monitor-7 {every instance is placed under its own name} -body {
     }
     lsort [lmap {- model name} [regexp -all -inline -line {^use (\S+)\s+(\S+)(?:\s+\S+)?$} \
         [read_text $scratch/monitor/onoff_monitor.mag]] {list $name $model}]
-} -result {{XCMP comparator} {XDIV divider} {XDIVC divider_cap} {XOK ref_ok} {XOUT output_stage} {XREF reference}}
+} -result {{XCMP comparator} {XDIV divider} {XDIVC divider_cap} {XOK ref_ok} {XOUT output_stage} {XREF reference} {XTC timer_cap}}
 
 test monitor-8 {ports the comparator never uses are left open} -body {
     lassign [run_monitor $netlist unused [tiles]] code output

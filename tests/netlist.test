@@ -6,13 +6,15 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice design equations extract limits predict reference strings divider rate solve netlist} {
+foreach library {spice design equations extract limits predict reference strings divider rate solve netlist refsigma} {
     source [file join $root tool lib $library.tcl]
 }
 set scratch [file join $root build tests netlist]
 file mkdir $scratch
 set cells [file join $root designs onoff_monitor cells.spice]
 lassign [atalaia::solve::read_sizing [file join $root designs onoff_monitor sizing.tcl]] sizing predicted
+dict set sizing reference_units \
+    [dict get [atalaia::refsigma::read_sizing [file join $root designs onoff_monitor reference_sizing.tcl]] units]
 
 proc write_netlist {sizing name} {
     set path [file join $::scratch $name.spice]

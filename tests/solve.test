@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice design equations ngspice extract limits predict reference strings divider rate solve} {
+foreach library {spice design equations ngspice extract limits predict reference strings divider rate solve refsigma} {
     source [file join $root tool lib $library.tcl]
 }
 if {![info exists ::env(PDK_ROOT)]} {
@@ -211,6 +211,23 @@ test solve-pick-3 {the grid in the other order gives the same choice} -body {
     lassign [atalaia::solve::pick $grid] first second
     list [dict get $first name] [dict get $second name]
 } -result {b c}
+
+test solve-pick-4 {the least block area wins over the least gate area} -body {
+    set grid [list [dict create name a area 100 block_area_um2 5200 pass 1 rate_met 1] \
+                   [dict create name b area 120 block_area_um2 5100 pass 1 rate_met 1] \
+                   [dict create name c area 110 block_area_um2 5150 pass 1 rate_met 1]]
+    lassign [atalaia::solve::pick $grid] first second
+    lassign [atalaia::solve::pick [lreverse $grid]] first_reversed second_reversed
+    list [dict get $first name] [dict get $second name] [dict get $first_reversed name] [dict get $second_reversed name]
+} -result {b c b c}
+
+test solve-pick-5 {without a block estimate on both, the gate area decides} -body {
+    set grid [list [dict create name a area 100 pass 1 rate_met 1] \
+                   [dict create name b area 120 block_area_um2 5100 pass 1 rate_met 1]]
+    lassign [atalaia::solve::pick $grid] first second
+    lassign [atalaia::solve::pick [lreverse $grid]] first_reversed second_reversed
+    list [dict get $first name] [dict get $first_reversed name]
+} -result {a a}
 
 # A one-corner context and a candidate whose figures are set by hand, with
 # a rate term of a few microvolts: V_on = (0.9 + 0.1) / 0.5 = 2.0 V, V_off =

@@ -14,18 +14,22 @@
 *   5.9   to 6.0 ms  2.2 V to 1.5 V at 50 mV/us, the load discharge, and held
 * A fast rise of the rail restarts the start-up and the REF_OK timer through
 * their coupling capacitors, so 3.3 V is reached at 1 V/ms.
-* The probe copies the reference current from a supply of its own, so that the
-* rail current holds the two parts alone. ok_early starts once the step has
-* passed 1.0 V, because below a threshold REF_OK can only float near the rail
-* and drives nothing.
+* The probe, an NMOS of MT's shape on VBT, copies the loop current from a
+* supply of its own, so that the rail current holds the three cells alone.
+* ok_early starts once the step has passed 1.0 V, because below a threshold
+* REF_OK can only float near the rail and drives nothing.
+
+* Gear integration, because the trapezoidal rule rang in the probe's branch
+* current by up to 15 % after REF_OK rose while VBT stood still.
+.options method=gear
 
 VDD   VDC 0 PWL(0 0 2m 2.0 2.4m 2.0 3.7m 3.3 4.1m 3.3 4.11m 0 4.3m 0 4.302m 2.0 4.8m 2.0 4.8005m 1.5 5.2m 1.5 5.9m 2.2 5.914m 1.5 6.0m 1.5)
-VPS   VPS 0 PWL(0 0 2m 2.0 2.4m 2.0 3.7m 3.3 4.1m 3.3 4.11m 0 4.3m 0 4.302m 2.0 4.8m 2.0 4.8005m 1.5 5.2m 1.5 5.9m 2.2 5.914m 1.5 6.0m 1.5)
 VPRB  VPR 0 0.6
 
 XREF  VDC 0 VREF VBN VBP KICK VBT reference
 XOK   VDC 0 VBT KICK REF_OK EN OKB ref_ok
-XPRB  VPR VBP VPS VPS sg13_hv_pmos w=2u l=40u ng=1 m=1
+XTC   EN 0 timer_cap
+XPRB  VPR VBT 0 0 sg13_hv_nmos w=4u l=5u ng=1 m=1
 
 .control
 tran 0.5u 6.0m
@@ -39,7 +43,7 @@ meas tran i_vdd_3v3    find i(vdd) at=4.09m
 meas tran i_probe_2v0  find i(vprb) at=2.39m
 let i_rail_2v0 = -i_vdd_2v0 * 1e9
 let i_rail_3v3 = -i_vdd_3v3 * 1e9
-let i_ref = i_probe_2v0 * 1e9
+let i_ref = -i_probe_2v0 * 1e9
 let vref_line_1v5_pct = (vref_1v5 / vref_2v0 - 1) * 100
 
 * REF_OK on the slow ramp

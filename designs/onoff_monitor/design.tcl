@@ -37,12 +37,31 @@ monitor vref 1.2 k 0.5833 B 15 tail_current 40e-9 \
 # ------------------------------------------------------------------------------
 # Small reference
 # ------------------------------------------------------------------------------
-# As drawn in onoff_monitor.spice. The strings are of W = 0.5 um, L = 15 um
-# units and are modelled by the L = 10 um rows of the table.
+# The cell of cells.spice for the solver's loop model: a pair ratio of 16,
+# and strings of 12 (MR) and 22 (MD) units of W = 0.5 um, L = 7.5 um, which
+# the model takes from the L = 5 um rows of the table. The pair is given by
+# its least unit, whose W/L the scaled unit of reference_sizing.tcl keeps.
 
-reference pair {sg13_hv_nmos 8 10} pair_ratio 4 \
-    resistor {sg13_hv_nmos 0.5 15 3} diode {sg13_hv_nmos 0.5 15 10} \
-    table_length 10 target_current 10e-9
+reference pair {sg13_hv_nmos 1 5} pair_ratio 16 \
+    resistor {sg13_hv_nmos 0.5 7.5 12} diode {sg13_hv_nmos 0.5 7.5 22} \
+    table_length 5 target_current 10e-9
+
+# ------------------------------------------------------------------------------
+# Reference units
+# ------------------------------------------------------------------------------
+# tool/atalaia refsize scales each group's unit at constant W/L from these
+# least sizes, for the least gate area that holds sigma_target of VREF. The
+# target is the reference's share of the V_on sigma, 30 mV through k = 3/7,
+# less a little for the divider.
+
+reference_units \
+    groups {
+        mirror {sg13_hv_pmos 0.5 10  {XMP1 XMP2 XMP3 XMPT}}
+        pair   {sg13_hv_nmos 1   5   {XM1 XM2}}
+        string {sg13_hv_nmos 0.5 7.5 {XMR XMD}}
+    } \
+    sigma_target 12.5e-3 \
+    grid         0.01
 
 # ------------------------------------------------------------------------------
 # Solver grid

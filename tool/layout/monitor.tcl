@@ -36,7 +36,7 @@ array set rule {
     pin            0.4
     offset_step    0.9
     edge_tolerance 0.01
-    most_tiles     6
+    most_tiles     7
 }
 
 # Weight of a net's length in the floorplan's cost. VCRESC and VBP carry the

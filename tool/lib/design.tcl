@@ -24,7 +24,7 @@ proc atalaia::design::read {path} {
 
     variable design [dict create path $path extraction {} mismatch {}]
     set interp [interp create -safe]
-    foreach command {kit corners temperatures extraction mismatch monitor reference solver} {
+    foreach command {kit corners temperatures extraction mismatch monitor reference reference_units solver} {
         $interp alias $command atalaia::design::command_$command
     }
     set status [catch {$interp eval $script} message]
@@ -235,6 +235,33 @@ proc atalaia::design::command_reference {args} {
     positive "reference table_length" [dict get $given table_length]
     positive "reference target_current" [dict get $given target_current]
     dict set design reference $given
+}
+
+# Unit groups of the reference cell: each group {model W L {device names}}
+# with its least unit, the sigma target of VREF (V) and the grid that unit
+# sides are rounded to (um).
+proc atalaia::design::command_reference_units {args} {
+    variable design
+    set given [options reference_units $args {groups sigma_target grid}]
+    set groups [dict get $given groups]
+    if {[catch {dict size $groups} count] || $count == 0} {
+        error "reference_units: groups must be a list of names and {model W L {devices}}"
+    }
+    dict for {group entry} $groups {
+        if {[llength $entry] != 4} {
+            error "reference_units: group $group must be {model W L {devices}}, not '$entry'"
+        }
+        lassign $entry model width length names
+        device $model
+        positive "reference_units $group W" $width
+        positive "reference_units $group L" $length
+        if {[llength $names] == 0} {
+            error "reference_units: group $group names no device"
+        }
+    }
+    positive "reference_units sigma_target" [dict get $given sigma_target]
+    positive "reference_units grid" [dict get $given grid]
+    dict set design reference_units $given
 }
 
 # The solver's grid and its fixed choices.

@@ -235,6 +235,46 @@ proc atalaia::netlist::output_stage {sizing} {
 # Whole netlist
 # ------------------------------------------------------------------------------
 
+# The cells file with each {name} of a unit size replaced by the sizing's
+# value in um: mirror, pair and string W and L from reference_units, and the
+# tail unit's for MT.
+proc atalaia::netlist::fill_units {text sizing} {
+    if {![dict exists $sizing reference_units]} {
+        error "the sizing has no reference_units"
+    }
+    set values [dict create]
+    foreach group {mirror pair string} {
+        if {![dict exists $sizing reference_units $group]} {
+            error "reference_units has no $group"
+        }
+        set unit [dict get $sizing reference_units $group]
+        if {[llength $unit] != 2} {
+            error "reference_units $group must be {W L}, not '$unit'"
+        }
+        lassign $unit width length
+        foreach value [list $width $length] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "reference_units $group: '$value' is not a positive size"
+            }
+        }
+        dict set values ${group}_w [trim $width]u
+        dict set values ${group}_l [trim $length]u
+    }
+    lassign [dict get $sizing tail_unit] width length
+    dict set values tail_w [trim $width]u
+    dict set values tail_l [trim $length]u
+    foreach token [lsort -unique [regexp -all -inline {\{[a-z_]+\}} $text]] {
+        set name [string range $token 1 end-1]
+        if {![dict exists $values $name]} {
+            error "the cells file asks for $token, which the sizing does not give"
+        }
+    }
+    dict for {name value} $values {
+        set text [string map [list "{$name}" $value] $text]
+    }
+    return $text
+}
+
 # Returns the netlist text for a sizing dict and the hand-drawn cells file.
 proc atalaia::netlist::text {sizing cells_path command} {
     foreach key {pair_type pair_unit pair_count tail_unit tail_units b_strings mirror_unit
@@ -246,12 +286,30 @@ proc atalaia::netlist::text {sizing cells_path command} {
     if {[dict get $sizing pair_type] ni {n p}} {
         error "pair_type must be n or p, not '[dict get $sizing pair_type]'"
     }
-    foreach cell {reference ref_ok} {
-        atalaia::spice::read_subckt $cells_path $cell
+    if {![file readable $cells_path]} {
+        error "no cells file $cells_path"
+    }
+    # the reference's units come from the generated reference_sizing.tcl
+    # beside the cells file, unless the sizing gives them
+    if {![dict exists $sizing reference_units]} {
+        set path [file join [file dirname $cells_path] reference_sizing.tcl]
+        dict set sizing reference_units [dict get [atalaia::refsigma::read_sizing $path] units]
     }
     set channel [open $cells_path r]
-    set cells [read $channel]
+    set cells [fill_units [read $channel] $sizing]
     close $channel
+    set channel [file tempfile filled atalaia_cells.spice]
+    puts -nonewline $channel $cells
+    close $channel
+    set status [catch {
+        foreach cell {reference ref_ok timer_cap} {
+            atalaia::spice::read_subckt $filled $cell
+        }
+    } message]
+    file delete $filled
+    if {$status} {
+        error [string map [list $filled $cells_path] $message]
+    }
     # the cells file's own banner is replaced by this file's
     set cells [string trim [regsub {^(\*[^\n]*\n)+\n} $cells {}]]
 
@@ -301,6 +359,7 @@ proc atalaia::netlist::text {sizing cells_path command} {
         ".subckt onoff_monitor VDC VSS VCTR" \
         "XREF     VDC    VSS    VREF   VBN    VBP    KICK   VBT    reference" \
         "XOK      VDC    VSS    VBT    KICK   REF_OK EN     OKB    ref_ok" \
+        "XTC      EN     VSS    timer_cap" \
         "XDIV     VDC    VSS    VCRESC divider" \
         "XDIVC    VDC    VSS    VCRESC divider_cap" \
         "XCMP     VDC    VSS    VREF   VCRESC VBT    VBP    EN     OKB    REF_OK OFF    ON     comparator" \

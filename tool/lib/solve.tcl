@@ -39,7 +39,14 @@ proc atalaia::solve::context {design rows pelgrom limits} {
         dict set references [dict get $row corner] $row
     }
     set solver [dict get $design solver]
-    set sigma_reference [atalaia::reference::sigma $cell $rows $pelgrom [dict get $solver reference_mirror]]
+    # a design whose reference is sized in units takes the sigma of VREF that
+    # tool/atalaia refsize predicted on the cell itself
+    if {[dict exists $design reference_units]} {
+        set path [file join [file dirname [dict get $design path]] reference_sizing.tcl]
+        set sigma_reference [dict get [atalaia::refsigma::read_sizing $path] sigma]
+    } else {
+        set sigma_reference [atalaia::reference::sigma $cell $rows $pelgrom [dict get $solver reference_mirror]]
+    }
     set offsets [dict create]
     foreach entry [dict get $solver layout_offsets] {
         set name [lindex $entry 0]
@@ -329,20 +336,27 @@ proc atalaia::solve::pick {candidates} {
     return [list $first $second]
 }
 
+# Of two passing candidates, the one that meets the rate target, then the
+# one of least estimated block area, or of least gate area where a candidate
+# carries no block estimate.
 proc atalaia::solve::before {candidate other} {
     set met [dict get $candidate rate_met]
     set other_met [dict get $other rate_met]
     if {$met != $other_met} {
         return $met
     }
-    expr {[dict get $candidate area] < [dict get $other area]}
+    set key area
+    if {[dict exists $candidate block_area_um2] && [dict exists $other block_area_um2]} {
+        set key block_area_um2
+    }
+    expr {[dict get $candidate $key] < [dict get $other $key]}
 }
 
 # ------------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------------
 
-proc atalaia::solve::run {design rows pelgrom limits} {
+proc atalaia::solve::run {design rows pelgrom limits {cells ""}} {
     set context [context $design $rows $pelgrom $limits]
     set solver [dict get $context solver]
     set corners [dict get $context corners]
@@ -439,6 +453,10 @@ proc atalaia::solve::run {design rows pelgrom limits} {
             }
         }
     }
+    # the passing candidates ranked by their estimated block area
+    if {$cells ne ""} {
+        set kept [lmap candidate $kept {block_area $candidate $solver $cells}]
+    }
     lassign [pick $kept] first second
     if {$first eq ""} {
         lassign $closest first second
@@ -496,7 +514,7 @@ proc atalaia::solve::closer {entry other} {
 proc atalaia::solve::sizing_of {candidate solver} {
     lassign [dict get $candidate pair] polarity width length count
     set strings [dict get $candidate strings]
-    dict create \
+    set sizing [dict create \
         pair_type      $polarity \
         pair_unit      [list $width $length] \
         pair_count     $count \
@@ -512,9 +530,33 @@ proc atalaia::solve::sizing_of {candidate solver} {
         tap_c_vss      [format %.4g [dict get $candidate divider c_vss]] \
         boost_unit     [dict get $solver boost_unit] \
         boost_units    [dict get $solver boost_units] \
-        area_um2       [format %.1f [dict get $candidate area]] \
-        all_met        [dict get $candidate pass] \
-        binding        [dict get $candidate binding]
+        area_um2       [format %.1f [dict get $candidate area]]]
+    if {[dict exists $candidate block_area_um2]} {
+        dict set sizing block_area_um2 [format %.1f [dict get $candidate block_area_um2]]
+    }
+    dict set sizing all_met [dict get $candidate pass]
+    dict set sizing binding [dict get $candidate binding]
+    return $sizing
+}
+
+# The candidate with its estimated block area (block_area_um2) and the
+# figures of each tile (block), from its netlist in a scratch file.
+proc atalaia::solve::block_area {candidate solver cells} {
+    if {[dict exists $candidate block_area_um2]} {
+        return $candidate
+    }
+    set text [atalaia::netlist::text [sizing_of $candidate $solver] $cells "tool/atalaia size"]
+    set channel [file tempfile path atalaia_block.spice]
+    puts -nonewline $channel $text
+    close $channel
+    try {
+        set block [atalaia::area::block $path]
+    } finally {
+        file delete $path
+    }
+    dict set candidate block $block
+    dict set candidate block_area_um2 [dict get $block total]
+    return $candidate
 }
 
 # Writes sizing.tcl: the sizing dict, then the predicted figures per corner.
