@@ -32,8 +32,11 @@ $(BUILT_NETLIST): designs/onoff_monitor/sizing.tcl designs/onoff_monitor/referen
                   designs/onoff_monitor/cells.spice $(TOOL)
 	$(ATALAIA) netlist -out $@
 
-update: size
+# The reference's units come first, because the solver takes their sigma of
+# VREF and the block area of their tiles.
+update:
 	$(ATALAIA) refsize $(DESIGN)
+	$(ATALAIA) size $(DESIGN)
 	$(ATALAIA) netlist
 
 # Every tile is a subcircuit of the netlist laid out by tool/layout/tile.tcl,

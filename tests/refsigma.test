@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import -force ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spice ngspice refsigma netlist} {
+foreach library {spice ngspice design divider refsigma netlist} {
     source [file join $root tool lib $library.tcl]
 }
 if {![info exists ::env(PDK_ROOT)]} {
@@ -238,10 +238,15 @@ test refsigma-fill-3 {the units are written in um} -body {
 # itself known to about 11 % (one sigma).
 
 proc least_cells {} {
+    set design [atalaia::design::read [file join $::root designs onoff_monitor design.tcl]]
+    set units [dict create]
+    dict for {group entry} [dict get $design reference_units groups] {
+        dict set units $group [lrange $entry 1 2]
+    }
     set path [file join $::scratch least.spice]
     set channel [open [file join $::root designs onoff_monitor cells.spice] r]
     set text [atalaia::netlist::fill_units [read $channel] \
-        {reference_units {mirror {0.5 10} pair {1 5} string {0.5 7.5}} tail_unit {4 5}}]
+        [dict create reference_units $units tail_unit {4 5}]]
     close $channel
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -48,13 +48,15 @@ XW6   xdut.xdiv.e6  well_junction
 * at ss_m20 is a large part of the stack current (E1 sat at 0.04 of the rail
 * at DC). The transient therefore runs at a gmin of 1e-15, where trip.sp gives
 * the same figures as at the default. The DC point at the full rail does not
-* converge at 1e-15, so the stack check runs at 1e-12 with the wells unlinked.
+* converge at 1e-15, so the stack check runs at 1e-11 with the wells
+* unlinked. At 1e-12 the point did not converge at ss_m20 once the reference
+* had a pair ratio of 16.
 .options gmin=1e-15
 .csparam rail = {vdd}
 
 .control
 * stack shape at DC
-option gmin=1e-12
+option gmin=1e-11
 foreach position 1 2 3 4 5 6
   alter r.xw{$position}.rlink = 1e15
 end

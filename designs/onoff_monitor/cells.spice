@@ -15,7 +15,11 @@
 * rather than 4 halves the gain from the pair's offset to VREF.
 * The tool scales the units of three groups (PMOS mirror, pair, strings) at
 * constant W/L for the least gate area that holds the predicted sigma of VREF
-* (tool/lib/refsigma.tcl), and writes their sizes in braces below.
+* (tool/lib/refsigma.tcl), and writes their sizes in braces below. The PMOS
+* mirror and the long devices of the start-up and the ready detector are
+* single devices: as strings of four short units their inner nodes made
+* ngspice stop on a too-small time step at VBN or at the string's node in
+* the startup, turnoff, glitch, trip_static and reference_fall benches.
 * VBP biases PMOS copies elsewhere. NMOS copies outside the reference take
 * VBT, the diode MT fed by MPT, and never VBN. Their drains move with the
 * rail, and on VBN their couplings held VREF 0.4 % low on a 50 mV/us fall. MT
@@ -31,22 +35,10 @@
 * KICK up while the reference is off.
 
 .subckt reference VDC VSS VREF VBN VBP KICK VBT
-XMP1_1   VBN    VBP    MP11   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP1_2   MP11   VBP    MP12   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP1_3   MP12   VBP    MP13   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP1_4   MP13   VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP2_1   VBP    VBP    MP21   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP2_2   MP21   VBP    MP22   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP2_3   MP22   VBP    MP23   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP2_4   MP23   VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP3_1   VREF   VBP    MP31   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP3_2   MP31   VBP    MP32   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP3_3   MP32   VBP    MP33   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMP3_4   MP33   VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMPT_1   VBT    VBP    MPT1   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMPT_2   MPT1   VBP    MPT2   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMPT_3   MPT2   VBP    MPT3   VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
-XMPT_4   MPT3   VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
+XMP1     VBN    VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
+XMP2     VBP    VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
+XMP3     VREF   VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
+XMPT     VBT    VBP    VDC    VDC  sg13_hv_pmos w={mirror_w} l={mirror_l} ng=1 m=1
 XM1      VBN    VBN    VSS    VSS  sg13_hv_nmos w={pair_w} l={pair_l} ng=1 m=1
 XM2_1    Y      VBN    X      VSS  sg13_hv_nmos w={pair_w} l={pair_l} ng=1 m=1
 XM2_2    Y      VBN    X      VSS  sg13_hv_nmos w={pair_w} l={pair_l} ng=1 m=1
@@ -100,10 +92,7 @@ XMD_19   D18    VREF   D19    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m
 XMD_20   D19    VREF   D20    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m=1
 XMD_21   D20    VREF   D21    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m=1
 XMD_22   D21    VREF   VSS    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m=1
-XMS_1    VBP    KICK   MS1    VSS  sg13_hv_nmos w=0.5u l=10u ng=1 m=1
-XMS_2    MS1    KICK   MS2    VSS  sg13_hv_nmos w=0.5u l=10u ng=1 m=1
-XMS_3    MS2    KICK   MS3    VSS  sg13_hv_nmos w=0.5u l=10u ng=1 m=1
-XMS_4    MS3    KICK   VSS    VSS  sg13_hv_nmos w=0.5u l=10u ng=1 m=1
+XMS      VBP    KICK   VSS    VSS  sg13_hv_nmos w=0.5u l=40u ng=1 m=1
 XCK      VDC    KICK   VDC    VDC  sg13_hv_pmos w=5u l=5u ng=1 m=1
 XKD      KICK   VBN    VSS    VSS  sg13_hv_nmos w=0.5u l=4u ng=1 m=1
 XKU      KICK   S1     VDC    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
@@ -139,24 +128,14 @@ XS7      VSS    VSS    S6     S6   sg13_hv_pmos w=0.5u l=5u ng=1 m=1
 
 .subckt ref_ok VDC VSS VBT KICK REF_OK EN OKB
 XMCN     MG     VBT    VSS    VSS  sg13_hv_nmos w=1u l=5u ng=1 m=1
-XMCD_1   MG     MG     CD1    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMCD_2   CD1    MG     CD2    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMCD_3   CD2    MG     CD3    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMCD_4   CD3    MG     VDC    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMC_1    EN     MG     C1     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMC_2    C1     MG     C2     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMC_3    C2     MG     C3     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XMC_4    C3     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+XMCD     MG     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=40u ng=1 m=1
+XMC      EN     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=40u ng=1 m=1
 XRST     EN     KICK   VSS    VSS  sg13_hv_nmos w=1u l=1u ng=1 m=1
 XSET     VDC    KICK   OKB    VSS  sg13_hv_nmos w=1u l=1u ng=1 m=1
-XIP_1    OKB    EN     P1     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XIP_2    P1     EN     VDC    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+XIP      OKB    EN     VDC    VDC  sg13_hv_pmos w=0.5u l=20u ng=1 m=1
 XIN      OKB    EN     VSS    VSS  sg13_hv_nmos w=1u l=4u ng=1 m=1
 XEP      EN     OKB    EPS    VDC  sg13_hv_pmos w=1u l=1u ng=1 m=1
-XEL_1    EPS    MG     L1     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XEL_2    L1     MG     L2     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XEL_3    L2     MG     L3     VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XEL_4    L3     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+XEL      EPS    MG     VDC    VDC  sg13_hv_pmos w=0.5u l=40u ng=1 m=1
 XCB      VDC    OKB    VDC    VDC  sg13_hv_pmos w=5u l=5u ng=1 m=1
 XOP      REF_OK OKB    VDC    VDC  sg13_hv_pmos w=1u l=1u ng=1 m=1
 XON      REF_OK OKB    VSS    VSS  sg13_hv_nmos w=1u l=1u ng=1 m=1

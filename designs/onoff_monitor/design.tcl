@@ -56,7 +56,7 @@ reference pair {sg13_hv_nmos 1 5} pair_ratio 16 \
 
 reference_units \
     groups {
-        mirror {sg13_hv_pmos 0.5 10  {XMP1 XMP2 XMP3 XMPT}}
+        mirror {sg13_hv_pmos 0.5 40  {XMP1 XMP2 XMP3 XMPT}}
         pair   {sg13_hv_nmos 1   5   {XM1 XM2}}
         string {sg13_hv_nmos 0.5 7.5 {XMR XMD}}
     } \

@@ -5,15 +5,15 @@
 
 # group, unit W and L (um), at the area scale that the sigma target asks
 reference_units {
-    mirror   {0.63 12.55}
-    pair     {1.6 8.0}
+    mirror   {0.64 50.89}
+    pair     {1.61 8.03}
     string   {0.5 7.5}
 }
 
 # sigma of VREF (V) predicted on the netlist with these units
-reference_sigma 1.2335e-02
+reference_sigma 1.2387e-02
 
 # group, variance (mV^2) and gate area (um^2) at the least units, scale
-#   mirror      73.97     80.0  1.573
-#   pair       207.57     85.0  2.557
-#   string      21.86    127.5  1.000
+#   mirror      77.13     80.0  1.618
+#   pair       207.41     85.0  2.574
+#   string      21.83    127.5  1.000
