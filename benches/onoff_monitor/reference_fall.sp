@@ -6,11 +6,6 @@
 * is the load discharge of turnoff.sp, and the settled VREF is read after the
 * rail has been held 2 ms at that V_off. The held rail comes up from below, so
 * VCTR is low there.
-* trtol = 1, because with the reference of ratio 16 ngspice stopped on a
-* too-small time step at VBN as the rail rose through V_on at tt on the
-* schematic.
-
-.options trtol=1
 
 .param t1 = {vdd*1m}
 .param v1 = {vdd}

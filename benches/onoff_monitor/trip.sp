@@ -12,12 +12,8 @@
 * stopped on a too-small time step at the reference's string (node D6) in
 * Monte Carlo sample 5 at tt on the extraction, and at tt, tt_sample_1,
 * ss_85 and ff_m20 it moved no trip point by more than 0.3 mV.
-* Gear integration and the hold bench's tolerances, because with the
-* reference of ratio 16 the trapezoidal rule stopped on a too-small time step
-* at VBN near V_off in 3 of 40 Monte Carlo samples at tt on the schematic
-* (samples 7, 12 and 30), and Gear alone near V_on in 2 (samples 2 and 35).
 
-.options trtol=1 method=gear abstol=1e-15 vntol=1e-9 chgtol=1e-18
+.options trtol=1
 
 VDD   VDC 0 PWL(0 0 {vdd*1m} {vdd} {2*vdd*1m} 0)
 XDUT  VDC 0 VCTR onoff_monitor

@@ -16,12 +16,8 @@
 * extraction with the B mirror at one unit (the B fault), so the fault gave no
 * figure instead of a failing one. On the clean extraction at tt, ss_85,
 * sf_m20 and ff_m20 it moved no trip point by more than 0.3 mV.
-* Gear integration, because with the reference of ratio 16 and the ready
-* detector's unit strings the trapezoidal rule stopped on a too-small time
-* step at the string node CD3 at ff_85 on the schematic. The tolerances are
-* the trip bench's.
 
-.options trtol=1 method=gear abstol=1e-15 vntol=1e-9 chgtol=1e-18
+.options trtol=1
 
 .param sweep = 10
 .csparam sweep_rate = {sweep}

@@ -8,11 +8,6 @@
 * t_off runs from the rail crossing V_off to VCTR falling below half the rail;
 * a VCTR that falls before the rail reaches V_off gives a negative t_off.
 * v_off_ramp is that V_off, for the rate fit of the tool.
-* trtol = 1, because with the reference of ratio 16 ngspice stopped on a
-* too-small time step at VBN as the rail rose through V_on at tt on the
-* schematic.
-
-.options trtol=1
 
 .param rise_time  = 3.3m
 .param fall_start = 3.4m

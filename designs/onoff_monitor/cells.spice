@@ -110,10 +110,11 @@ XS7      VSS    VSS    S6     S6   sg13_hv_pmos w=0.5u l=5u ng=1 m=1
 * ------------------------------------------------------------------------------
 * A timer rather than a current comparator, because a weak-inversion current
 * cannot be compared to 5 % against the mismatch of the copies. While KICK is
-* high, RST holds EN at VSS and SET holds OKB up. Then MC, a quarter of the
+* high, RST holds EN at VSS and SET holds OKB up. Then MC, a fifth of the
 * loop current, charges the timer capacitor on EN (timer_cap, a cell of its
-* own). MCN is a quarter of MT, and MC a copy of its diode MCD. MC
-* is mirrored from its own leg (MCN, MCD) and not from VBP, because its gate,
+* own). MCN is a quarter of MT, and MC 0.8 of its diode MCD. At a quarter
+* REF_OK rose at ff_85 with the loop current 5.0 % above its settled value.
+* MC is mirrored from its own leg (MCN, MCD) and not from VBP, because its gate,
 * with EN held by the capacitor, drew nearly the whole loop current from VBP
 * on a 50 mV/us fall of the rail and pulled VREF 27 mV low. REF_OK rises once
 * EN passes the threshold of IN, a few hundred microseconds after a step,
@@ -129,7 +130,7 @@ XS7      VSS    VSS    S6     S6   sg13_hv_pmos w=0.5u l=5u ng=1 m=1
 .subckt ref_ok VDC VSS VBT KICK REF_OK EN OKB
 XMCN     MG     VBT    VSS    VSS  sg13_hv_nmos w=1u l=5u ng=1 m=1
 XMCD     MG     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=40u ng=1 m=1
-XMC      EN     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=40u ng=1 m=1
+XMC      EN     MG     VDC    VDC  sg13_hv_pmos w=0.5u l=50u ng=1 m=1
 XRST     EN     KICK   VSS    VSS  sg13_hv_nmos w=1u l=1u ng=1 m=1
 XSET     VDC    KICK   OKB    VSS  sg13_hv_nmos w=1u l=1u ng=1 m=1
 XIP      OKB    EN     VDC    VDC  sg13_hv_pmos w=0.5u l=20u ng=1 m=1

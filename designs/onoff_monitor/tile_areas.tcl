@@ -5,11 +5,11 @@
 
 # cell, width and height (um), area (um^2)
 area reference         74.91    86.43     6474.5
-area ref_ok            51.02    30.33     1547.4
+area ref_ok            56.02    30.28     1696.3
 area timer_cap         24.20    25.75      623.1
 area divider           45.02    12.26      551.9
 area divider_cap       28.63    57.88     1657.1
 area hyst_mirror       23.89    15.94      380.8
 area comparator        28.07    75.15     2109.5
 area output_stage      28.57    35.62     1017.7
-area onoff_monitor    147.46   128.09    18888.2
+area onoff_monitor    159.10   121.49    19329.1
