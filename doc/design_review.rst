@@ -464,7 +464,8 @@ The plan's revision after the first layout (20,324 um^2 against 6000 um^2,
 and a 1 V/ms hysteresis of 0.399 V to 0.419 V at four 85 C corners) was
 reviewed from the requirements, the plan and the first layout's reports. Its
 findings carry the plan's names, U1 to U5, which section 4 used for an
-earlier review. The divider's two findings are listed in the table below.
+earlier review. The findings on the divider and the reference are listed in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -508,3 +509,22 @@ earlier review. The divider's two findings are listed in the table below.
        ``netlist-tap-2`` (the swapped pair fails), ``netlist-tap-3``
        (0.4 % passes, 0.6 % fails), and rows v_on and v_on_static at
        ss_m20, met on the schematic
+   * - U3
+     - The first reference gave 13.0 mV sigma of VREF with about 1050 um^2
+       of gate, 30 mV of V_on through k = 3/7, because the loop multiplied
+       its devices' offsets: 1 mV between M1 and M2 moved VREF by 8.2 mV.
+       At 500 um^2 of gate it would give about 41 mV of V_on from the
+       reference alone.
+     - serious
+     - The pair ratio went from 4 to 16, which takes the gain from the
+       pair's offset to 4.5. The tool predicts the sigma of VREF from each
+       device's threshold and width sensitivity and the kit's mismatch
+       library, and scales the units of the mirror, the pair and the
+       strings for the least gate area at 12.5 mV (about 570 um^2 of gate,
+       12.39 mV predicted). The predicted sigma runs about 8 % low against
+       200 seeds (``doc/reference.rst``, section 4). The tiles are still
+       far over their 2000 um^2 (``signoff/pending``).
+     - ``refsigma-agree-1`` and ``refsigma-agree-2`` (drawn and least
+       units against 40 seeds, within 20 %), ``refsigma-hand-1`` to
+       ``-3``, ``refsigma-scales-1`` to ``-5``, and v_on_sigma, 40.9 mV on
+       the schematic

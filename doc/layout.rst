@@ -464,3 +464,80 @@ The tiles were checked in the signoff run of commit 51f021e (``signoff run signo
      - clean but for the density minima, 115 devices
 
 The divider's wiring was measured on the monitor's extraction at commit 51f021e and the two commits before it (``signoff extract`` and ``tool/atalaia wiring``) and is part of the sizing (``divider_parasitics``). The inner nodes carry 3.4 fF to 9.3 fF each, mostly to their neighbours, and the tap 24.9 fF to VSS, most of it along the top plates' wiring down the side of ``divider_cap``. The monitor's channel routes the tap on one of two lanes, depending on the height of ``divider_cap``. With a 27.32 um or 27.53 um XCL it runs beside OFF and VCTR (28.6 fF to VSS and 15.9 fF to the rail and the latch nodes, the figures of the sizing), and with the drawn 27.43 um XCL beside VDC (26.2 fF and 19.9 fF). Each set of figures sizes the capacitor that draws the other lane, so the sizing keeps the first set, and the drawn lower capacitor is 8 fF (0.7 %) larger than the second set asks for. The reference tile's couplings were not measured again after it was redrawn.
+
+12 Area estimate
+================
+
+``tool/lib/area.tcl`` estimates the outline of every tile from the netlist alone, so that the solver can weigh the block's layout area instead of the comparator's gate area. It plans each subcircuit as ``tool/layout/tile.tcl`` does, with the same blocks, common-centroid arrays and dummies, rows, channel tracks, rails, tie strips and ring, at every width the generator tries, and keeps the width that the generator would draw. The ``rule`` and ``row_space`` arrays and the quiet nets are read from the generator itself, and MIM capacitors are planned by ``tool/layout/mim.tcl`` as in the drawing. In the kit generator's drawing of a device cell the diffusion is L + 0.68 um long, and the cell is W + 0.55 um high for the NMOS and W + 1.24 um for the PMOS with its own well. Beyond the ring the outline takes the ring's Activ and thick oxide (0.52 um), or in a tile of one well that well (0.95 um).
+
+The block figure is the sum of the tiles that ``onoff_monitor`` places, with ``hyst_mirror`` counted inside ``comparator``. A cell of MIM capacitors alone (``divider_cap``, ``timer_cap``) counts only by the part of its outline that exceeds the summed transistor tiles, since it is meant to lie over them. A margin of 36.8 % is added for the routing channel, the wiring between tiles and the block's edge. It is the outline of the drawn monitor over the seven tiles it places, 19,329.1 um^2 against 14,130.1 um^2 in run A1, and ``tests/area.test`` holds the margin to that file. The solver ranks the candidates that pass by this block figure (``block_area_um2`` in the sizing), and ``tool/atalaia size`` prints it by tile for the chosen candidate and the runner-up. With the grid held at the drawn comparator one candidate passes, so the objective does not yet change the pick.
+
+The figures of this section come from the runs in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Run
+     - Command
+     - Gives
+   * - A1
+     - ``make layout`` and ``tclsh tool/atalaia areas`` at commit 72a3d25
+     - ``designs/onoff_monitor/tile_areas.tcl``, the outline of every tile and of the monitor
+   * - A2
+     - ``make update`` at commit 72a3d25 with the margin of this section
+     - the estimate of every tile and of the block for the chosen candidate (no other candidate of the grid passes)
+   * - A3
+     - ``tclsh tests/run.tcl -files area.test``
+     - every estimate within 10 % of run A1
+
+The following table gives the estimate of each tile from run A2 against its drawn outline from run A1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Estimate
+     - Drawn
+     - Error
+   * - hyst_mirror
+     - 380.8 um^2 (23.89 um x 15.94 um)
+     - 380.8 um^2
+     - 0.0 %
+   * - comparator, with hyst_mirror
+     - 2109.5 um^2 (28.07 um x 75.15 um)
+     - 2109.5 um^2
+     - 0.0 %
+   * - output_stage
+     - 1017.7 um^2 (28.57 um x 35.62 um)
+     - 1017.7 um^2
+     - 0.0 %
+   * - reference
+     - 6474.5 um^2 (74.91 um x 86.43 um)
+     - 6474.5 um^2
+     - 0.0 %
+   * - ref_ok
+     - 1696.3 um^2 (56.02 um x 30.28 um)
+     - 1696.3 um^2
+     - 0.0 %
+   * - timer_cap (MIM alone)
+     - 623.1 um^2 (24.20 um x 25.75 um)
+     - 623.1 um^2
+     - 0.0 %
+   * - divider
+     - 551.9 um^2 (45.02 um x 12.26 um)
+     - 551.9 um^2
+     - 0.0 %
+   * - divider_cap (MIM alone)
+     - 1657.1 um^2 (28.63 um x 57.88 um)
+     - 1657.1 um^2
+     - 0.0 %
+
+The estimate lands on the generator's own choice of width for every tile, so the errors are those of the rounding in ``tile_areas.tcl``, below 0.01 %. The transistor tiles sum to 11,849.8 um^2, and the two MIM cells fit over them, so the block comes to 16,210.6 um^2 with the margin (run A2). The drawn monitor is 19,329.1 um^2, because it still places ``divider_cap`` and ``timer_cap`` as tiles of their own.
+
+13 Reference and ready detector
+===============================
+
+The reference of pair ratio 16 (``doc/reference.rst``) holds about 570 um^2 of gate and the ready detector about 110 um^2, against about 1050 um^2 and 330 um^2 before, with the timer capacitor in ``timer_cap``. The tile generator draws the reference in 6474.5 um^2 and the ready detector in 1696.3 um^2 (run A1), 8170.8 um^2 against the plan's 2000 um^2. The reference's 34 string units and 17 pair units each sit in a unit cell of their own with a dummy at every row end, and every inner node of a string takes a channel track, so the tile holds about 9 % gate. Strings drawn as one diffusion with shared source and drain, and one ring about the monitor, are the drawing for area that is still to come (``signoff/pending``).
+
+The wiring of VREF and VBP on the monitor drawn at commit 72a3d25 was measured with ``signoff extract signoff/onoff_monitor.toml reference ref_ok onoff_monitor`` and ``tclsh tool/atalaia wiring build/extracted/onoff_monitor.spice VREF VBP``. VBP carries 57.4 fF to VDC, which it must follow, and 14.5 fF to nodes held low (4.7 fF to VSS, 7.4 fF to VREF, 0.9 fF to KICK, 0.8 fF to VBT and 0.7 fF to VBN). VREF carries 9.7 fF to VDC, 7.4 fF to VBP, 5.6 fF to VBT, 4.8 fF to OFF and 3.5 fF to KICK, besides 82 fF to the MR string's inner nodes and 29 fF to MD's, over which it runs as their gate, and 87.7 fF to VSS. The plan asks for about 1 fF of each, so the couplings stay open in ``signoff/pending``.

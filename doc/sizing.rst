@@ -1,6 +1,6 @@
 ..
    ----------------------------------------------------------------------------
-   sizing.rst   least-area sizing of the comparator and divider
+   sizing.rst   sizing of the comparator and divider
    ----------------------------------------------------------------------------
 
 =====================================
@@ -10,7 +10,7 @@ Sizing of the comparator and divider
 1 Method
 ========
 
-``tool/atalaia size designs/onoff_monitor/design.tcl`` searches a coarse grid that the design file states, and keeps the candidate of least gate area (pair, B mirror and tail) that meets every constraint at every locked corner. It reads the corners and the windows of the specification from ``signoff/onoff_monitor.limits.toml``, the device parameters from ``models/sg13g2_hv.tcl`` and the Pelgrom coefficients from ``models/sg13g2_hv_mismatch.tcl``, and writes ``designs/onoff_monitor/sizing.tcl``.
+``tool/atalaia size designs/onoff_monitor/design.tcl`` searches a coarse grid that the design file states, and keeps, of the candidates that meet every constraint at every locked corner, the one of least estimated block area. That figure is the outline of every tile as the tile generator would draw it, with MIM cells counted only where they exceed the transistor tiles, and the monitor's wiring margin (``doc/layout.rst``, section 12). A candidate that carries no such estimate, as in the solver's own tests, is ranked by its gate area (pair, B mirror and tail). It reads the corners and the windows of the specification from ``signoff/onoff_monitor.limits.toml``, the device parameters from ``models/sg13g2_hv.tcl`` and the Pelgrom coefficients from ``models/sg13g2_hv_mismatch.tcl``, and writes ``designs/onoff_monitor/sizing.tcl``.
 
 VREF and the loop current at each corner come from the tool's model of the small reference. That model gives a wider corner spread than the reference's bench (``doc/reference.rst``), so the V_on check is pessimistic. The tail is built of units of the reference's M1 shape, so the tail current is a whole multiple of the loop current and follows it over corners and temperature. That rise of the tail current with temperature moves the pair toward moderate inversion when hot and takes some of the phi_t slope out of the hysteresis.
 
@@ -24,7 +24,7 @@ A candidate must meet, at every corner, these constraints:
 - a divider error of 10 mV or less on each of the three ramps,
 - equation 27, or its PMOS counterpart at the corner's own V_off less 50 mV, with 50 mV of margin,
 - a tail current of 80 nA or less, and a divider current of 20 nA or less at 2.0 V and 150 nA or less at 3.3 V,
-- a sigma of V_on of 40 mV or less, from the Pelgrom coefficients of the pair, the B mirror, the divider elements and the reference.
+- a sigma of V_on of 40 mV or less, from the Pelgrom coefficients of the pair, the B mirror and the divider elements, and from the sigma of VREF that ``tool/atalaia refsize`` predicted for the reference's units (``designs/onoff_monitor/reference_sizing.tcl``, ``doc/reference.rst``, section 2).
 
 The windows are narrowed by a quarter sigma only, because the specification holds the nominal figures at the corners and the Monte Carlo sigma of V_on in a row of its own. A rate term of 10 mV at 1 V/ms is the design target. A candidate over it is ranked after every candidate under it and is never dropped for it. Where no candidate meets every constraint, the tool keeps the one whose least relative margin is greatest, with the next as runner-up, and says how far it falls short.
 

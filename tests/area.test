@@ -60,21 +60,8 @@ test area-compare-4 {a drawn area of zero fails} -body {
 } -returnCodes error -result {garbled area '0', an area is a positive number of um^2}
 
 # ------------------------------------------------------------------------------
-# Width choice and the MIM share
+# MIM share
 # ------------------------------------------------------------------------------
-
-test area-better-1 {the smaller of two shaped plans is kept, given first} -body {
-    atalaia::area::better {area 100.0 shaped 1} {area 200.0 shaped 1}
-} -result 1
-
-test area-better-2 {the smaller of two shaped plans is kept, given second} -body {
-    atalaia::area::better {area 200.0 shaped 1} {area 100.0 shaped 1}
-} -result 0
-
-test area-better-3 {a shaped plan beats a smaller one outside the aspect rule} -body {
-    list [atalaia::area::better {area 300.0 shaped 1} {area 100.0 shaped 0}] \
-         [atalaia::area::better {area 100.0 shaped 0} {area 300.0 shaped 1}]
-} -result {1 0}
 
 test area-excess-1 {MIM smaller than the transistor tiles counts nothing} -body {
     atalaia::area::excess 1657.1 12262.7

@@ -209,10 +209,10 @@ test layout-16 {the reference: VBP's rail ends inside the tile, its NMOS devices
     foreach net {VBP VDC} {
         regexp -line "^rlabel metal3 -?\\d+ -?\\d+ -?\\d+ (-?\\d+) \\S+ $net\$" $text -> label_top($net)
     }
-    foreach name {XMK XMS_1 XM2_1} {
+    foreach name {XMK XMS XM2_1} {
         regexp -line "^use \\S+\\s+$name\\n\\S+ \\S+\\ntransform -?\\d+ -?\\d+ -?\\d+ -?\\d+ -?\\d+ (-?\\d+)" $text -> unit_y($name)
     }
-    list $code [expr {$label_top(VBP) < $label_top(VDC) - 1000}] [expr {$unit_y(XMK) == $unit_y(XMS_1)}] \
+    list $code [expr {$label_top(VBP) < $label_top(VDC) - 1000}] [expr {$unit_y(XMK) == $unit_y(XMS)}] \
          [expr {$unit_y(XMK) > $unit_y(XM2_1)}]
 } -result {0 1 1 1}
 

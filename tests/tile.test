@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tile.test   unit check, device sorting and common-centroid placement
+# tile.test   unit check, device sorting, centroid placement and plans
 # ------------------------------------------------------------------------------
 
 package require tcltest 2
@@ -235,7 +235,7 @@ test tile-classify-3 {a capacitor with three terminals fails} -body {
 
 test tile-classify-4 {the subcircuits of the monitor netlist are found} -body {
     atalaia::tile::subcircuits [file join [file dirname [info script]] .. designs onoff_monitor onoff_monitor.spice]
-} -result {reference ref_ok divider divider_cap hyst_mirror comparator output_stage onoff_monitor}
+} -result {reference ref_ok timer_cap divider divider_cap hyst_mirror comparator output_stage onoff_monitor}
 
 test tile-blocks-1 {units of one model, W and L form a block, in order of first use} -body {
     set devices [list [unit XA {A B VDC VDC}] [unit XN {A B VSS VSS} 1e-6 5e-6 sg13_hv_nmos] \
@@ -248,6 +248,33 @@ test tile-blocks-1 {units of one model, W and L form a block, in order of first 
 test tile-blocks-2 {65 units of one block fail} -body {
     atalaia::tile::blocks [dict get [units_of 33 32] devices]
 } -returnCodes error -result {65 units of sg13_hv_pmos W = 1 um L = 5 um, a block accepts at most 64}
+
+# ------------------------------------------------------------------------------
+# Wells and the width choice of a plan
+# ------------------------------------------------------------------------------
+
+test tile-wells-1 {PMOS all in one well are ringed by an n-tap on it} -body {
+    set bodies [atalaia::tile::wells mirror {A B VDC} [dict get [units_of 2 2] devices] 0]
+    list [dict get $bodies all_common] [dict get $bodies ring_kind] [dict get $bodies ring_net] \
+        [dict get $bodies kinds]
+} -result {1 pmos VDC pmos}
+
+test tile-wells-2 {a PMOS with its body neither on the common well nor on its source fails} -body {
+    atalaia::tile::wells odd {A B VDC X} [list [unit XA {A B VDC VDC}] [unit XB {A B VDC X}]] 0
+} -returnCodes error -result {XB: body on X, neither the common well VDC nor its source}
+
+test tile-better-1 {the smaller of two shaped plans is kept, given first} -body {
+    atalaia::tile::better {area 100.0 shaped 1} {area 200.0 shaped 1}
+} -result 1
+
+test tile-better-2 {the smaller of two shaped plans is kept, given second} -body {
+    atalaia::tile::better {area 200.0 shaped 1} {area 100.0 shaped 1}
+} -result 0
+
+test tile-better-3 {a shaped plan beats a smaller one outside the aspect rule} -body {
+    list [atalaia::tile::better {area 300.0 shaped 1} {area 100.0 shaped 0}] \
+         [atalaia::tile::better {area 100.0 shaped 0} {area 300.0 shaped 1}]
+} -result {1 0}
 
 # ------------------------------------------------------------------------------
 # Ports the level above leaves alone

@@ -48,15 +48,18 @@ XW6   xdut.xdiv.e6  well_junction
 * at ss_m20 is a large part of the stack current (E1 sat at 0.04 of the rail
 * at DC). The transient therefore runs at a gmin of 1e-15, where trip.sp gives
 * the same figures as at the default. The DC point at the full rail does not
-* converge at 1e-15, so the stack check runs at 1e-11 with the wells
-* unlinked. At 1e-12 the point did not converge at ss_m20 once the reference
-* had a pair ratio of 16.
+* converge at 1e-15, so the stack check runs at 1e-12 with the wells
+* unlinked, and at 85 C, because with the reference of pair ratio 16 the
+* point did not converge at ss_m20 at any gmin from 1e-12 to 5e-11. The check
+* is one of placement, which the temperature does not change.
 .options gmin=1e-15
 .csparam rail = {vdd}
 
 .control
 * stack shape at DC
-option gmin=1e-11
+set corner_temp = $temp
+option temp=85
+option gmin=1e-12
 foreach position 1 2 3 4 5 6
   alter r.xw{$position}.rlink = 1e15
 end
@@ -75,6 +78,7 @@ set placed_nodes = $&placed
 foreach position 1 2 3 4 5 6
   alter r.xw{$position}.rlink = 1
 end
+option temp=$corner_temp
 option gmin=1e-15
 
 * trip points

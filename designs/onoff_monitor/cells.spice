@@ -30,7 +30,10 @@
 * KICK pulls VBP down through MS until VBN rises and KD discharges it. KD is
 * weak (W/L = 1/8), so the kick lets go only once the loop current is near
 * its settled value; a stronger KD let go early, and the loop then took
-* milliseconds to climb at -20 C. CK lifts KICK on a fast rise of the rail. On
+* milliseconds to climb at -20 C. MS is W/L = 1/20: at 1/80, on the
+* extracted monitor at ss_m20, it could not pull VBP down against VBP's
+* wiring to the rising rail, the loop started only at a 1.83 V rail of a
+* 1 V/ms ramp, and REF_OK, not the comparator, then set V_on (2.49 V). CK lifts KICK on a fast rise of the rail. On
 * a slow rise KU, a copy of the current in the diode string S1 to S7, holds
 * KICK up while the reference is off.
 
@@ -92,7 +95,7 @@ XMD_19   D18    VREF   D19    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m
 XMD_20   D19    VREF   D20    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m=1
 XMD_21   D20    VREF   D21    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m=1
 XMD_22   D21    VREF   VSS    VSS  sg13_hv_nmos w={string_w} l={string_l} ng=1 m=1
-XMS      VBP    KICK   VSS    VSS  sg13_hv_nmos w=0.5u l=40u ng=1 m=1
+XMS      VBP    KICK   VSS    VSS  sg13_hv_nmos w=0.5u l=10u ng=1 m=1
 XCK      VDC    KICK   VDC    VDC  sg13_hv_pmos w=5u l=5u ng=1 m=1
 XKD      KICK   VBN    VSS    VSS  sg13_hv_nmos w=0.5u l=4u ng=1 m=1
 XKU      KICK   S1     VDC    VDC  sg13_hv_pmos w=0.5u l=10u ng=1 m=1

@@ -20,7 +20,7 @@ sizing {
     boost_unit      {10 11.4}
     boost_units     2
     area_um2        122.0
-    block_area_um2  16175.0
+    block_area_um2  16488.2
     all_met         1
     binding         rate
 }

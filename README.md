@@ -12,7 +12,7 @@ The parts and their reports:
 |------|--------|
 | Device extraction: n, I_S, V_T0 and Pelgrom coefficients of both HV devices | `doc/extraction.rst` |
 | Design equations (F, equations 22 to 27) and the autonomy argument | `doc/autonomy.rst` |
-| Small reference and ready detector, hand-drawn in `designs/onoff_monitor/cells.spice` | `doc/reference.rst` |
+| Small reference and ready detector, drawn in `designs/onoff_monitor/cells.spice` with the reference's units sized by the tool for the sigma of VREF | `doc/reference.rst` |
 | Solver for the comparator and divider, and unit strings | `doc/sizing.rst` |
 | Rising-voltage divider, its divider-only deck and the structures tried | `doc/divider.rst` |
 | Benches and their second measurements | `doc/benches.rst` |
@@ -30,7 +30,7 @@ The two set-up commands are these.
 | `make rings` | checks that every tile of the built monitor holds one closed guard ring about its devices (`tool/layout/rings.py`) |
 | `make test` | extracts the device tables afresh into `build/models/`, runs the Tcl unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/onoff_monitor.toml` on what was built |
 
-`tests/run.tcl` ends with the line `N passed, N failed`; `-files GLOB` runs only the matching suites. `make agreement` runs `tests/agreement.test` alone: the tool's predicted V_on and hysteresis against the trip bench at tt, ss_m20 and ff_85, within the limits that `doc/crossings.rst` gives. `tclsh benches/onoff_monitor/crossings.tcl` runs the shortest benches at the corner crossings, on the extracted monitor with `-netlist build/extracted/onoff_monitor.spice`; it is not part of CI. A failing test named in `tests/misses`, with its reason, is counted there but does not fail the run. `make lock` copies the locked limits into `signoff/` and is not part of CI. `make extract` writes the committed device tables in `models/` and their report again, and `make update` the committed sizing and netlist.
+`tests/run.tcl` ends with the line `N passed, N failed`; `-files GLOB` runs only the matching suites. `make agreement` runs `tests/agreement.test` alone: the tool's predicted V_on and hysteresis against the trip bench at tt, ss_m20 and ff_85, within the limits that `doc/crossings.rst` gives. `tclsh benches/onoff_monitor/crossings.tcl` runs the shortest benches at the corner crossings, on the extracted monitor with `-netlist build/extracted/onoff_monitor.spice`; it is not part of CI. A failing test named in `tests/misses`, with its reason, is counted there but does not fail the run. `make lock` copies the locked limits into `signoff/` and is not part of CI. `make extract` writes the committed device tables in `models/` and their report again, and `make update` the committed reference units, sizing and netlist.
 
 The environment must hold `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2`, which the Makefile exports. The command-line entry is `tool/atalaia`.
 
@@ -42,11 +42,14 @@ The environment must hold `PDK_ROOT=/opt/pdk` and `PDK=ihp-sg13g2`, which the Ma
 | `report TABLE MISMATCH_TABLE` | the RST tables of `doc/extraction_tables.rst` |
 | `predict DESIGN` | V_on, V_off, hysteresis and tail headroom at every locked corner, from the trip equations |
 | `autonomy TERM VALUE ...` | equation 12 solved for the one term of time, capacitance, swing and current not given |
-| `size DESIGN` | least-area sizing over the grid of the design file, into `designs/onoff_monitor/sizing.tcl` |
+| `size DESIGN` | sizing over the grid of the design file, of least estimated block area among the candidates that pass, into `designs/onoff_monitor/sizing.tcl`; prints the block's estimated area by tile for the pick and the runner-up |
+| `refsize DESIGN` | the reference's mirror, pair and string units scaled for the least gate area at the sigma target of VREF, into `designs/onoff_monitor/reference_sizing.tcl` |
+| `refsigma NETLIST ?-samples N?` | the sigma of VREF predicted from each device's threshold and width sensitivity, and with `-samples` its Monte Carlo over N fixed seeds |
+| `areas` | the outline of every built tile and of the monitor from `build/gds`, into `designs/onoff_monitor/tile_areas.tcl` |
 | `predict DESIGN -sizing FILE` | static and 1 V/ms V_on, V_off and hysteresis of a sizing at every corner, with the rate term and the divider lag |
 | `strings RATIO ?LIMIT?` | a ratio as p units in parallel against s |
 | `rate DESIGN ?-corner NAME?` | the latch's slow-passage constant K from trip_static at four sweeps and the turnoff bench, with its checks at 0.3 V/ms and 50 mV/us |
-| `netlist` | the monitor netlist from `designs/onoff_monitor/sizing.tcl` and the hand-drawn cells |
+| `netlist` | the monitor netlist from `designs/onoff_monitor/sizing.tcl`, `reference_sizing.tcl` and the cells of `cells.spice` |
 | `wiring EXTRACTED_SPICE NET ...` | wiring capacitance of each net of an extracted tile, to VSS and to every other net |
 | `divider NETLIST` | the divider alone on a rail at 1 V/ms up and down and at 50 mV/us down, with the tap's error against k VDC at V_on and V_off; `-shunt F` adds F at every node of the stack and `-design FILE` the measured wiring |
 
