@@ -108,7 +108,7 @@ The solver's loop model (``atalaia::reference::predict``) solves the loop with t
 3 Results
 =========
 
-The bench ``benches/onoff_monitor/reference.sp`` ramps the rail to 2.0 V at 1 V/ms, holds it, ramps to 3.3 V, drops it to 0 V, steps it to 2.0 V at 1 V/us, drops it to 1.5 V, raises it to 2.2 V and lets it fall at 50 mV/us. It runs with Gear integration, because the trapezoidal rule rang in the probe's branch current by up to 15 % after REF_OK rose. The probe is an NMOS of MT's shape on VBT. The figures below were made by ``signoff sim signoff/onoff_monitor.toml reference --schematic`` on the netlist of this document's commit, at every locked corner.
+The bench ``benches/onoff_monitor/reference.sp`` ramps the rail to 2.0 V at 1 V/ms, holds it, ramps to 3.3 V, drops it to 0 V, steps it to 2.0 V at 1 V/us, drops it to 1.5 V, raises it to 2.2 V and lets it fall at 50 mV/us. It runs with Gear integration, because the trapezoidal rule rang in the probe's branch current by up to 15 % after REF_OK rose. The probe is an NMOS of MT's shape on VBT. The figures below were made by ``signoff sim signoff/onoff_monitor.toml reference --schematic`` at commit d940a74, at every locked corner.
 
 .. list-table::
    :header-rows: 1
