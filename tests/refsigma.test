@@ -275,4 +275,3 @@ test refsigma-agree-2 {the least units' predicted sigma is within 20 % of 40 sam
     expr {abs($ratio - 1.0) <= 0.2}
 } -result 1
 
-cleanupTests

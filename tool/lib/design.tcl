@@ -51,6 +51,31 @@ proc atalaia::design::positive {name value} {
     return $value
 }
 
+# Evaluates a generated Tcl file in a safe interpreter where each of names
+# is a command of one argument. Returns a dict name -> that argument, for the
+# names that the file gives.
+proc atalaia::design::read_blocks {path names} {
+    set channel [open $path r]
+    set script [::read $channel]
+    close $channel
+    set interp [interp create -safe]
+    variable blocks [dict create]
+    foreach name $names {
+        $interp alias $name atalaia::design::collect_block $name
+    }
+    set status [catch {$interp eval $script} message]
+    interp delete $interp
+    if {$status} {
+        error "$path: $message"
+    }
+    return $blocks
+}
+
+proc atalaia::design::collect_block {name body} {
+    variable blocks
+    dict set blocks $name $body
+}
+
 proc atalaia::design::options {command given allowed} {
     if {[llength $given] % 2} {
         error "$command: options come in name and value pairs"

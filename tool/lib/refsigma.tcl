@@ -496,19 +496,7 @@ proc atalaia::refsigma::read_sizing {path} {
     if {![file readable $path]} {
         error "reference sizing $path not found"
     }
-    set channel [open $path r]
-    set script [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    variable found [dict create]
-    foreach name {reference_units reference_sigma} {
-        $interp alias $name atalaia::refsigma::collect $name
-    }
-    set status [catch {$interp eval $script} message]
-    interp delete $interp
-    if {$status} {
-        error "$path: $message"
-    }
+    set found [atalaia::design::read_blocks $path {reference_units reference_sigma}]
     foreach name {reference_units reference_sigma} {
         if {![dict exists $found $name]} {
             error "$path: no $name"
@@ -519,11 +507,6 @@ proc atalaia::refsigma::read_sizing {path} {
         error "$path: reference_units is not a list of groups and units"
     }
     return [dict create units $units sigma [dict get $found reference_sigma]]
-}
-
-proc atalaia::refsigma::collect {name value} {
-    variable found
-    dict set found $name $value
 }
 
 proc atalaia::refsigma::write_sizing {path command units sigma totals scales} {

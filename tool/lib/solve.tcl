@@ -590,19 +590,7 @@ proc atalaia::solve::read_sizing {path} {
     if {![file readable $path]} {
         error "sizing file $path not found"
     }
-    set channel [open $path r]
-    set script [read $channel]
-    close $channel
-    set interp [interp create -safe]
-    variable collected [dict create]
-    foreach name {sizing predicted runner_up} {
-        $interp alias $name atalaia::solve::collect $name
-    }
-    set status [catch {$interp eval $script} message]
-    interp delete $interp
-    if {$status} {
-        error "$path: $message"
-    }
+    set collected [atalaia::design::read_blocks $path {sizing predicted runner_up}]
     foreach name {sizing predicted} {
         if {![dict exists $collected $name]} {
             error "$path: no $name block"
@@ -634,11 +622,6 @@ proc atalaia::solve::read_sizing {path} {
         dict set predicted [lindex $words 0] [lrange $words 1 end]
     }
     return [list $sizing $predicted]
-}
-
-proc atalaia::solve::collect {name body} {
-    variable collected
-    dict set collected $name $body
 }
 
 # Rebuilds the candidate of a sizing dict and checks it at every corner with
