@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. The table in section 4 gives the rows from the named run. The divider is now a stack of seven short elements whose tap follows a ramp on two MIM capacitors in a cell of their own (`doc/divider.rst`); on the schematic it meets every locked row, the rows with its wells and the hold rows where the hold bench runs. On the extraction the static trip rows, V_on at 1 V/ms, the V_on spread over mismatch, the rail current, the glitch rows, the charge at turn-off, the slow start-up and V_on with the divider's wells are met. The 1 V/ms hysteresis exceeds 0.40 V by up to 16 mV at the 85 C corners, because the latch's hysteresis rises with temperature and the extracted ramp adds 30 mV to 35 mV there (`doc/layout.rst`, section 9). The reference sags 4 % to 5 % on the load discharge through its bias wiring, so the own rows reference_on_fall and autonomy are missed, as are the charge at turn-on at sf_m20, the hysteresis with the divider's wells at ff_85, the area (19,791 um^2 against 6000 um^2) and the density minima, since the monitor has no fill. The hold bench stops on a too-small time step at three -20 C corners. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. The table in section 4 gives the rows from the named run. The divider is a stack of seven short elements whose tap follows a ramp on two MIM capacitors in a cell of their own (`doc/divider.rst`). The reference now uses a pair ratio of 16, and the tool sizes its mirror, pair and string units for the least gate area that holds its predicted sigma of VREF (`doc/reference.rst`); the ready detector's capacitor is a cell of its own. On the schematic every locked row is met. On the extraction the static trip rows, V_on at 1 V/ms, the V_on spread over mismatch, the rail current, the glitch rows, the charge at turn-on, the slow start-up, V_on with the divider's wells and VCTR held for 200 ms are met. The 1 V/ms hysteresis exceeds 0.40 V by up to 24 mV at the 85 C corners, because the latch's hysteresis rises with temperature and the extracted ramp adds 32 mV to 39 mV there (`doc/layout.rst`, section 9). The reference sags 5 % to 6 % on the load discharge through its wiring, so the own rows reference_on_fall and autonomy are missed, as are the hysteresis with the divider's wells and after the hold at 85 C, the area (19,630 um^2 against 6000 um^2, with 8312 um^2 of it in the reference and ready detector tiles) and the density minima, since the monitor has no fill. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
@@ -81,29 +81,30 @@ The tiles, their checks and their areas are given in `doc/layout.rst`. Every til
 
 ![The assembled monitor](doc/layout/onoff_monitor.png)
 
-The picture is drawn by `tool/layout/picture.py` from `build/gds/onoff_monitor.gds`. The following table gives the rows on the extraction from the signoff run of commit 51f021e (`signoff run signoff/onoff_monitor.toml`), over the eleven corners.
+The picture is drawn by `tool/layout/picture.py` from `build/gds/onoff_monitor.gds`. The following table gives the rows on the extraction from the CI run of commit f38aadf (`signoff run signoff/onoff_monitor.toml` in `.ci/run`), over the eleven corners.
 
 | Row | Limit | On the extraction | Status |
 |-----|-------|-------------------|--------|
-| hysteresis at 1 V/ms | 0.25 V to 0.40 V | 0.301 V (ff_m20) to 0.416 V (ss_85) | missed at the five 85 C corners |
-| V_on at 1 V/ms | 1.9 V to 2.5 V | 2.032 V (ff_m20) to 2.302 V | met |
-| static hysteresis at 0.01 V/ms | 0.25 V to 0.40 V | 0.260 V (ff_m20) to 0.383 V | met |
-| static V_on | 1.9 V to 2.5 V | 2.011 V (ff_m20) to 2.288 V | met |
-| rail current at 2.0 V | 300 nA | 158.5 nA (ff_85) | met |
-| sigma of V_on over 40 samples | 60 mV | 27.4 mV in the CI run of commit 8a329d6; in the run of 51f021e sample 5 stopped on a too-small time step, since mended in the trip bench | met |
-| glitch, fast and slow ramp | 0.3 V | met at every corner and load | met |
-| area | 6000 um^2 | 19,791 um^2 | missed |
-| turn-off delay (stretch) | 2 us | 4.2 us to 5.6 us (ss_m20) | missed |
-| rail current at 3.3 V (stretch) | 500 nA | 241.6 nA (ff_85) | met |
-| charge at the rising VCTR edge (own) | 3 pC | 2.10 pC to 3.41 pC (sf_m20) | missed at one corner |
-| charge at the falling VCTR edge (own) | 3 pC | 1.08 pC | met |
-| autonomy (own) | 0.9 to 1.1 | 1.53 to 2.23 | missed |
-| VREF on the load discharge (own) | 1 % | 4.22 % to 5.19 % | missed |
-| slow start-up V_on less static V_on (own) | -0.05 V to 0.10 V | 0.0 V to 0.002 V | met |
-| hysteresis with the divider's wells (own) | 0.25 V to 0.40 V | 0.339 V to 0.411 V (ff_85) | missed at ff_85 |
-| V_on with the divider's wells (own) | 1.9 V to 2.5 V | 2.097 V to 2.267 V | met |
-| VCTR held from V_on to vdd and back, one fall (own) | 0.9 of the rail, one fall | 0.99999, one fall, at eight corners; tt_m20, ss_m20 and ff_m20 stopped on a time step | met where run |
-| hysteresis after 200 ms at vdd (own) | 0.25 V to 0.40 V | 0.299 V to 0.410 V | missed at four 85 C corners |
+| hysteresis at 1 V/ms | 0.25 V to 0.40 V | 0.310 V (ff_m20) to 0.424 V (ss_85) | missed at the five 85 C corners |
+| V_on at 1 V/ms | 1.9 V to 2.5 V | 2.061 V (ff_m20) to 2.334 V (ss_85) | met |
+| static hysteresis at 0.01 V/ms | 0.25 V to 0.40 V | 0.264 V (fs_m20) to 0.385 V | met |
+| static V_on | 1.9 V to 2.5 V | 2.040 V (ff_m20) to 2.316 V | met |
+| rail current at 2.0 V | 300 nA | 166.2 nA (ff_85) | met |
+| sigma of V_on over 40 samples | 60 mV | 30.8 mV at tt | met |
+| glitch, fast and slow ramp | 0.3 V | 150 mV and 94 mV at most | met |
+| area | 6000 um^2 | 19,630 um^2 | missed |
+| turn-off delay (stretch) | 2 us | 4.7 us to 5.7 us (ss_m20) | missed |
+| rail current at 3.3 V (stretch) | 500 nA | 250.7 nA (ff_85) | met |
+| charge at the rising VCTR edge (own) | 3 pC | 2.03 pC to 2.66 pC (sf_m20) | met |
+| charge at the falling VCTR edge (own) | 3 pC | not measured at sf_m20, where the supply current drifts past the bench's settling check | open |
+| autonomy (own) | 0.9 to 1.1 | 1.48 to 2.03 | missed |
+| VREF on the load discharge (own) | 1 % | 5.17 % to 6.28 % (ff_m20) | missed |
+| hysteresis with the divider's wells (own) | 0.25 V to 0.40 V | 0.336 V to 0.415 V (ff_85) | missed at ff_85 |
+| V_on with the divider's wells (own) | 1.9 V to 2.5 V | 2.126 V to 2.296 V | met |
+| VCTR held from V_on to vdd and back, one fall (own) | 0.9 of the rail, one fall | met at all 11 corners | met |
+| hysteresis after 200 ms at vdd (own) | 0.25 V to 0.40 V | 0.304 V to 0.417 V (ss_85) | missed at five corners |
+
+The same run checks DRC and LVS of every tile and of the monitor, which are clean but for the monitor's density minima.
 
 ## 5 Repository
 
