@@ -527,4 +527,5 @@ the table below.
      - ``refsigma-agree-1`` and ``refsigma-agree-2`` (drawn and least
        units against 40 seeds, within 20 %), ``refsigma-hand-1`` to
        ``-3``, ``refsigma-scales-1`` to ``-5``, and v_on_sigma, 40.9 mV on
-       the schematic
+       the schematic and 30.8 mV on the extraction (CI run of commit
+       f38aadf)

@@ -264,9 +264,9 @@ The predicted sigma of VREF is checked against the kit's mismatch library over t
 
 The first reference (pair ratio 4, W/L = 2/40 mirror, the netlist of commit a6f671e) gave 10.49 mV predicted against 11.45 mV over 200 seeds (0.916) with the same command, and 13.0 mV over 40 samples of the reference bench. The prediction runs about 8 % low at both designs, and the part that it leaves out was not found.
 
-REFMC
+The reference bench itself was not run over 40 samples for this cell. The Monte Carlo above reads VREF after the bench's own 1 V/ms rise to 2.0 V, held 2 ms instead of the bench's 0.4 ms.
 
-On the whole monitor the schematic's v_on_sigma over 40 samples of the trip bench at tt is 40.9 mV against the 60 mV row, from ``signoff sim signoff/onoff_monitor.toml trip --schematic`` at commit a5d8f3f. 13.5 mV of VREF is 31.5 mV of V_on through k = 3/7.
+On the whole monitor the schematic's v_on_sigma over 40 samples of the trip bench at tt is 40.9 mV against the 60 mV row, from ``signoff sim signoff/onoff_monitor.toml trip --schematic`` at commit a5d8f3f, and 30.8 mV on the extraction in the CI run of commit f38aadf. 13.5 mV of VREF is 31.5 mV of V_on through k = 3/7.
 
 5 Limits of use
 ===============
