@@ -465,7 +465,7 @@ and a 1 V/ms hysteresis of 0.399 V to 0.419 V at four 85 C corners) was
 reviewed from the requirements, the plan and the first layout's reports. Its
 findings carry the plan's names, U1 to U5, which section 4 used for an
 earlier review. The findings on the divider and the reference are listed in
-the table below.
+the table below, with U6, a later finding on the extracted monitor.
 
 .. list-table::
    :header-rows: 1
@@ -529,3 +529,10 @@ the table below.
        ``-3``, ``refsigma-scales-1`` to ``-5``, and v_on_sigma, 40.9 mV on
        the schematic and 30.8 mV on the extraction (CI run of commit
        f38aadf)
+   * - U6
+     - On the extraction REF_OK rises later than on the schematic. At -20 C
+       under mismatch, or on a rail faster than 1 V/ms, it sets the first
+       turn-on.
+     - moderate
+     - Written down as a limit of use. The circuit is unchanged.
+     - no bench (``doc/reference.rst``, section 5)

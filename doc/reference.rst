@@ -271,4 +271,4 @@ On the whole monitor the schematic's v_on_sigma over 40 samples of the trip benc
 5 Limits of use
 ===============
 
-A fast rise of the rail restarts the start-up kick through its coupling capacitor, and the kick clears the REF_OK timer, so REF_OK drops for a few hundred microseconds after a rise of more than about a threshold in a few microseconds. On a rail that rises at 1 V/ms REF_OK is asserted between 1.04 V and 1.40 V on the schematic (section 3), and the monitor's V_on must lie above that at every corner.
+A fast rise of the rail restarts the start-up kick through its coupling capacitor, and the kick clears the REF_OK timer, so REF_OK drops for a few hundred microseconds after a rise of more than about a threshold in a few microseconds. On a rail that rises at 1 V/ms REF_OK is asserted between 1.04 V and 1.40 V on the schematic (section 3), and later on the extracted monitor, close below V_on at the -20 C corners. There, mismatch can put REF_OK after the comparator's trip point on a 1 V/ms rail, and on a faster rail REF_OK comes after it at nominal too. VCTR then rises with REF_OK, above V_on (on a fast rail only at the top of the rail), and the first cycle's hysteresis grows by the same amount. Later cycles trip at the comparator's V_on, because REF_OK holds through the load discharge.

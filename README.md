@@ -4,7 +4,7 @@ atalaia-sizer is a sizing tool in Tcl for the IHP SG13G2 open PDK. It extracts d
 
 ## 1 Status
 
-The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. The table in section 4 gives the rows from the named run. The divider is a stack of seven short elements whose tap follows a ramp on two MIM capacitors in a cell of their own (`doc/divider.rst`). The reference now uses a pair ratio of 16, and the tool sizes its mirror, pair and string units for the least gate area that holds its predicted sigma of VREF (`doc/reference.rst`); the ready detector's capacitor is a cell of its own. On the schematic every locked row is met. On the extraction the static trip rows, V_on at 1 V/ms, the V_on spread over mismatch, the rail current, the glitch rows, the charge at turn-on, the slow start-up, V_on with the divider's wells and VCTR held for 200 ms are met. The 1 V/ms hysteresis exceeds 0.40 V by up to 24 mV at the 85 C corners, because the latch's hysteresis rises with temperature and the extracted ramp adds 32 mV to 39 mV there (`doc/layout.rst`, section 9). The reference sags 5 % to 6 % on the load discharge through its wiring, so the own rows reference_on_fall and autonomy are missed, as are the hysteresis with the divider's wells and after the hold at 85 C, the area (19,630 um^2 against 6000 um^2, with 8312 um^2 of it in the reference and ready detector tiles) and the density minima, since the monitor has no fill. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
+The monitor is laid out whole: Magic draws every part as a tile from the generated netlist and assembles the tiles (`doc/layout.rst`), and signoff judges every row of the specification on the extraction at the eleven locked corners. The table in section 4 gives the rows from the named run. The divider is a stack of seven short elements whose tap follows a ramp on two MIM capacitors in a cell of their own (`doc/divider.rst`). The reference now uses a pair ratio of 16, and the tool sizes its mirror, pair and string units for the least gate area that holds its predicted sigma of VREF (`doc/reference.rst`); the ready detector's capacitor is a cell of its own. On the schematic every locked row is met. On the extraction the static trip rows, V_on at 1 V/ms, the V_on spread over mismatch, the rail current, the glitch rows, the charge at turn-on, the slow start-up, V_on with the divider's wells and VCTR held for 200 ms are met. On a rail that rises faster than 1 V/ms, and at -20 C under mismatch at 1 V/ms, the ready detector rather than the comparator sets the first turn-on (`doc/reference.rst`, section 5). The 1 V/ms hysteresis exceeds 0.40 V by up to 24 mV at the 85 C corners, because the latch's hysteresis rises with temperature and the extracted ramp adds 32 mV to 39 mV there (`doc/layout.rst`, section 9). The reference sags 5 % to 6 % on the load discharge through its wiring, so the own rows reference_on_fall and autonomy are missed, as are the hysteresis with the divider's wells and after the hold at 85 C, the area (19,630 um^2 against 6000 um^2, with 8312 um^2 of it in the reference and ready detector tiles) and the density minima, since the monitor has no fill. Everything still open is listed in `signoff/pending`, which CI prints, with the reason each row is open.
 
 The parts and their reports:
 
