@@ -534,5 +534,5 @@ the table below, with U6, a later finding on the extracted monitor.
        under mismatch, or on a rail faster than 1 V/ms, it sets the first
        turn-on.
      - moderate
-     - Written down as a limit of use. The circuit is unchanged.
-     - no bench (``doc/reference.rst``, section 5)
+     - Written down as a limit of use.
+     - ``doc/reference.rst``, section 5
