@@ -72,6 +72,19 @@ rings:
 	klayout -b -r tool/layout/rings.py -rd gds=build/gds/onoff_monitor.gds
 
 # ------------------------------------------------------------------------------
+# Space beside wide metal
+# ------------------------------------------------------------------------------
+
+# M1.e, Mn.e and the like, which the kit's deck misses between two wide lines
+# (README.md, section 6). Every tile and the monitor.
+.PHONY: widespace
+
+widespace: layout
+	@status=0; for cell in $(TILES) onoff_monitor; do \
+	    klayout -b -r tool/layout/wide_space.py -rd gds=build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
 # Device tables
 # ------------------------------------------------------------------------------
 
@@ -98,7 +111,7 @@ build/models/sg13g2_hv_mismatch.tcl: $(DESIGN) $(TOOL)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: models unit signoff
+test: models unit widespace signoff
 
 unit:
 	tclsh tests/run.tcl

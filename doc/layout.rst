@@ -10,9 +10,9 @@ Layout of the on/off monitor
 1 Tiles
 =======
 
-Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok``, ``divider`` and ``divider_cap`` (section 11). ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. ``tool/layout/monitor.tcl`` places the tiles and routes them into the whole monitor (section 9).
+Each part of the monitor is laid out as a tile of its own, one for each subcircuit of the generated netlist ``designs/onoff_monitor/onoff_monitor.spice``: ``hyst_mirror``, ``comparator`` (with ``hyst_mirror`` placed inside it), ``output_stage``, ``reference``, ``ref_ok``, ``divider`` and ``divider_cap`` (section 11). ``tool/layout/tile.tcl`` draws every tile in Magic from the devices and nets of the netlist alone, through the kit's device generators. signoff checks each tile on its own with the kit's DRC deck, LVS against the subcircuit and Magic's extraction. ``make widespace`` checks the space beside wide metal lines (M1.e to M5.e and M1.f to M5.f) in every tile and the monitor with ``tool/layout/wide_space.py``, because signoff's DRC misses it between two wide lines (``README.md``, section 6). ``tool/layout/monitor.tcl`` places the tiles and routes them into the whole monitor (section 9).
 
-Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks at 0.63 um pitch, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices. A port that the level above joins to another tile runs to the top edge of the tile, where it is labelled and numbered in subcircuit order. Every other rail, internal nets and ports that no other tile uses (``atalaia::tile::local_ports``), ends at its last via and is labelled there. VBP is a quiet net: the NMOS devices on it are placed after the others, so that they share the top NMOS row next to the PMOS mirror, and its rail keeps a free pitch on either side (section 10). The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
+Transistors of one model, W and L form a block. A block of two or more units is placed as a common-centroid array (``atalaia::tile::plan``) with a dummy at each row end, 1 um long or as long as the unit if that is shorter. MOS capacitors (drain on source) and lone devices get no dummies. A row holds devices of one kind, NMOS on the substrate, PMOS in the common well, or PMOS each in a well of its own where the body is on the device's own source (the divider elements and the string S1 to S7). A row consists of a routing channel of Metal2 tracks 0.39 um wide at 0.63 um pitch, which leaves the 0.24 um that M2.e asks beside a wider line, the devices with their gate contacts at the bottom and Metal1 stubs down to the tracks, and a tie strip above the devices where neither the guard ring nor another strip is within 15 um. A net that stays in one channel keeps its Metal2 track. Ports and nets of several channels run on Metal3 rails over the devices. A port that the level above joins to another tile runs to the top edge of the tile, where it is labelled and numbered in subcircuit order. Every other rail, internal nets and ports that no other tile uses (``atalaia::tile::local_ports``), ends at its last via and is labelled there. VBP is a quiet net: the NMOS devices on it are placed after the others, so that they share the top NMOS row next to the PMOS mirror, and its rail keeps a free pitch on either side (section 10). The guard ring is a cell of its own, instance ``guard_ring``: an n-tap where every device is a PMOS of the one well, otherwise a substrate tap on VSS. Of the widths at which an array gains a column or the capacitors change rows, the generator draws the one of least area, with the tile's sides within 3 to 1 where a width allows it.
 
 MIM capacitors are placed over the rows by ``tool/layout/mim.tcl``. Each plate is brought down to a Metal3 pad through a Via4 and Via3 stack and strapped on Metal4 to its rail. Plates are 0.6 um apart (M5.f) and TopMetal1 strips at least 1.7 um apart, and the least side drawn is 1.54 um, below which the kit generator's contact holds no Vmim. No rule of the kit's deck keeps MIM off active area, poly or Metal1 to Metal4.
 

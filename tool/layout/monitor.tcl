@@ -23,8 +23,10 @@ set mag     [setting MONITOR_MAG     build/layout/$cell.mag]
 # Geometry, um
 # ------------------------------------------------------------------------------
 
+# Metal2 tracks are 0.39 um wide, because a wider line asks 0.24 um beside it
+# over a run of more than 1 um (M2.e), and the 0.63 um pitch leaves 0.24 um.
 array set rule {
-    track_width    0.4
+    track_width    0.39
     track_pitch    0.63
     track_space    0.5
     track_least    0.6

@@ -28,7 +28,8 @@ The two set-up commands are these.
 | `make` | writes the netlist from the sizing into `build/netlist/`, reads it back, draws every tile into `build/gds/` in Magic and assembles the monitor from them |
 | `make pictures` | draws each built tile into `doc/layout/CELL.png` with `tool/layout/picture.py` |
 | `make rings` | checks that every tile of the built monitor holds one closed guard ring about its devices (`tool/layout/rings.py`) |
-| `make test` | extracts the device tables afresh into `build/models/`, runs the Tcl unit tests (`tclsh tests/run.tcl`), then `signoff run signoff/onoff_monitor.toml` on what was built |
+| `make widespace` | checks the space beside wide metal lines (M1.e to M5.e, M1.f to M5.f) in every built tile and the monitor (`tool/layout/wide_space.py`) |
+| `make test` | extracts the device tables afresh into `build/models/`, runs the Tcl unit tests (`tclsh tests/run.tcl`) and `make widespace`, then `signoff run signoff/onoff_monitor.toml` on what was built |
 
 `tests/run.tcl` ends with the line `N passed, N failed`; `-files GLOB` runs only the matching suites. `make agreement` runs `tests/agreement.test` alone: the tool's predicted V_on and hysteresis against the trip bench at tt, ss_m20 and ff_85, within the limits that `doc/crossings.rst` gives. `tclsh benches/onoff_monitor/crossings.tcl` runs the shortest benches at the corner crossings, on the extracted monitor with `-netlist build/extracted/onoff_monitor.spice`; it is not part of CI. A failing test named in `tests/misses`, with its reason, is counted there but does not fail the run. `make lock` copies the locked limits into `signoff/` and is not part of CI. `make extract` writes the committed device tables in `models/` and their report again, and `make update` the committed reference units, sizing and netlist.
 
@@ -77,7 +78,7 @@ Every package that the project's files name was served here, so no substitute st
 
 `tool/layout/monitor.tcl` assembles the whole monitor from the tiles' `.mag` files. It reads the instances of `onoff_monitor` and their nets from the netlist, places the tiles in two rows that face one routing channel, the upper row mirrored, and routes every net that two tiles use on Metal2 tracks in the channel with Metal3 stubs from the port rails. VDC, VSS and VCTR are pins at the block's edge. A port that its own tile never uses (the comparator's VBP and REF_OK) is left open, so that no wire loads the net.
 
-The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile and the assembled monitor are clean in signoff's DRC and LVS but for the density minima of the whole monitor. `make rings` checks that every tile of the assembled monitor keeps its guard ring, which the kit's latch-up rules do not catch.
+The tiles, their checks and their areas are given in `doc/layout.rst`. Every tile and the assembled monitor are clean in signoff's DRC and LVS but for the density minima of the whole monitor. The channel tracks are 0.39 um wide at 0.63 um pitch, because a wider line needs 0.24 um beside it (M2.e). signoff's DRC does not catch that rule (section 6), so `make widespace` checks it on every tile and the monitor. `make rings` checks that every tile of the assembled monitor keeps its guard ring, which the kit's latch-up rules do not catch.
 
 ![The assembled monitor](doc/layout/onoff_monitor.png)
 
@@ -116,6 +117,14 @@ The same run checks DRC and LVS of every tile and of the monitor, which are clea
 | `designs/onoff_monitor/` | design inputs, hand-drawn cells, generated sizing and netlist |
 | `models/` | generated device tables |
 | `signoff/` | configuration, copy of the locked limits, pending list |
-| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (deliberate test bugs that the faults of `signoff/onoff_monitor.toml` apply to a copy) |
+| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` (deliberate test bugs that the faults of `signoff/onoff_monitor.toml` and `tests/wide_space.test` apply to a copy) |
 | `benches/onoff_monitor/` | ngspice benches |
 | `doc/` | design review table, extraction, autonomy, reference, sizing, bench, layout and crossing reports |
+
+## 6 Known issues
+
+The following table lists what is known to be wrong and is not on the pending list.
+
+| Name | Issue | Stand-in |
+|------|-------|----------|
+| signoff's DRC on M1.e, M1.f, Mn.e and Mn.f | signoff runs the kit's KLayout deck, which checks these rules as the space from a metal to its own wide part, with shielding on. Under KLayout 0.30.8 that misses a short space between two lines that are both wide, as between two 0.4 um tracks of a channel at 0.63 um pitch. A wide line beside a narrow one is found. | `make widespace` (`tool/layout/wide_space.py`) checks the kit's values of these rules with shielding off, on every tile and the monitor |
