@@ -503,7 +503,7 @@ The figures were checked a second way at sf_m20. The held run of the same deck w
 
 On the schematic the same command with ``--schematic`` gives vctr_held_min 0.99999 or more and one fall at every corner, and hysteresis_hold 0.043 V to 0.047 V at -20 C, 0.095 V at tt and 0.178 V to 0.225 V at 85 C, because the compensation is sized for the layout's wiring (``doc/layout.rst``, section 9).
 
-The held run completed at every corner, on the schematic and on the extraction, with Gear integration and the tolerances of ``storage.sp``, 1 Ohm in series with the storage capacitor and steps of at most 5 us. Against 1 us, these steps moved V_on and V_off by under 0.3 mV with a 5 ms hold at ss_m20. Short of that, ngspice stopped on a too-small time step at VDC on a VCTR edge. The trapezoidal rule stopped at tt on the schematic. With Gear, the run stopped at tt_m20 on the extraction without the series resistor, at fs_m20 on the schematic with 10 Ohm, and at tt_m20 on the schematic with 1 Ohm and 20 us steps (``atalaia:timestep``).
+The held run takes Gear integration and the tolerances of ``storage.sp``, 1 Ohm in series with the storage capacitor and steps of at most 1 us. Short of that, ngspice stops on a too-small time step at VDC on a VCTR edge. The trapezoidal rule stopped at tt on the schematic. With Gear and 5 us steps the run completed at every corner on the schematic and on the extraction until the channel tracks were drawn 0.39 um wide instead of 0.4 um. On that extraction (the CI run of commit 936c297) it stopped at the first VCTR rise at ss_m20 and sf_m20. On the extracted decks of that run, 10 Ohm in series stopped at tt_m20, no series resistor at fs_m20, sf_m20 and tt_m20, and vntol at 1 uV at ff_m20, each with 5 us steps. Steps of at most 1 us with 1 Ohm completed at every -20 C corner. At tt_m20 and fs_m20, where the 5 us run also completed, they moved V_on and V_off by 0.01 mV. On earlier layouts the run stopped at tt_m20 on the extraction without the series resistor, at fs_m20 on the schematic with 10 Ohm, and at tt_m20 on the schematic with 1 Ohm and 20 us steps (``atalaia:timestep``). The schematic was not run again with 1 us steps.
 
 
 The cause was mended in commit 8df1f22, where the compensation counts the tap's couplings to OFF and ON to the rail and the tap follows 3/7 on a ramp at -20 C (``doc/layout.rst``, section 9). The signoff run of that commit gives the figures in the table below.

@@ -10,8 +10,6 @@
 * allows.
 * The hold is long because the divider's tap moves from its capacitive to its
 * diode ratio while the rail stays at vdd, which takes about 150 ms at ss_m20.
-* The held run takes steps of up to 5 us, against 1 us in the other benches.
-* With a 5 ms hold at ss_m20 the two gave V_on and V_off within 0.3 mV.
 * V_on and V_off are the rail where VCTR crosses half the rail, read at the
 * crossing itself. A measured time keeps seven digits, 10 ns at 200 ms, and the
 * rail dips by a few millivolts within each VCTR edge. The held
@@ -22,10 +20,11 @@
 * A first run on the stiff 1 V/ms triangle of trip.sp gives v_off_trip, and
 * v_off_shift is how far the hold moves V_off from it.
 * Gear integration with the tight abstol, vntol and chgtol of storage.sp, RS
-* (1 Ohm in series with CS) and the 5 us steps are workarounds. With the
-* trapezoidal rule ngspice stopped on a too-small time step at VDC on a VCTR
-* edge. With Gear it still stopped so on the held run at tt_m20 without RS, at
-* fs_m20 with 10 Ohm, and at tt_m20 with 1 Ohm and 20 us steps.
+* (1 Ohm in series with CS) and steps of at most 1 us are workarounds. With
+* the trapezoidal rule ngspice stopped on a too-small time step at VDC on a
+* VCTR edge. With Gear and 5 us steps it still stopped so on the held run at
+* ss_m20 and sf_m20 on the monitor of 0.39 um tracks, and RS at 10 Ohm or
+* none, or vntol at 1 uV, each stopped at one to three -20 C corners.
 
 .param storage = 1f
 .param feed    = 1
@@ -68,7 +67,7 @@ alterparam feed = 10k
 alterparam hold = $hold_end
 alterparam fall = $fall_end
 reset
-tran 1u $stop 0 5u
+tran 1u $stop 0 1u
 let vhalf = v(vdc) * 0.5
 meas tran t_on  when v(vctr)=vhalf rise=1
 meas tran rail_on  find v(vdc) when v(vctr)=vhalf rise=1
