@@ -13,6 +13,9 @@ try:
 except ImportError:
     sys.exit("picture.py: this Python has no klayout module; run it with $PYTHON_EXE or klayout -b -r")
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_input
+
 # ------------------------------------------------------------------------------
 # Palette
 # ------------------------------------------------------------------------------
@@ -42,7 +45,7 @@ LABEL_COLOR  = 0x000000
 
 
 def fail(message):
-    sys.exit(f"picture.py: {message}")
+    gds_input.stop("picture.py", message)
 
 
 # ------------------------------------------------------------------------------
@@ -67,26 +70,9 @@ def arguments():
 # Tile
 # ------------------------------------------------------------------------------
 
-def top_cell(layout, path):
-    stem = os.path.splitext(os.path.basename(path))[0]
-    tops = list(layout.top_cells())
-    named = [cell for cell in tops if cell.name == stem]
-    if named:
-        return named[0]
-    if len(tops) != 1:
-        fail(f"{path}: {len(tops)} top cells and none named {stem}")
-    return tops[0]
-
-
 def read_tile(path):
-    if not os.path.isfile(path):
-        fail(f"{path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path}: {error}")
-    cell = top_cell(layout, path)
+    layout = gds_input.read_layout("picture.py", path)
+    cell = gds_input.top_cell("picture.py", layout, path)
     if cell.bbox().empty():
         fail(f"{path}: cell {cell.name} is empty")
     return layout, cell

@@ -15,23 +15,17 @@
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    print("rings.py: this Python has no klayout module; run it with $PYTHON_EXE or klayout -b -r",
-          file=sys.stderr)
-    sys.exit(1)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_input
+
+import klayout.db as db
 
 ACTIV = (1, 0)
 CONT  = (6, 0)
 
 
-# Under klayout -b -r, sys.exit with a message exits 0, so every stop goes
-# through here with a number.
 def fail(message):
-    print(f"rings.py: {message}", file=sys.stderr)
-    sys.stderr.flush()
-    sys.exit(1)
+    gds_input.stop("rings.py", message)
 
 
 # ------------------------------------------------------------------------------
@@ -48,21 +42,8 @@ def argument():
 
 
 def read_top(path):
-    if not os.path.isfile(path):
-        fail(f"{path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path} cannot be read: {error}")
-    tops = list(layout.top_cells())
-    stem = os.path.splitext(os.path.basename(path))[0]
-    named = [cell for cell in tops if cell.name == stem]
-    if named:
-        return layout, named[0]
-    if len(tops) != 1:
-        fail(f"{path}: {len(tops)} top cells and none named {stem}")
-    return layout, tops[0]
+    layout = gds_input.read_layout("rings.py", path)
+    return layout, gds_input.top_cell("rings.py", layout, path)
 
 
 # ------------------------------------------------------------------------------

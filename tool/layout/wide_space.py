@@ -15,12 +15,10 @@ import json
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    print("wide_space.py: this Python has no klayout module; run it with $PYTHON_EXE or klayout -b -r",
-          file=sys.stderr)
-    sys.exit(1)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_input
+
+import klayout.db as db
 
 RULE_FILE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
@@ -36,12 +34,8 @@ SUFFIXES = ["e", "f"]
 SHOWN = 3
 
 
-# Under klayout -b -r, sys.exit with a message exits 0, so every stop goes
-# through here with a number.
 def fail(message):
-    print(f"wide_space.py: {message}", file=sys.stderr)
-    sys.stderr.flush()
-    sys.exit(1)
+    gds_input.stop("wide_space.py", message)
 
 
 # ------------------------------------------------------------------------------
@@ -83,17 +77,6 @@ def rule_values():
     return rules
 
 
-def read_layout(path):
-    if not os.path.isfile(path):
-        fail(f"{path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path} cannot be read: {error}")
-    return layout
-
-
 def chosen_cells(layout, path, names):
     if names:
         cells = []
@@ -103,14 +86,7 @@ def chosen_cells(layout, path, names):
                 fail(f"{path} has no cell {name}")
             cells.append(cell)
         return cells
-    tops = list(layout.top_cells())
-    stem = os.path.basename(path).split(".")[0]
-    named = [cell for cell in tops if cell.name == stem]
-    if named:
-        return named
-    if len(tops) != 1:
-        fail(f"{path}: {len(tops)} top cells and none named {stem}")
-    return tops
+    return [gds_input.top_cell("wide_space.py", layout, path)]
 
 
 # ------------------------------------------------------------------------------
@@ -159,7 +135,7 @@ def describe(rule, count):
 def main():
     path, names = arguments()
     rules = rule_values()
-    layout = read_layout(path)
+    layout = gds_input.read_layout("wide_space.py", path)
     cells = chosen_cells(layout, path, names)
 
     failures = 0
